@@ -1,0 +1,38 @@
+# Kaidet brown-out and power-on reset macro
+
+SIGNOFF ?= signoff
+CONFIG := signoff/kaidet.toml
+CORNER ?= tt
+
+.PHONY: all main bench test decks signoff pending validate clean
+
+all: validate
+
+validate:
+	$(SIGNOFF) validate $(CONFIG)
+	$(SIGNOFF) lock
+
+# whole circuit at the typical corner, with the rst_n levels it saw
+main:
+	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
+	@grep -h "end of holds\|level_error" build/signoff/kaidet.sim.function/spec/function/$(CORNER)/run.log
+
+# one bench at one corner: make bench BENCH=trim CORNER=ss_cold
+bench:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+decks:
+	tclsh tests/all.tcl
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: validate
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

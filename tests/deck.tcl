@@ -1,0 +1,66 @@
+# Runs a bench deck on the behavioral stand-in and collects its figures.
+
+namespace eval deck {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# Model files of one corner, read straight from the kit
+proc deck::header {corner} {
+    set combined $::env(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+    lassign [dict get {tt {tt nom 27} ss_cold {ss high -40} ff_hot {ff low 125}} $corner] fet rescap temp
+    set lines [list ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    foreach name [list parameters_fet_$fet parameters_res_$rescap parameters_cap_$rescap \
+                      models_global models_fet models_resistors models_capacitors] {
+        lappend lines ".include $combined/$name.spice"
+    }
+    lappend lines ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    lappend lines ".temp $temp"
+    return [join $lines \n]
+}
+
+proc deck::read {path} {
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+# Inline the bench's includes, put the stand-in in place of the top cell
+proc deck::assemble {bench corner params} {
+    variable root
+    set out [list "* $bench on the stand-in" [header $corner]]
+    lappend out [read $root/tests/cases/kaidet_standin.spice]
+    foreach {name value} $params {
+        lappend out ".param $name=$value"
+    }
+    set body [lrange [split [read $root/benches/$bench.sp] \n] 1 end]
+    foreach line $body {
+        if {[regexp {^\.include\s+(\S+)} $line -> file]} {
+            if {$file eq "../circuit/kaidet.spice"} continue
+            lappend out [read $root/benches/$file]
+        } else {
+            lappend out $line
+        }
+    }
+    return [join $out \n]
+}
+
+# Returns a dict: figure name -> list of values, plus "errors" -> ngspice error lines
+proc deck::run {bench {corner tt} {params {}}} {
+    set folder [file join [pwd] build tests $bench-[clock clicks]]
+    file mkdir $folder
+    set path $folder/$bench.sp
+    set channel [open $path w]
+    puts $channel [assemble $bench $corner $params]
+    close $channel
+    catch {exec ngspice -b $path 2>@1} log
+    set result [dict create errors {}]
+    foreach line [split $log \n] {
+        if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            dict lappend result $name $value
+        } elseif {[regexp -nocase {error} $line]} {
+            dict lappend result errors $line
+        }
+    }
+    return $result
+}
