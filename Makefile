@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kaidet.toml
 CORNER ?= tt
 
-.PHONY: all main bench test decks signoff pending validate clean
+.PHONY: all main bench test decks signoff pending validate clean lag
 
 all: validate
 
@@ -36,3 +36,7 @@ test: validate
 
 clean:
 	rm -rf build
+
+# ramp lag law of the threshold benches, outside CI
+lag:
+	tclsh tests/laglaw.tcl $(CORNER)

@@ -47,6 +47,13 @@ let half = 0.5*v(vdd)
 meas tran t_supply when v(vdd)=$vth fall=1 td=$&after
 meas tran t_spec when v(vdd)=1.62 fall=1 td=$&after
 meas tran t_reset when v(rst_n)=half fall=1 td=$&after
+* tap against its static ratio at the crossing, in vdd terms (positive leads)
+meas tran tap_static find v(xdut.tap) at=20e-6
+meas tran vdd_static find v(vdd) at=20e-6
+meas tran tap_cross find v(xdut.tap) at=t_supply
+let lead_mv = ($vth - tap_cross*vdd_static/tap_static)*1e3
+echo "tap lead at the crossing $&lead_mv mV of vdd"
+
 let delay_ns = (t_reset - t_supply)*1e9
 let from_spec_ns = (t_reset - t_spec)*1e9
 echo "threshold $vth V"

@@ -50,12 +50,13 @@ meas tran t_one when v(vdd)=1.0 rise=1
 meas tran t_threshold when v(vdd)=$rising rise=1
 meas tran level max ratio from=t_one to=t_threshold
 
-* bias settling against the running bias of the first run
+* bias settling: the last time it is outside 5 % of the running bias
 let last_point = stop - 0.1e-6
-let target = 0.95*$running
 meas tran bias_final find v(xdut.xreference.ndeg) at=$&last_point
-meas tran t_settled when v(xdut.xreference.ndeg)=$&target cross=last
-let settle_us = max(t_settled - ramp_end, 0)*1e6
+let bias = v(xdut.xreference.ndeg)
+let outside = (bias lt 0.95*$running) + (bias gt 1.05*$running)
+let last_outside = vecmax(time*(outside gt 0))
+let settle_us = max(last_outside - ramp_end, 0)*1e6
 if abs(bias_final/$running - 1) > 0.05
   echo "bias ends at $&bias_final V against $running V running, so it never settled"
   let settle_us = 1000

@@ -36,9 +36,9 @@ XMn3 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4
 * pfet cascode bias
 * unit, one unit of current into the vbpc diode
 XMn4 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1/14.8 of the unit width. It puts a pfet unit under a unit cascode (n-well on vdd)
-* at 56 mV above V_DSsat at ss -40 C, still 33 mV at 3 sigma of this diode's offset.
-XMp4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.54 l=4 ad=0.16 as=0.16 pd=1.66 ps=1.66
+* 1/10 of the unit width. A pfet unit under a unit cascode sits 76 mV above V_DSsat
+* at vdd = 1.5 V, ss -40 C, and the tail cascode stays saturated until ready falls.
+XMp4 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
 * start-up
 * nstart high only in the off state, where vbpc sits near vdd and vbnc at 0. Running,

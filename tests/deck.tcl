@@ -25,15 +25,22 @@ proc deck::read {path} {
     return $text
 }
 
-# Inline the bench's includes, put the stand-in in place of the top cell
-proc deck::assemble {bench corner params} {
+# Inline the bench's includes, with the stand-in or the real blocks as the top cell
+proc deck::assemble {path corner params {top standin}} {
     variable root
-    set out [list "* $bench on the stand-in" [header $corner]]
-    lappend out [read $root/tests/cases/kaidet_standin.spice]
+    set out [list "* [file rootname [file tail $path]] on the $top" [header $corner]]
+    if {$top eq "standin"} {
+        lappend out [read $root/tests/cases/kaidet_standin.spice]
+    } else {
+        foreach block {divider reference preamp stage2 driver} {
+            lappend out [read $root/circuit/kaidet_$block.spice]
+        }
+        lappend out [read $root/circuit/kaidet.spice]
+    }
     foreach {name value} $params {
         lappend out ".param $name=$value"
     }
-    set body [lrange [split [read $root/benches/$bench.sp] \n] 1 end]
+    set body [lrange [split [read $path] \n] 1 end]
     foreach line $body {
         if {[regexp {^\.include\s+(\S+)} $line -> file]} {
             if {$file eq "../circuit/kaidet.spice"} continue
@@ -45,15 +52,26 @@ proc deck::assemble {bench corner params} {
     return [join $out \n]
 }
 
+# Writes and runs the deck, returns its folder and the log
+proc deck::simulate {path corner params top} {
+    set name [file rootname [file tail $path]]
+    set folder [file join [pwd] build tests $name-$corner-[clock clicks]]
+    file mkdir $folder
+    set deck $folder/$name.sp
+    set channel [open $deck w]
+    puts $channel [assemble $path $corner $params $top]
+    close $channel
+    catch {exec ngspice -b $deck 2>@1} log
+    set channel [open $folder/$name.log w]
+    puts $channel $log
+    close $channel
+    return $log
+}
+
 # Returns a dict: figure name -> list of values, plus "errors" -> ngspice error lines
 proc deck::run {bench {corner tt} {params {}}} {
-    set folder [file join [pwd] build tests $bench-[clock clicks]]
-    file mkdir $folder
-    set path $folder/$bench.sp
-    set channel [open $path w]
-    puts $channel [assemble $bench $corner $params]
-    close $channel
-    catch {exec ngspice -b $path 2>@1} log
+    variable root
+    set log [simulate $root/benches/$bench.sp $corner $params standin]
     set result [dict create errors {}]
     foreach line [split $log \n] {
         if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {

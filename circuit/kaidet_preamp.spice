@@ -1,0 +1,81 @@
+* Kaidet comparator preamp: folded cascode with a headroom replica for ready
+.subckt kaidet_preamp vdd vss tap vref vbp vbpc vbn vbnc out ready
+
+* tail, four units (4 uA)
+XMtail tail_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* tail cascode, unit density
+XMtailc common vbpc tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* input pair, 100 um2 each
+XMintap fold_tap tap common common sky130_fd_pr__pfet_01v8_lvt w=160 l=0.625 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMinref fold_ref vref common common sky130_fd_pr__pfet_01v8_lvt w=160 l=0.625 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* The pair is wide and short so that it runs in weak inversion with a low V_SG.
+* That leaves the tail its headroom at 1.5 V, ss, -40 C.
+
+* folding sinks, four units (4 uA), 64 um2
+XMsinktap fold_tap vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMsinkref fold_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* folding cascodes, unit density
+XMfoldtap mirror vbnc fold_tap vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMfoldref out vbnc fold_ref vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* load mirror, two units (2 uA), 64 um2
+XMloadtap load_tap mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMloadref load_ref mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* load cascodes, unit density
+XMloadctap mirror vbpc load_tap vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMloadcref out vbpc load_ref vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* output clip, minimum width
+XMclip out out fold_tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The clip holds the high level of out near 1 V, so a falling tap has less swing
+* to slew through before stage2 trips. It returns its current to the diode side of
+* the load, which lowers the push current too. At the stage2 trip point it carries
+* a few nA and moves the offset by less than 0.3 mV.
+
+* output hold, beats the 4 uA push
+XMclamp out ready_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Gated by the inverted ready, so it needs no bias and out starts from the
+* asserted (low) state when ready rises.
+
+* wire estimate
+Cwire_out out vss 10f
+
+* replica tail, one unit (1 uA)
+XMrtail rtail_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMrtailc rcommon vbpc rtail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* replica input, narrow for early trip
+XMrin sense vref rcommon rcommon sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1.25 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* The narrow device needs 0.35 to 0.43 V more V_SG than the pair, so the replica
+* tail runs out of headroom first and ready falls while the main tail is still
+* saturated. The replica current must also fall by a quarter before sense drops,
+* which takes up most of that difference.
+
+* compare sink, 0.75 unit
+XMrsink sense vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* weak pull-down, longest usable bin
+XMkeep sense sense ready vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* A diode to ready rather than to vss. While ready is low it holds sense near or
+* below V_T with a few nA, with the reference off too. Once ready is high it is
+* reverse biased, so sense rises close to vdd and the first inverter draws no
+* static current. W = 0.42 um at this length fails the model check at ss.
+
+* ready rise delay, about 0.3 pF
+XCdelay sense vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* The replica's spare current charges this before ready can rise. On a 1 us
+* power-up the load mirror gates (about 1 pF) lag vdd, and out swings high for
+* about 100 ns at ff 125 C whatever the input. The delay keeps out clamped until
+* they have settled.
+
+* first inverter, low trip point
+XMinv1n ready_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinv1p ready_b sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* It trips near 0.7 V, below the level where XMkeep takes the replica's spare current.
+
+* second inverter, leans low
+XMinv2n ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinv2p ready ready_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Below the transistor thresholds, early in a power-up, ready sits nearer vss.
+.ends kaidet_preamp
