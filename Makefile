@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kaidet.toml
 CORNER ?= tt
 
-.PHONY: all main bench test decks signoff pending validate clean lag
+.PHONY: all main bench test decks signoff pending validate clean lag ratio plots
 
 all: validate
 
@@ -40,3 +40,11 @@ clean:
 # ramp lag law of the threshold benches, outside CI
 lag:
 	tclsh tests/laglaw.tcl $(CORNER)
+
+# divider thresholds from its ratio alone, outside CI
+ratio:
+	tclsh tests/ratio.tcl
+
+# plots for the documents, outside CI
+plots:
+	tclsh doc/plots.tcl

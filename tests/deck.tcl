@@ -26,12 +26,12 @@ proc deck::read {path} {
 }
 
 # Inline the bench's includes, with the stand-in or the real blocks as the top cell
-proc deck::assemble {path corner params {top standin}} {
+proc deck::assemble {path corner params {top standin} {extra {}}} {
     variable root
     set out [list "* [file rootname [file tail $path]] on the $top" [header $corner]]
     if {$top eq "standin"} {
         lappend out [read $root/tests/cases/kaidet_standin.spice]
-    } else {
+    } elseif {$top eq "circuit"} {
         foreach block {divider reference preamp stage2 driver} {
             lappend out [read $root/circuit/kaidet_$block.spice]
         }
@@ -44,7 +44,9 @@ proc deck::assemble {path corner params {top standin}} {
     foreach line $body {
         if {[regexp {^\.include\s+(\S+)} $line -> file]} {
             if {$file eq "../circuit/kaidet.spice"} continue
-            lappend out [read $root/benches/$file]
+            lappend out [read [file join [file dirname $path] $file]]
+        } elseif {$line eq ".endc"} {
+            lappend out {*}$extra $line
         } else {
             lappend out $line
         }
@@ -53,13 +55,13 @@ proc deck::assemble {path corner params {top standin}} {
 }
 
 # Writes and runs the deck, returns its folder and the log
-proc deck::simulate {path corner params top} {
+proc deck::simulate {path corner params top {extra {}}} {
     set name [file rootname [file tail $path]]
     set folder [file join [pwd] build tests $name-$corner-[clock clicks]]
     file mkdir $folder
     set deck $folder/$name.sp
     set channel [open $deck w]
-    puts $channel [assemble $path $corner $params $top]
+    puts $channel [assemble $path $corner $params $top $extra]
     close $channel
     catch {exec ngspice -b $deck 2>@1} log
     set channel [open $folder/$name.log w]

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the specification
+and the plan. The first review found six faults and the plan was changed before the first
+circuit. The second review found four cases by reading. Each was then checked with the
+shortest simulation or reading that would show it. Figures are from the schematic, at the
+corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - A pfet_01v8 input pair at a 0.5 V common mode. Its constant-current V_T is about 1.15 V
+       at ss, -40 C, so the pair's source would sit above vdd at the threshold.
+     - high
+     - The pair is pfet_01v8_lvt with its n-well on the common source, and every PMOS is lvt.
+       At vdd = 1.5 V, ss, -40 C the pair has 0.73 V and the tail 76 mV above saturation.
+     - Rows headroom_tail, headroom_pair and headroom_sink at every corner; threshold and
+       trip delay rows at ss_cold.
+   * - 2
+     - Between the reference starting (about 1 V) and the pair getting headroom, the preamp's
+       output sits at its balance point and mismatch decides whether reset releases.
+     - high
+     - A replica of the tail and one input device drives ``ready``. Low ``ready`` forces
+       ``cmp`` and ``hyst`` to the asserted state and holds ``rst_n`` low through devices that
+       need no bias. ``ready`` stays high at 1.5 V and falls with the tail 52 to 57 mV above
+       saturation.
+     - Rows por_reset_low (1 us and 100 us ramps), function, headroom_ready and
+       headroom_ready_first at every corner.
+   * - 3
+     - The whole-circuit check expected reset low below 1.5 V, which a legal circuit at the
+       limits (1.56 V threshold, 250 ns) misses. At t = 0, rst_n over vdd is 0/0.
+     - high
+     - Reset is expected low only while vdd is between 1.0 V and 1.3 V (1.0 V included, with
+       the hold), and high at the ends of the two holds at vdd. The ratio divides by vdd plus
+       1 uV.
+     - Rows function_typical and function. Deck tests function-clean and function-stuck.
+   * - 4
+     - A foot sized for 45 mV gives up to 64 mV as read on a 10 mV/us ramp, which lags each
+       edge by several mV.
+     - high
+     - The benches correct the lag (below). The foot was first 0.99 % of the string, which left
+       code 0 at 30.5 mV, so it is now 1.19 %. The bench reads 37 to 47 mV at every corner.
+     - Row hysteresis at every code and corner; ``make lag``.
+   * - 5
+     - A bias diode of one fifth of the width puts the mirror devices in triode in moderate
+       inversion.
+     - medium
+     - The diodes run at 10 and 10.7 times the unit's current density, from simulated V_DSsat
+       at ss, -40 C. The margins are in the design notes.
+     - Rows headroom_tail and headroom_sink; the threshold rows.
+   * - 6
+     - The threshold budget took per-device mismatch constants as pair constants and left out
+       the folding sinks and loads.
+     - medium
+     - Budget redone in the plan. The 20-sample runs read a one-sigma threshold spread of about
+       8 mV, and the worst 3-sigma bound is 1.595 to 1.646 V.
+     - Row threshold_untrimmed, 20 samples at each corner.
+   * - 7
+     - The start-up rows pass when the reference never starts, because each settling figure was
+       taken against the run's own final value, and nothing asked for reset to be released.
+     - high
+     - The start-up bench measures against a kicked run of the reference, and the por bench
+       against a kicked copy of the reference beside the macro. A final bias more than 5 %
+       away prints 1000 us. Row por_release asks for rst_n high at the end of each power-on
+       run.
+     - Rows reference_startup, por_bias_settle and por_release. The planted fault
+       startup_pulls_vbn fails reference_startup at every corner. Deck tests por-dead and
+       por-stuck.
+   * - 8
+     - Hysteresis and thresholds read on a 10 mV/us ramp carry the ramp lag (2.8 mV falling and
+       7.8 mV rising at code 4, tt), so a true hysteresis under 30 mV can pass.
+     - high
+     - Every threshold is read at 10 and 2.5 mV/us and printed as twice the slow reading less
+       the fast one. ``make lag`` shows the lag grows about as the rate to the power 0.65, so
+       the printed hysteresis is about 1.8 mV below the true one, on the safe side of 30 mV.
+     - Rows threshold_untrimmed, threshold_trimmed and hysteresis. Deck tests threshold-known,
+       threshold-offset and trim-known.
+   * - 9
+     - The thresholds and the trip delay must hold after extraction, and no planned run puts
+       the extracted reference and preamp into the whole circuit.
+     - high
+     - Not built yet. The layouts, and the whole-circuit threshold, trim and delay benches with
+       the extracted blocks at every corner, stand in the pending list.
+     - signoff/pending (extracted_rows, layout_reference, layout_preamp).
+   * - 10
+     - A power-up in 1 us to midway between the thresholds. If ``ready`` rises before the
+       preamp's output has settled, ``cmp`` releases, the foot returns and the release
+       persists. Without the output clamp and the ready delay the scratch run released at
+       ff, 125 C (rst_n at 1.01 of vdd).
+     - high
+     - ``out`` is clamped low while ``ready`` is low, and a 0.3 pF MIM delays ``ready``.
+     - Row midway_reset_low at every corner.
