@@ -4,9 +4,13 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kaidet.toml
 CORNER ?= tt
 
-.PHONY: all main bench test decks signoff pending validate clean lag ratio plots
+.PHONY: all build main bench test decks signoff pending validate clean lag ratio plots
 
-all: validate
+all: build validate
+
+# generated netlists, compared with the committed ones by the sign-off
+build:
+	tclsh circuit/kaidet_divider.tcl build/circuit/kaidet_divider.spice
 
 validate:
 	$(SIGNOFF) validate $(CONFIG)
@@ -31,7 +35,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: validate
+test: build validate
 	tclsh tests/run.tcl
 
 clean:

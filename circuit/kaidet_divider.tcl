@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes kaidet_divider.spice beside this script: tclsh kaidet_divider.tcl
+# Writes kaidet_divider.spice beside this script, or to the path given: tclsh kaidet_divider.tcl ?path?
 
 # String geometry (um)
 set width 1.0
@@ -107,6 +107,8 @@ lappend lines "Cwire tap vss 10f ; wire estimate"
 lappend lines ".ends kaidet_divider"
 
 set here [file dirname [file normalize [info script]]]
-set out [open [file join $here kaidet_divider.spice] w]
+set path [expr {$argc > 0 ? [lindex $argv 0] : [file join $here kaidet_divider.spice]}]
+file mkdir [file dirname $path]
+set out [open $path w]
 puts $out [join $lines "\n"]
 close $out

@@ -67,9 +67,9 @@ The pfet diode runs at 10 times the unit's current density and the nfet diode at
 The pfet mirror binds, with 76 mV at ss, -40 C against the 30 mV asked for.
 
 The long-channel conditions of Operational amplifiers: internal structures, section 6.3.12
-ask for a current-density ratio above 4. A ratio of 4 in a scratch run at ss, -40 C set the
-nfet mirror's V_DS to 96 mV against the 134 mV knee that the reference's designer first used
-(a 2 % criterion), so the moderate-inversion devices need the ratio near 10.
+ask for a current-density ratio above 4. In a scratch run at ss, -40 C a ratio of 4 set the
+nfet mirror's V_DS to 96 mV, below even the model's knee of about 100 mV there, so the
+moderate-inversion devices need the ratio near 10.
 
 Failures and fixes
 ------------------

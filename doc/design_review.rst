@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the specification
-and the plan. The first review found six faults and the plan was changed before the first
-circuit. The second review found four cases by reading. Each was then checked with the
-shortest simulation or reading that would show it. Figures are from the schematic, at the
+The plan went through two reviews before design work, each given only the specification and
+the plan. The first found six faults, and the plan was changed before the first circuit. The
+second found four cases by reading. Each case was then checked with the shortest simulation or
+reading that would show it. Figures are from the schematic, at the
 corner named.
 
 .. list-table::

@@ -20,7 +20,7 @@ A res_high_po string divides vdd, and one of eight trim taps is compared with an
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) in the run `signoff run signoff/kaidet.toml` of 2026-12-25, on the sky130A models in ngspice 45. The corners are tt at 27 C and 1.8 V, ss at -40 C and 1.8 V with high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. The specification asks for the untrimmed and trimmed thresholds and the trip delay after extraction, which is still open.
+Every figure below comes from the schematic (no layout is drawn yet), in the CI run of 2026-12-25 on a clean clone (`make test`, which runs `signoff run signoff/kaidet.toml`), on the sky130A models in ngspice 45. The corners are tt at 27 C and 1.8 V, ss at -40 C and 1.8 V with high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. The specification asks for the untrimmed and trimmed thresholds and the trip delay after extraction, which is still open.
 
 | Row | Limit | tt | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ The tests run the bench decks on a behavioral stand-in with known answers, then 
 
     make test
 
-`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, and `make plots` draws the two plots above with gnuplot. None of these runs in CI. The last CI run took about 3 minutes on 8 cores.
+`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, and `make plots` draws the two plots above with gnuplot. None of these runs in CI. The last CI run took 140 s on 8 cores, of which the sign-off took about 80 s.
 
 ## Tools
 
