@@ -67,8 +67,9 @@ The pfet diode runs at 10 times the unit's current density and the nfet diode at
 The pfet mirror binds, with 76 mV at ss, -40 C against the 30 mV asked for.
 
 The long-channel conditions of Operational amplifiers: internal structures, section 6.3.12
-ask for a current-density ratio above 4. In a scratch run at ss, -40 C a ratio of 4 set the
-nfet mirror's V_DS to 96 mV, below even the model's knee of about 100 mV there, so the
+ask for a current-density ratio above 4. In a scratch run at ss, -40 C a ratio of 4 set V_DS
+of the nfet mirror to 96 mV and of the pfet mirror to 107 mV. Against the knees in the table
+(71 mV and 107 mV) that leaves 25 mV and nothing, short of the 30 mV asked for, so the
 moderate-inversion devices need the ratio near 10.
 
 Failures and fixes
