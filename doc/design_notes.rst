@@ -126,8 +126,8 @@ Hysteresis at code 0 on the limit
    With a foot of 0.99 % of the string the trim bench read 30.5 to 30.7 mV at code 0, against
    the 30 mV minimum. The divider alone gives 32.4 mV there, and the lag-corrected bench reads
    about 1.8 mV less (see the next note). The foot is now 1.2 units (1.19 % of the string), with
-   a 0.8-unit base piece so that every tap keeps its ratio, and the bench reads 37.6 to 47.2 mV
-   across codes at tt.
+   a 0.8-unit base piece so that every tap keeps its ratio. The CI run reads 36.9 to 46.8 mV
+   across codes and corners.
 
 Ramp lag does not follow the square root of the rate
    The threshold benches read each edge at 10 and 2.5 mV/us and print twice the slow reading
