@@ -3,7 +3,8 @@ Design notes
 
 These notes keep each failure met while building the first circuit, with its cause and its fix.
 Every figure is from the schematic (ngspice 45, sky130A models), at the corner named.
-"Scratch run" means a deck run once outside CI, which is not in the repository.
+"Scratch run" means a deck run once outside CI, which is not in the repository. Figures in
+the failure notes come from scratch runs unless a bench, a make target or the CI run is named.
 
 Low-voltage cascode bias
 ------------------------
