@@ -92,7 +92,7 @@ Random offset of the first preamp
    With a 2 uA tail the input-referred offset was 3.9 mV (one sigma), because the unit-density
    folding sinks run near weak inversion, where their gm was three times the pair's. The tail
    and sinks now carry 4 uA each and the loads 2 uA, which gives 2.2 to 2.35 mV, and the
-   threshold bench reads 8 mV (one sigma) of threshold at tt.
+   threshold bench reads 6.9 to 8.5 mV (one sigma) of threshold in the CI run.
 
 Slow output swing
    The preamp's output slewed rail to rail and the delay to the stage2 trip was 150 to 230 ns.
@@ -159,3 +159,12 @@ No kick inside the macro
    line, so a bench cannot kick the macro's own reference. The por bench runs a second,
    kicked copy of kaidet_reference on a steady 1.8 V supply to get the running bias of its
    corner.
+
+One bench at two corners at once
+   Two ``signoff sim`` runs of the same bench share one build folder, and the first run's
+   results were lost when the second emptied it. Runs of one bench go one corner at a time.
+
+Model-check reports in the work tree
+   ngspice writes its model-check warnings (``bsim4v5.out``) to its working folder, so the test
+   runner left one at the top of the work tree, and it was committed. The runner now starts
+   ngspice in each run's own folder under build/tests.

@@ -4,8 +4,8 @@ Design review
 The plan went through two reviews before design work, each given only the specification and
 the plan. The first found six faults, and the plan was changed before the first circuit. The
 second found four cases by reading. Each case was then checked with the shortest simulation or
-reading that would show it. Figures are from the schematic, at the
-corner named.
+reading that would show it. Figures are from the schematic, at the corner named, in the CI
+run of 2026-12-25 unless a scratch run or ``make lag`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,8 @@ corner named.
      - The threshold budget took per-device mismatch constants as pair constants and left out
        the folding sinks and loads.
      - medium
-     - Budget redone in the plan. The 20-sample runs read a one-sigma threshold spread of about
-       8 mV, and the worst 3-sigma bound is 1.595 to 1.646 V.
+     - Budget redone in the plan. The 20-sample runs read a one-sigma threshold spread of 6.9 to
+       8.5 mV, and the worst 3-sigma bound is 1.595 to 1.646 V.
      - Row threshold_untrimmed, 20 samples at each corner.
    * - 7
      - The start-up rows pass when the reference never starts, because each settling figure was
@@ -76,7 +76,7 @@ corner named.
        por-stuck.
    * - 8
      - Hysteresis and thresholds read on a 10 mV/us ramp carry the ramp lag (2.8 mV falling and
-       7.8 mV rising at code 4, tt), so a true hysteresis under 30 mV can pass.
+       7.8 mV rising at code 4, tt, from ``make lag``), so a true hysteresis under 30 mV can pass.
      - high
      - Every threshold is read at 10 and 2.5 mV/us and printed as twice the slow reading less
        the fast one. ``make lag`` shows the lag grows about as the rate to the power 0.65, so

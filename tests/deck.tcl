@@ -54,16 +54,22 @@ proc deck::assemble {path corner params {top standin} {extra {}}} {
     return [join $out \n]
 }
 
-# Writes and runs the deck, returns its folder and the log
+# Writes and runs the deck in a folder of its own under build/tests, returns the log
 proc deck::simulate {path corner params top {extra {}}} {
+    variable root
     set name [file rootname [file tail $path]]
-    set folder [file join [pwd] build tests $name-$corner-[clock clicks]]
+    set folder [file join $root build tests $name-$corner-[clock clicks]]
     file mkdir $folder
     set deck $folder/$name.sp
     set channel [open $deck w]
     puts $channel [assemble $path $corner $params $top $extra]
     close $channel
+
+    # ngspice leaves model-check reports in its working folder
+    set here [pwd]
+    cd $folder
     catch {exec ngspice -b $deck 2>@1} log
+    cd $here
     set channel [open $folder/$name.log w]
     puts $channel $log
     close $channel
