@@ -64,7 +64,7 @@ The tests run the bench decks on a behavioral stand-in with known answers, then 
 
     make test
 
-`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, and `make plots` draws the two plots above with gnuplot. None of these runs in CI. CI runs took 140 to 160 s on 8 cores in this version, of which the sign-off took about 80 s.
+`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, and `make plots` draws the two plots above with gnuplot. None of these runs in CI. A CI run takes about 2.5 minutes on 8 cores, of which the sign-off takes about 80 s.
 
 ## Tools
 
