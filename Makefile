@@ -3,14 +3,27 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/kaidet.toml
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := kaidet_reference kaidet_preamp
 
-.PHONY: all build main bench test decks signoff pending validate clean lag ratio plots
+.PHONY: all build layout main bench test decks signoff pending validate clean lag ratio plots
 
 all: build validate
 
 # generated netlists, compared with the committed ones by the sign-off
-build:
+build: layout
 	tclsh circuit/kaidet_divider.tcl build/circuit/kaidet_divider.spice
+
+# drawn blocks, each script run in its own folder, where it writes CELL.gds
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
+	test -s build/layout/$*/$*.gds || { tail -n 30 build/layout/$*/magic.log; echo "layout/$*.tcl wrote no $*.gds"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 validate:
 	$(SIGNOFF) validate $(CONFIG)

@@ -11,7 +11,7 @@ rref refsrc vref 10k
 vtapsrc tapsrc 0 0.52
 rtap tapsrc tap 100k
 
-xreference vdd 0 vbp vbpc vbn vbnc kaidet_reference
+xreference vdd 0 vbp vbpc vbn vbnc vbn kaidet_reference
 xpreamp vdd 0 tap vref vbp vbpc vbn vbnc out ready kaidet_preamp
 
 * stage2 input device as the load on out
@@ -39,12 +39,12 @@ XMcopy_cascode cascode_d cascode_g cascode_s cascode_b sky130_fd_pr__pfet_01v8_l
 vpairref_s pairref_s 0 1.0
 vpairref_g pairref_g 0 0.5
 bpairref_d pairref_d 0 v = v(pairref_s) - v(sweep)
-XMcopy_pairref pairref_d pairref_g pairref_s pairref_s sky130_fd_pr__pfet_01v8_lvt w=160 l=0.625 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMcopy_pairref pairref_d pairref_g pairref_s pairref_s sky130_fd_pr__pfet_01v8_lvt w=160 l=0.63 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 vpairtap_s pairtap_s 0 1.0
 vpairtap_g pairtap_g 0 0.52
 bpairtap_d pairtap_d 0 v = v(pairtap_s) - v(sweep)
-XMcopy_pairtap pairtap_d pairtap_g pairtap_s pairtap_s sky130_fd_pr__pfet_01v8_lvt w=160 l=0.625 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMcopy_pairtap pairtap_d pairtap_g pairtap_s pairtap_s sky130_fd_pr__pfet_01v8_lvt w=160 l=0.63 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 .control
 set num_threads=1

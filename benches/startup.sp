@@ -6,7 +6,7 @@ vsup sup 0 pwl(0 0 {ramp} {vdd})
 rsup sup vdd 1
 vramp nramp 0 {ramp}
 
-xref vdd 0 vbp vbpc vbn vbnc kaidet_reference
+xref vdd 0 vbp vbpc vbn vbnc vbn kaidet_reference
 
 * bench-only kick pulling vbp down, used by the calibration run alone
 .param kick=5u

@@ -7,8 +7,8 @@ XMtail tail_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28
 XMtailc common vbpc tail_mid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * input pair, 100 um2 each
-XMintap fold_tap tap common common sky130_fd_pr__pfet_01v8_lvt w=160 l=0.625 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMinref fold_ref vref common common sky130_fd_pr__pfet_01v8_lvt w=160 l=0.625 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMintap fold_tap tap common common sky130_fd_pr__pfet_01v8_lvt w=160 l=0.63 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMinref fold_ref vref common common sky130_fd_pr__pfet_01v8_lvt w=160 l=0.63 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * The pair is wide and short so that it runs in weak inversion with a low V_SG.
 * That leaves the tail its headroom at 1.5 V, ss, -40 C.
 
@@ -37,9 +37,6 @@ XMclip out out fold_tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.12
 XMclamp out ready_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Gated by the inverted ready, so it needs no bias and out starts from the
 * asserted (low) state when ready rises.
-
-* wire estimate
-Cwire_out out vss 10f
 
 * replica tail, one unit (1 uA)
 XMrtail rtail_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

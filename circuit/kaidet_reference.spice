@@ -1,5 +1,5 @@
 * Kaidet bias reference: beta multiplier, start-up and low-voltage cascode bias
-.subckt kaidet_reference vdd vss vbp vbpc vbn vbnc
+.subckt kaidet_reference vdd vss vbp vbpc vbn vbnc vbn_return
 
 * nfet pair, 4:1
 * unit nfet as the diode, so vbn gives 1 uA in every nfet unit at tt 27 C
@@ -15,16 +15,18 @@ XMn5 vbp vbnc ncas vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 
 * degeneration
 * about 54 kOhm in four straight segments of 28 um, length set for 1 uA per unit at tt 27 C
-XR1 ndeg nr1 vss sky130_fd_pr__res_high_po w=0.69 l=28
-XR2 nr1 nr2 vss sky130_fd_pr__res_high_po w=0.69 l=28
-XR3 nr2 nr3 vss sky130_fd_pr__res_high_po w=0.69 l=28
-XR4 nr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=28
+XR1 ndeg nr1 vss sky130_fd_pr__res_high_po_0p69 l=28
+XR2 nr1 nr2 vss sky130_fd_pr__res_high_po_0p69 l=28
+XR3 nr2 nr3 vss sky130_fd_pr__res_high_po_0p69 l=28
+XR4 nr3 vss vss sky130_fd_pr__res_high_po_0p69 l=28
 
 * pfet mirror
 * unit pfet as the diode, so vbp gives 1 uA in every pfet unit at tt 27 C
 XMp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * unit, 1:1 return into the nfet diode
-XMp2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Its drain is a port of its own, joined to vbn by the parent, so that the
+* stability bench can break the loop there.
+XMp2 vbn_return vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nfet cascode bias
 * 9/8 of a unit, so the vbnc diode runs 1.125 units of current
@@ -51,10 +53,4 @@ XMsp nstart vbnc vbpc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12
 * small, pulls nstart down once vbn is up
 XMsn nstart vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire estimate
-Cw_vbn vbn vss 10f
-Cw_vbp vbp vss 10f
-Cw_vbnc vbnc vss 10f
-Cw_vbpc vbpc vss 10f
-Cw_nstart nstart vss 5f
 .ends kaidet_reference

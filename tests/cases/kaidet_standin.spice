@@ -11,12 +11,12 @@ rstate decide state 1k
 cstate state 0 50p
 bout drive 0 v = v(vdd)*(v(state) > 0.5 ? 0 : 1)
 rout drive rst_n 100
-xreference vdd vss vbp vbpc vbn vbnc kaidet_reference
+xreference vdd vss vbp vbpc vbn vbnc vbn kaidet_reference
 rload vdd vss 100k
 .ends kaidet
 
 * The reference holds itself on once running, and a dead one runs only after a kick on vbp.
-.subckt kaidet_reference vdd vss vbp vbpc vbn vbnc
+.subckt kaidet_reference vdd vss vbp vbpc vbn vbnc vbn_return
 rpull vdd vbp 100k
 bbias target 0 v = (v(vdd) > 1.0 && (standin_dead < 0.5 || v(ndeg) > 0.1 || v(vbp) < v(vdd) - 0.3)) ? 0.25 : 0
 rbias target ndeg 1k
