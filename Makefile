@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := kaidet_reference kaidet_preamp
 
-.PHONY: all build layout main bench test decks signoff pending validate clean lag ratio plots
+.PHONY: all build layout main bench test decks signoff pending validate clean lag ratio plots crossings cascode
 
 all: build validate
 
@@ -62,6 +62,29 @@ lag:
 ratio:
 	tclsh tests/ratio.tcl
 
+# square-law fit of the unit mirror devices for the cascode derivation, outside CI
+cascode:
+	tclsh tests/cascode.tcl
+
 # plots for the documents, outside CI
 plots:
 	tclsh doc/plots.tcl
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# The reference's fixed-supply benches run at 1.5 V. Each run's log and table go to build/crossings.
+CROSSINGS := ss_cold_rc_high ss_hot_rc_high ff_cold_rc_low ff_hot_rc_low \
+	ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high
+CROSSING_BENCHES ?= startup stability headroom threshold delay por function
+
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    case $$bench in startup|stability) at="--at vdd=1.5";; *) at="";; esac; \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    $(SIGNOFF) sim crossings/kaidet_crossings.toml $$bench --corner $$corner --samples 0 $$at >$$log 2>&1; \
+	    echo "exit status $$?" >>$$log; \
+	    cp build/signoff/kaidet_crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md 2>/dev/null; \
+	    grep -h "^row \|exit status" $$log; \
+	  done; \
+	done

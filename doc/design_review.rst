@@ -3,7 +3,9 @@ Design review
 
 The plan went through two reviews before design work, each given only the specification and
 the plan. The first found six faults, and the plan was changed before the first circuit. The
-second found four cases by reading. Each case was then checked with the shortest simulation or
+second found four cases by reading. After the first circuit, the plan's model, layout and
+stability sections went to a third review with the landed netlists, which showed three more
+faults (rows 11 to 13). Each case was then checked with the shortest simulation or
 reading that would show it. Figures are from the schematic, at the corner named, in the CI
 run of 2026-12-25 unless a scratch run or ``make lag`` is named.
 
@@ -98,3 +100,34 @@ run of 2026-12-25 unless a scratch run or ``make lag`` is named.
      - high
      - ``out`` is clamped low while ``ready`` is low, and a 0.3 pF MIM delays ``ready``.
      - Row midway_reset_low at every corner.
+   * - 11
+     - The model's delay pole fitted on one small tap step, with v_lin from a slow DC sweep.
+       v_lin then comes out in the microvolt range and the model's delay no longer depends on
+       overdrive, while the preamp integrates. The step delays at tt were 109, 79, 65 and
+       54 ns for 2, 5, 10 and 20 mV against 67 ns on the 1 V/us ramp, so a 5 mV fit missed
+       the 15 % agreement by 18 to 35 %.
+     - high
+     - v_lin and the time constant are fitted together on tap steps of 5 and 20 mV, and the
+       1 V/us fall is never used for fitting. Not built yet.
+     - Row model_agreement at every corner and the recorded step check. Both stand in
+       signoff/pending (model, kaidet:spec:model_agreement).
+   * - 12
+     - The stability row breaks the reference's loop at one node, but vbn was one net inside
+       the cell (the return device's drain and the nfet diode), and the sign-off supplies the
+       cell, schematic or extracted. A bench could neither insert a source there nor use a
+       hand copy that would still count as extracted.
+     - high
+     - kaidet_reference has a seventh port, ``vbn_return`` (the drain of XMp2), joined to
+       ``vbn`` in the top cell and in every bench that places the reference. The stability
+       bench breaks the loop between the two ports.
+     - Row reference_stability at every corner (benches/stability.sp).
+   * - 13
+     - The model's power-on level v_ready was to come from the por bench. On the 1 us ramp the
+       0.3 pF delay holds ``ready`` low until vdd has reached 1.8 V, so the model would rest
+       at vdd/2 and the trip measure would find no crossing. Taking it from another bench also
+       shares results between benches.
+     - medium
+     - The model bench finds v_ready itself on a rise of at most 10 mV/us and fails when
+       v_ready plus three v_w does not lie below the lowest falling threshold of its corner.
+       Not built yet.
+     - Row model_agreement. Stands in signoff/pending (model).
