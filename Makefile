@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := kaidet_reference kaidet_preamp
 
-.PHONY: all build layout main bench test decks signoff pending validate clean lag ratio plots crossings cascode
+.PHONY: all build layout main bench test decks signoff pending validate clean lag ratio plots crossings cascode layout-plots
 
 all: build validate
 
@@ -61,6 +61,10 @@ lag:
 # divider thresholds from its ratio alone, outside CI
 ratio:
 	tclsh tests/ratio.tcl
+
+# pictures of the drawn blocks, outside CI
+layout-plots: layout
+	klayout -zz -r doc/layouts.py
 
 # square-law fit of the unit mirror devices for the cascode derivation, outside CI
 cascode:

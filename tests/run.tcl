@@ -24,13 +24,19 @@ if {![regexp {(\d+) passed, (\d+) failed} $decks_line -> passed failed]} {
     set failed 1
 }
 
+# every configuration in signoff/, the drawn blocks first
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
-lassign [stream "$signoff run signoff/kaidet.toml"] signoff_failed verdict
-if {!$signoff_failed && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]} {
-    incr passed
-} else {
-    puts "sign-off did not pass: $verdict"
-    incr failed
+set configurations [lsort [glob -nocomplain signoff/kaidet_*.toml]]
+set configurations [lsearch -all -inline -not -glob $configurations *.limits.toml]
+lappend configurations signoff/kaidet.toml
+foreach configuration $configurations {
+    lassign [stream "$signoff run $configuration"] signoff_failed verdict
+    if {!$signoff_failed && [regexp {^SIGNOFF (PASS|OPEN)} $verdict]} {
+        incr passed
+    } else {
+        puts "sign-off of $configuration did not pass: $verdict"
+        incr failed
+    }
 }
 
 puts "\nOpen items (signoff/pending):"

@@ -18,6 +18,39 @@ A res_high_po string divides vdd, and one of eight trim taps is compared with an
                   └──────────────── hyst ─────────────┘
 ```
 
+## Low-voltage cascode mirrors
+
+Every current source of the preamp is a low-voltage cascode mirror (Operational amplifiers: internal structures, section 6.3.12). The mirror devices carry I_O1 with their gates at V_GS, and the cascode gates sit at V, set by a diode carrying I_O2. For identical square-law devices the mirror device stays saturated when V - V_GS > V_GS - V_T, which gives I_O2 > 4 I_O1, and the cascode on the input side stays saturated when 2 V_GS - V > V_GS - V_T, which gives sqrt(2 I_O2/K) - sqrt(2 I_O1/K) < V_T. The input node then sits at one V_GS instead of two. We make the ratio with width rather than current: the bias diode is a narrow device of the mirror's length at about one unit of current, so I_O2/K is a current density, and the bias costs no extra current.
+
+We fitted K and V_T to the kit's unit devices at their unit current of 1 uA, from the transconductance there (K = gm²/2I and V_T = V_GS - 2I/gm). The table is printed by `make cascode` (ngspice on the sky130A models, run of 2026-12-25), which also compares the V_GS step of a diode at 4 and 10 times the density with the square law.
+
+| Unit device | Corner | V_GS | K | V_T | sqrt(2I/K) | V_GS step at 4x, sim / law | at 10x, sim / law |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8 W=4 L=4 | tt, 27 C | 0.621 V | 151 uA/V² | 0.506 V | 115 mV | 100 / 115 mV | 209 / 249 mV |
+| nfet_01v8 W=4 L=4 | ss, -40 C | 0.678 V | 205 uA/V² | 0.579 V | 99 mV | 86 / 99 mV | 178 / 214 mV |
+| pfet_01v8 W=8 L=4 | tt, 27 C | 1.137 V | 87 uA/V² | 0.985 V | 152 mV | 135 / 152 mV | 280 / 329 mV |
+| pfet_01v8 W=8 L=4 | ss, -40 C | 1.247 V | 123 uA/V² | 1.120 V | 128 mV | 116 / 128 mV | 244 / 276 mV |
+| pfet_01v8_lvt W=8 L=4 | tt, 27 C | 0.598 V | 61 uA/V² | 0.416 V | 182 mV | 161 / 182 mV | 321 / 393 mV |
+| pfet_01v8_lvt W=8 L=4 | ss, -40 C | 0.785 V | 93 uA/V² | 0.638 V | 147 mV | 130 / 147 mV | 261 / 317 mV |
+
+A pfet_01v8 diode needs 1.25 V at ss and -40 C, which leaves the reference and the tail no room at a 1.5 V supply, so every PMOS mirror is pfet_01v8_lvt.
+
+The first condition is the one that binds. At the preamp's currents the devices are in moderate inversion, where V_GS grows more slowly than the square root of the current, so a density ratio of 4 moves V_GS by 13 % less than the square law says, and the cascode's body effect takes a further part. In a scratch run at ss and -40 C a ratio of 4 left the nfet mirror device at 96 mV against a knee of 71 mV, and the pfet at 107 mV against 107 mV. We define the knee V_DSsat as the V_DS at which a device carries 90 % of the current of its saturation line, and we want 30 mV above it. The diodes therefore run at 10.7 (nfet) and 10 (pfet) times the unit's density. The second condition is then far from binding: at 10 times the density the V_GS step is 178 mV (nfet) and 261 mV (pfet_01v8_lvt) at ss and -40 C, against V_T of 579 and 638 mV.
+
+As the supply falls, the input pair's source stays at vref plus the pair's V_SG, 1.01 V at ss and -40 C, so the tail mirror and its cascode share what is left of vdd. The mirror device's V_DS is set by the first condition and hardly moves, and the cascode takes the loss. The headroom bench at ss_cold (schematic, `signoff sim signoff/kaidet.toml headroom --corner ss_cold`, run of 2026-12-25) reads:
+
+| Supply | Device | V_DS | V_DSsat | Margin |
+|---|---|---|---|---|
+| 1.50 V | PMOS tail mirror | 183 mV | 107 mV | 76 mV |
+| 1.50 V | PMOS tail cascode | 304 mV | 105 mV | 199 mV |
+| 1.50 V | NMOS folding sink | 188 mV | 71 mV | 117 mV |
+| 1.35 V, where `ready` falls | PMOS tail mirror | 177 mV | 107 mV | 70 mV |
+| 1.35 V, where `ready` falls | PMOS tail cascode | 158 mV | 106 mV | 52 mV |
+
+So the first condition binds at the tail mirror at every supply, with the design's smallest margin, and the tail cascode binds as the supply falls. The replica drops `ready` while the cascode is still 52 mV above its knee. The second condition concerns only the diode side, which sits at one V_GS whatever the supply.
+
+Compared with the long-channel original, three things changed. The ratio is near 10 instead of just over 4, because of moderate inversion and body effect. It is a ratio of current densities set by width at one unit of current, not of currents in equal devices. And it was chosen from simulated knees at the worst corner rather than from the square law.
+
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), in the CI run of 2026-12-25 on a clean clone (`make test`, which runs `signoff run signoff/kaidet.toml`), on the sky130A models in ngspice 45. The corners are tt at 27 C and 1.8 V, ss at -40 C and 1.8 V with high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. The specification asks for the untrimmed and trimmed thresholds and the trip delay after extraction, which is still open.
