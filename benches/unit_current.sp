@@ -19,12 +19,14 @@ xlvbnc 0 vbnc 0 0 sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=6
 
 .control
 set num_threads=1
-save i(vunit) v(xref.ndeg) v(vbp) v(vbn)
+save i(vunit) v(xref.ndeg)
 tran 20n 50u 0 50n
 meas tran unit_avg avg i(vunit) from=40u to=50u
 meas tran ndeg_avg avg v(xref.ndeg) from=40u to=50u
 let unit_ua = unit_avg*1e6
-echo "ndeg at the end $&ndeg_avg V"
+echo "voltage across the resistor string $&ndeg_avg V"
+* A reference that stayed off leaks in the pA range, so below 50 nA the
+* figure becomes -1, which fails the row.
 if unit_ua lt 0.05
   echo "reference did not start: unit current $&unit_ua uA"
   let unit_ua = -1

@@ -67,9 +67,11 @@ XCdelay sense vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * they have settled.
 
 * first inverter, low trip point
-XMinv1n ready_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMinv1p ready_b sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* It trips near 0.7 V, below the level where XMkeep takes the replica's spare current.
+XMinv1n ready_b sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMinv1p ready_b sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* It must trip below the level at which XMkeep holds sense while ready is low,
+* 0.78 V at ff -40 C, or ready never rises after a dip at 1.95 V. The wide nfet
+* and long pfet put the trip at 0.56 to 0.69 V over the corners.
 
 * second inverter, leans low
 XMinv2n ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,8 +1,10 @@
 Design notes
 ============
 
-These notes keep each failure met while building the first circuit, with its cause and its fix.
-Every figure is from the schematic (ngspice 45, sky130A models), at the corner named.
+These notes keep each failure met while building the circuit and its layout, with its cause and
+its fix. All simulations are ngspice 45 on the sky130A models. Each figure says whether it comes
+from the schematic or from the extracted reference and preamp (Magic's extraction of the drawn
+blocks, device sizes and wiring capacitance, as the sign-off supplies it), at the corner named.
 "Scratch run" means a deck run once outside CI, which is not in the repository. Figures in
 the failure notes come from scratch runs unless a bench, a make target or the CI run is named.
 
@@ -73,6 +75,303 @@ of the nfet mirror to 96 mV and of the pfet mirror to 107 mV. Against the knees 
 (71 mV and 107 mV) that leaves 25 mV and nothing, short of the 30 mV asked for, so the
 moderate-inversion devices need the ratio near 10.
 
+Reference loop stability
+------------------------
+
+The beta multiplier is a positive-feedback loop, and it is stable while the return ratio stays
+below 1 at every frequency. The stability bench powers the reference up from 0 V with its loads,
+seeds the operating point from the end of that transient, checks that the operating point carries
+the same current (1 %), and breaks the loop for AC between ``vbn_return`` and ``vbn`` with a 0 V
+source and a 0 A current source (Middlebrook's double injection). Neither source moves the
+operating point. In ``signoff sim`` runs on the schematic the highest return ratio is 0.50 at
+every corner, also at a 1.5 V supply at ss_cold and ff_hot, and the peak sits at the lowest
+frequency. The extracted reference reads the same to four digits (0.497 to 0.504 at tt,
+ss_cold and ff_hot, runs of 2026-12-25), because the peak is the loop's DC gain and extraction
+adds only capacitance. At tt the ratio falls to 0.28 at 1 MHz and 0.0075 at 10 MHz.
+
+To show that the bench reads the loop at all, a scratch copy of the reference was run through
+it at tt with the diode XMn1 made wider, which brings the pair ratio toward 1. At W = 10 um
+(1.6:1) the figure rose to 0.72. From W = 11 um (1.45:1) the transient no longer settles, the
+operating point lands 4 % away from it with a return ratio of 1.3 to 1.6 near 500 kHz, and the
+bench prints 1000. A larger degeneration resistor lowers the figure instead (0.46 at twice the
+resistance), because in weak inversion the loop gain goes roughly as 1/(1 + ln K) for a pair
+ratio K and does not depend on R.
+
+Layout
+------
+
+The reference and the preamp are drawn, each by a Magic script in ``layout/`` that places the
+kit's device generators and draws the wires. ``make layout`` runs both in batch and writes the
+GDS to ``build/layout``. The divider, stage2 and driver are not drawn, so every whole-circuit
+bench simulates the extracted reference and preamp with the other three blocks from their
+schematics.
+
+The reference (56.6 x 44.6 um) has three device rows over three routing channels, one met3 track
+a net. The 4:1 nfet pair is one row, D B B A B B D, with the diode XMn1 in the middle. The
+degeneration resistor is six res_high_po_0p69 strips of 28 um side by side, a dummy at each end.
+The pfet row holds XMp1 and XMp2 side by side between two dummies, then the cascode and start-up
+devices. XMp1 and XMp2 are not interdigitated, as the plan asks (see the failure notes). A p-tap
+ring surrounds the block, and a p-tap band runs above the middle nfet row, which is more than
+15 um from the ring (latch-up rule LU.2).
+
+The preamp (67.6 x 73.1 um) has the input pair in its own n-well on ``common``, two
+rows of six 40 um units (four 10 um fingers each), D A B B A D over D B A A B D, so that both
+devices share one centroid. The load and tail mirrors are two pfet rows of twelve units in the
+vdd well, mirror over cascode, and the folding sinks and their cascodes two nfet rows of six.
+The load mirrors and the sinks are placed A B B A between dummies, and the tail's four units
+and the replica tail follow in the pfet rows before a last dummy. The 0.3 pF MIM, the replica input in its own well and the ready
+inverters sit on the right. ``out`` and the mirror node climb on the left side, away from the
+tap and vref tracks, because capacitance from ``out`` to ``tap`` is positive feedback. Every net
+that a bench probes is labelled (``tail_mid``, ``common``, ``fold_tap``, ``fold_ref`` in the
+preamp, ``ndeg`` in the reference).
+
+Both blocks pass the kit's KLayout deck and Magic's DRC with no error and match their
+schematics in LVS (``signoff run`` on ``signoff/kaidet_reference.toml`` and
+``signoff/kaidet_preamp.toml``, 2026-12-25). Magic extracts 170 fF of wiring capacitance in the
+reference and 556 fF in the preamp. Each block has a row of its own, judged extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss, -40 C
+     - ff, 125 C
+     - ff, -40 C, high R and C
+   * - Unit current of the reference, extracted (schematic equal)
+     - 0.5 to 2 uA
+     - 1.029 uA
+     - 0.742 uA
+     - 1.536 uA
+     -
+   * - Preamp gain, out from 0.55 to 0.75 V, extracted
+     - at least 200
+     - 1269
+     - 1451
+     - 554
+     - 
+   * - Preamp gain, schematic
+     - at least 200
+     - 1618
+     - 2026
+     - 512
+     -
+   * - ``ready`` over vdd after a 1 us power-up, extracted
+     - at least 0.9
+     -
+     -
+     -
+     - 1.00
+
+The gain row was read at the three corners of the block's limits, and the ready row at the
+crossing added for it (``signoff sim`` runs of 2026-12-25; the gain at the fourth corner was not
+read).
+
+Schematic against extracted
+---------------------------
+
+The table puts the whole circuit's figures on the schematic beside those with the extracted
+reference and preamp. Each figure comes from one ``signoff sim signoff/kaidet.toml BENCH
+--corner C`` run of 2026-12-25 (with ``--schematic`` for the schematic column), after the ready
+inverter was resized. Thresholds are the mean less and plus three sigma of 20 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Extracted
+   * - Falling threshold, code 100, mean ± 3 sigma
+     - tt
+     - 1.5975 to 1.6428 V
+     - 1.6005 to 1.6415 V
+   * -
+     - ss, -40 C
+     - 1.5949 to 1.6460 V
+     - 1.5982 to 1.6441 V
+   * -
+     - ff, 125 C
+     - 1.5970 to 1.6382 V
+     - 1.5998 to 1.6376 V
+   * - Falling threshold, trimmed (code 100 at each corner)
+     - tt
+     - 1.6204 V
+     - 1.6205 V
+   * -
+     - ss, -40 C
+     - 1.6204 V
+     - 1.6208 V
+   * -
+     - ff, 125 C
+     - 1.6179 V
+     - 1.6180 V
+   * - Hysteresis over the eight codes
+     - tt
+     - 37.2 to 46.9 mV
+     - 37.2 to 46.7 mV
+   * -
+     - ss, -40 C
+     - 36.8 to 46.5 mV
+     - 36.8 to 46.4 mV
+   * -
+     - ff, 125 C
+     - 37.3 to 46.8 mV
+     - 37.1 to 46.0 mV
+   * - Trip delay at 1 V/us
+     - tt
+     - 60.1 ns
+     - 74.2 ns
+   * -
+     - ss, -40 C
+     - 65.4 ns
+     - 79.0 ns
+   * -
+     - ff, 125 C
+     - 58.6 ns
+     - 70.8 ns
+   * - Tap lead at the crossing, in vdd
+     - tt
+     - -0.1 mV
+     - -1.6 mV
+   * -
+     - ss, -40 C
+     - 0.9 mV
+     - -0.7 mV
+   * -
+     - ff, 125 C
+     - -1.6 mV
+     - -3.0 mV
+   * - Supply current at vdd
+     - tt
+     - 20.04 uA
+     - 19.95 uA
+   * -
+     - ss, -40 C
+     - 15.57 uA
+     - 15.44 uA
+   * -
+     - ff, 125 C
+     - 32.84 uA
+     - 32.81 uA
+
+The drawn preamp adds 12 to 14 ns of trip delay, from the wiring on ``out`` and the folding
+nodes, and leaves the thresholds within 3 mV. Its tap load moves the tap lead by 1.4 to 1.6 mV
+of vdd, which is small beside the hysteresis and the trip-delay budget, so the divider's
+speed-up capacitor keeps its size. The tap lead is worked out from the delay bench's printed
+tap_static, vdd_static, tap_cross and thresholds, because the run log that holds the bench's own
+line is kept for the last run only. The schematic figures differ from those in the README's
+earlier tables because the wire-load estimates were removed from the two blocks when they
+were drawn.
+
+Crossings
+---------
+
+``make crossings`` runs the whole circuit's shortest benches once at each crossing of the
+specification's ranges: ss and ff transistors at -40 C and 125 C, each with high and low
+resistors and capacitors, ss at 1.8 V and ff at 1.95 V. The start-up and stability benches hold
+the supply at 1.5 V. The configuration is ``crossings/kaidet_crossings.toml``, outside
+``signoff/``, so CI does not run it. The threshold is read without mismatch there, so it is the
+nominal falling threshold at code 100 and no row judges it.
+
+The first run, on the schematic before the layouts, met every row but one. At ff, -40 C with
+high resistors and capacitors the function bench read a level error of 1: ``ready`` never rose
+after the dip, and reset was held for good (see "Ready held low at ff, -40 C" below). After the
+fix the whole set was run again with the extracted reference and preamp (run of 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reference start-up at 1.5 V
+     - Return ratio at 1.5 V
+     - Tail / sink / pair margin at 1.5 V
+     - ready falls, tail margin
+     - Falling threshold
+     - Trip delay
+     - Bias settling, 1 us ramp
+     - Function level error
+   * - ss, -40 C, R and C high
+     - 1.20 us
+     - 0.501
+     - 76 / 117 / 730 mV
+     - 45 mV
+     - 1.6207 V
+     - 79.0 ns
+     - 1.43 us
+     - 0.0052
+   * - ss, 125 C, R and C high
+     - 1.40 us
+     - 0.492
+     - 158 / 186 / 290 mV
+     - 40 mV
+     - 1.6208 V
+     - 87.6 ns
+     - 0.95 us
+     - 0.0062
+   * - ss, -40 C, R and C low
+     - 1.01 us
+     - 0.518
+     - 95 / 139 / 717 mV
+     - 45 mV
+     - 1.6204 V
+     - 68.5 ns
+     - 0.88 us
+     - 0.0043
+   * - ss, 125 C, R and C low
+     - 1.20 us
+     - 0.513
+     - 192 / 228 / 256 mV
+     - 29 mV
+     - 1.6205 V
+     - 80.4 ns
+     - 0.72 us
+     - 0.0061
+   * - ff, -40 C, R and C high
+     - 1.35 us
+     - 0.497
+     - 69 / 87 / 582 mV
+     - 45 mV
+     - 1.6209 V
+     - 74.0 ns
+     - 1.40 us
+     - 0.00001
+   * - ff, 125 C, R and C high
+     - 1.46 us
+     - 0.486
+     - 145 / 145 / 155 mV
+     - 42 mV
+     - 1.6186 V
+     - 75.3 ns
+     - 0.91 us
+     - 0.0066
+   * - ff, -40 C, R and C low
+     - 1.16 us
+     - 0.513
+     - 87 / 104 / 575 mV
+     - 46 mV
+     - 1.6204 V
+     - 63.8 ns
+     - 0.81 us
+     - 0.0002
+   * - ff, 125 C, R and C low
+     - 1.20 us
+     - 0.506
+     - 177 / 177 / 132 mV
+     - 45 mV
+     - 1.6180 V
+     - 70.8 ns
+     - 0.67 us
+     - 0.0065
+
+Every row is met at every crossing. The reset level while vdd rises through 1.0 V to the rising
+threshold stays below 0.002 of vdd. The smallest margins are the input pair's 132 mV at ff,
+125 C, where the lvt pair's threshold is lowest, and the 29 mV by which ``ready`` falls ahead
+of the tail at ss, 125 C with low resistors. The ff, -40 C crossing with high resistors, where
+the fault was found, is kept as a fourth corner in ``signoff/kaidet_preamp.toml`` with the row
+preamp_ready, so CI runs it.
+
 Failures and fixes
 ------------------
 
@@ -86,7 +385,8 @@ Cascode diode set the pfet mirrors too high
    put the pfet knee about 75 mV above the model's. The tail mirror then sat 134 to 246 mV
    above its knee, and at tt and ff 125 C the tail cascode left saturation before ``ready``
    fell. We now use the one definition above, and a 1/10 diode. ``ready`` falls with the tail
-   52 to 57 mV above saturation at every corner (row headroom_ready_first).
+   45 to 48 mV above saturation at tt, ss_cold and ff_hot (row headroom_ready_first, extracted
+   preamp, runs of 2026-12-25).
 
 Random offset of the first preamp
    With a 2 uA tail the input-referred offset was 3.9 mV (one sigma), because the unit-density
@@ -141,6 +441,29 @@ Ramp lag does not follow the square root of the rate
    hysteresis is about 1.8 mV below the true one. That errs on the safe side of the 30 mV
    minimum, and we keep the two-rate correction.
 
+Ready held low at ff, -40 C
+   In the first crossings run, at ff, -40 C, 1.95 V with high resistors and capacitors,
+   ``ready`` stayed low after the dip, and also after a plain 1 us power-up. While ``ready``
+   is low, XMkeep holds ``sense`` one threshold above it, 0.776 V there, where high resistors
+   give the least reference current. The first inverter tripped at 0.824 V, cold, fast and at
+   1.95 V, so it never switched. At low resistors ``sense`` crossed the trip while vdd was still
+   rising, which is why the other corners passed. The first inverter is now a 2/0.5 nfet with a
+   0.42/4 lvt pfet, which trips at 0.56 to 0.69 V over the corners. The scratch copy with the
+   old sizes misses the new row preamp_ready at that crossing (0.0001 of vdd), and the new sizes
+   meet it (1.00).
+
+Reference mirror split into halves
+   The plan interdigitates XMp1 and XMp2. Drawn as two 4 um halves each, they set a unit
+   current about 14 % lower in the macro's 8 um units at ss, -40 C (0.638 against 0.742 uA).
+   Two 4 um fingers of pfet_01v8_lvt L=4 carry 11 % more than one 8 um finger at the same bias
+   there (scratch run), so halves no longer match the 8 um units they feed. Both stay single
+   8 um devices, side by side with their sources facing, between two dummies.
+
+Drawn device names and lengths
+   Magic extracts the 0.69 um res_high_po generator as ``sky130_fd_pr__res_high_po_0p69``, and
+   the pfet generator turns a 0.625 um length into 0.63 um. The reference's schematic now uses
+   the 0p69 device and the input pair 0.63 um, so that LVS compares like with like.
+
 Bench mechanics
 ---------------
 
@@ -168,3 +491,11 @@ Model-check reports in the work tree
    ngspice writes its model-check warnings (``bsim4v5.out``) to its working folder, so the test
    runner left one at the top of the work tree, and it was committed. The runner now starts
    ngspice in each run's own folder under build/tests.
+
+Vectors of an operating point lost in an AC plot
+   The stability bench first kept the resistor voltage of its operating point as a vector,
+   which is gone once ``setplot`` moves to the AC plot. It is kept in a shell variable now.
+
+Save list cleared by reset
+   ``reset`` clears the ``save`` list, so the AC runs of the stability bench saved every node,
+   load bodies included. The bench calls ``save`` again after ``reset``.

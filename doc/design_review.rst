@@ -7,7 +7,7 @@ second found four cases by reading. After the first circuit, the plan's model, l
 stability sections went to a third review with the landed netlists, which showed three more
 faults (rows 11 to 13). Each case was then checked with the shortest simulation or
 reading that would show it. Figures are from the schematic, at the corner named, in the CI
-run of 2026-12-25 unless a scratch run or ``make lag`` is named.
+run of 2026-12-25 before the blocks were drawn, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +32,8 @@ run of 2026-12-25 unless a scratch run or ``make lag`` is named.
      - high
      - A replica of the tail and one input device drives ``ready``. Low ``ready`` forces
        ``cmp`` and ``hyst`` to the asserted state and holds ``rst_n`` low through devices that
-       need no bias. ``ready`` stays high at 1.5 V and falls with the tail 52 to 57 mV above
-       saturation.
+       need no bias. ``ready`` stays high at 1.5 V and falls with the tail 45 to 48 mV above
+       saturation (extracted preamp, signoff sim runs of 2026-12-25).
      - Rows por_reset_low (1 us and 100 us ramps), function, headroom_ready and
        headroom_ready_first at every corner.
    * - 3
@@ -89,9 +89,12 @@ run of 2026-12-25 unless a scratch run or ``make lag`` is named.
      - The thresholds and the trip delay must hold after extraction, and no planned run puts
        the extracted reference and preamp into the whole circuit.
      - high
-     - Not built yet. The layouts, and the whole-circuit threshold, trim and delay benches with
-       the extracted blocks at every corner, stand in the pending list.
-     - signoff/pending (extracted_rows, layout_reference, layout_preamp).
+     - The reference and the preamp are drawn, and every whole-circuit bench simulates their
+       extracted netlists. Extracted, the trip delay is 71 to 79 ns and the 3-sigma falling
+       threshold 1.598 to 1.644 V (signoff sim runs of 2026-12-25, in the design notes).
+     - Rows threshold_untrimmed, threshold_trimmed and trip_delay at every corner, extracted;
+       drc, lvs and the blocks' own rows in signoff/kaidet_reference.toml and
+       signoff/kaidet_preamp.toml.
    * - 10
      - A power-up in 1 us to midway between the thresholds. If ``ready`` rises before the
        preamp's output has settled, ``cmp`` releases, the foot returns and the release
@@ -120,7 +123,8 @@ run of 2026-12-25 unless a scratch run or ``make lag`` is named.
      - kaidet_reference has a seventh port, ``vbn_return`` (the drain of XMp2), joined to
        ``vbn`` in the top cell and in every bench that places the reference. The stability
        bench breaks the loop between the two ports.
-     - Row reference_stability at every corner (benches/stability.sp).
+     - Row reference_stability at every corner, on the schematic and extracted
+       (benches/stability.sp), 0.497 to 0.504 at tt, ss_cold and ff_hot.
    * - 13
      - The model's power-on level v_ready was to come from the por bench. On the 1 us ramp the
        0.3 pF delay holds ``ready`` low until vdd has reached 1.8 V, so the model would rest

@@ -2,9 +2,36 @@
 
 cellname create kaidet_reference
 load kaidet_reference
-snap internal
 
-# Painting helpers (um)
+# Block outline (um)
+set width 56.6
+set height 44.6
+
+# Device rows
+set row_nfet_pair 8.4
+set row_nfet 21.2
+set row_pfet 37.2
+
+# Tracks of the three routing channels, met3, one net each
+array set track {
+    c0_vss 2.0 c0_vbn 2.9 c0_ncas 3.8 c0_ndeg 4.7
+    c1_vss 12.1 c1_vbn 13.0 c1_ncas 13.9 c1_vbp 14.8 c1_vbnc 15.7 c1_vbpc 16.6 c1_nstart 17.5
+    c2_vdd 24.9 c2_vbp 25.8 c2_vbn_return 26.7 c2_vbnc 27.6 c2_vbpc 28.5 c2_nstart 29.4
+}
+
+# Device kinds: generator, parameters, source and drain x, bottom gate contact y,
+# half width and half height. Generated cells are centred on their origin.
+array set kind {
+    n_unit {sky130_fd_pr__nfet_01v8 {w 4 l 4} 2.145 -2.275 2.415 2.46}
+    n_diode {sky130_fd_pr__nfet_01v8 {w 0.42 l 4} 2.145 -0.485 2.415 0.67}
+    n_start {sky130_fd_pr__nfet_01v8 {w 0.42 l 2} 1.145 -0.485 1.415 0.67}
+    p_unit {sky130_fd_pr__pfet_01v8_lvt {w 8 l 4} 2.145 -4.32 2.47 4.505}
+    p_vbnc {sky130_fd_pr__pfet_01v8_lvt {w 9 l 4} 2.145 -4.82 2.47 5.005}
+    p_diode {sky130_fd_pr__pfet_01v8_lvt {w 0.8 l 4} 2.145 -0.72 2.47 0.905}
+    p_start {sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 2} 1.145 -0.53 1.47 0.715}
+}
+
+# Painting helpers
 proc grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
@@ -22,66 +49,80 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# met2 from a via1 on a device terminal down or up to a via2 on a track
-proc stub {x y_terminal y_track} {
-    via1 $x $y_terminal
-    rect metal2 [expr {$x - 0.16}] [expr {min($y_terminal, $y_track) - 0.2}] \
-        [expr {$x + 0.16}] [expr {max($y_terminal, $y_track) + 0.2}]
-    via2 $x $y_track
+# Every via2 on a track widens that track's span
+proc reach {name x} {
+    global span
+    if {[info exists span($name)]} {
+        lassign $span($name) low high
+        set span($name) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set span($name) [list $x $x]
+    }
 }
 
-proc place {instance device x y half params} {
-    box [grid [expr {$x - [lindex $half 0]}]]um [grid [expr {$y - [lindex $half 1]}]]um \
-        [grid [expr {$x - [lindex $half 0]}]]um [grid [expr {$y - [lindex $half 1]}]]um
-    magic::gencell sky130::$device $instance {*}$params
+proc land {name x} {
+    global track
+    via2 $x $track($name)
+    reach $name $x
 }
 
-# Block outline
-set width 62.0
-set height 44.6
-
-# Tracks of the three routing channels, met3
-array set track {
-    c0_vss 2.0 c0_vbn 2.9 c0_ncas 3.8 c0_ndeg 4.7
-    c1_vss 12.1 c1_vbn 13.0 c1_ncas 13.9 c1_vbp 14.8 c1_vbnc 15.7 c1_vbpc 16.6 c1_nstart 17.5
-    c2_vdd 24.9 c2_vbp 25.8 c2_vbn_return 26.7 c2_vbnc 27.6 c2_vbpc 28.5 c2_nstart 29.4
+# met2 from a via1 on a terminal to a via2 on a track
+proc stub {x y name} {
+    global track
+    set y_track $track($name)
+    via1 $x $y
+    rect metal2 [expr {$x - 0.16}] [expr {min($y, $y_track) - 0.2}] \
+        [expr {$x + 0.16}] [expr {max($y, $y_track) + 0.2}]
+    land $name $x
 }
 
-# Device rows
-set row_nfet_pair 8.4
-set row_nfet 21.2
-set row_pfet 37.2
-
-# Generated cells are centred on their origin. Half sizes, terminal offsets
-# (source and drain x, bottom gate contact y) and parameters per device kind.
-array set kind {
-    n_unit {sky130_fd_pr__nfet_01v8 {w 4 l 4} 2.145 -2.275}
-    n_diode {sky130_fd_pr__nfet_01v8 {w 0.42 l 4} 2.145 -0.485}
-    n_start {sky130_fd_pr__nfet_01v8 {w 0.42 l 2} 1.145 -0.485}
-    p_half {sky130_fd_pr__pfet_01v8_lvt {w 4 l 4} 2.145 -2.32}
-    p_vbnc {sky130_fd_pr__pfet_01v8_lvt {w 9 l 4} 2.145 -4.82}
-    p_diode {sky130_fd_pr__pfet_01v8_lvt {w 0.8 l 4} 2.145 -0.72}
-    p_start {sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 2} 1.145 -0.53}
-}
-array set cell_half {
-    n_unit {2.415 2.46}
-    n_diode {2.415 0.67}
-    n_start {1.415 0.67}
-    p_half {2.47 2.505}
-    p_vbnc {2.47 5.005}
-    p_diode {2.47 0.905}
-    p_start {1.47 0.715}
-    resistor {3.56 16.28}
+# met2 joining a net's tracks in two channels, right of the rows
+proc spine {x name1 name2} {
+    global track
+    land $name1 $x
+    land $name2 $x
+    rect metal2 [expr {$x - 0.16}] [expr {$track($name1) - 0.2}] \
+        [expr {$x + 0.16}] [expr {$track($name2) + 0.2}]
 }
 
-# One device: place it and take each terminal to the track of its net
+# vss track to the ring's met1 at the right edge
+proc drop {name} {
+    global track width
+    set x [expr {$width - 0.5}]
+    set y $track($name)
+    land $name [expr {$x - 0.6}]
+    rect metal2 [expr {$x - 0.8}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
+    via1 $x $y
+}
+
+proc place {instance model x y half_width half_height params} {
+    set x1 [grid [expr {$x - $half_width}]]
+    set y1 [grid [expr {$y - $half_height}]]
+    box ${x1}um ${y1}um ${x1}um ${y1}um
+    magic::gencell sky130::$model $instance {*}$params
+}
+
+# One device, each terminal taken down to its net's track in the channel below
 proc device {instance type x y channel left gate right} {
-    global kind track cell_half
-    lassign $kind($type) model params offset gate_y
-    place $instance $model $x $y $cell_half($type) [concat $params {nf 1 guard 0}]
-    stub [expr {$x - $offset}] $y $track(${channel}_$left)
-    stub $x [expr {$y + $gate_y}] $track(${channel}_$gate)
-    stub [expr {$x + $offset}] $y $track(${channel}_$right)
+    global kind
+    lassign $kind($type) model params offset gate_y half_width half_height
+    place $instance $model $x $y $half_width $half_height [concat $params {nf 1 guard 0}]
+    stub [expr {$x - $offset}] $y ${channel}_$left
+    stub $x [expr {$y + $gate_y}] ${channel}_$gate
+    stub [expr {$x + $offset}] $y ${channel}_$right
+}
+
+proc ptap_band {x1 y1 x2 y2 vertical} {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    if {$vertical} {
+        rect psubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x1 + 0.35}] [expr {$y2 - 0.1}]
+        rect viali [expr {$x1 + 0.45}] [expr {$y1 + 0.1}] [expr {$x1 + 0.7}] [expr {$y2 - 0.1}]
+    } else {
+        rect psubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y1 + 0.35}]
+        rect viali [expr {$x1 + 0.1}] [expr {$y1 + 0.45}] [expr {$x2 - 0.1}] [expr {$y1 + 0.7}]
+    }
 }
 
 # nfet pair, D B B A B B D
@@ -102,143 +143,108 @@ device XMn3 n_diode 25.4 $y c1 vbnc vbnc vss
 device XMst n_start 44.0 $y c1 vbp nstart vss
 device XMsn n_start 48.0 $y c1 nstart vbn vss
 
-# pfet mirror, each unit in two halves, D A B B A D, then the bias and start-up pfets
+# pfet mirror, bias diodes and start-up pfet
+# XMp1 and XMp2 stay single 8 um fingers, side by side with their sources facing.
+# Split into 4 um halves they copied about 14 % less current into the macro's
+# 8 um units (ss, -40 C), so they could not be interdigitated.
 set y $row_pfet
-device dummy_p0 p_half 14.2 $y c2 vdd vdd vdd
-device XMp1a p_half 19.8 $y c2 vdd vbp vbp
-device XMp2a p_half 25.4 $y c2 vbn_return vbp vdd
-device XMp2b p_half 31.0 $y c2 vdd vbp vbn_return
-device XMp1b p_half 36.6 $y c2 vbp vbp vdd
-device dummy_p1 p_half 42.2 $y c2 vdd vdd vdd
-device XMp3 p_vbnc 47.8 $y c2 vdd vbp vbnc
-device XMp4 p_diode 53.4 $y c2 vdd vbpc vbpc
-device XMsp p_start 57.8 $y c2 vbpc vbnc nstart
+device dummy_p0 p_unit 14.2 $y c2 vdd vdd vdd
+device XMp1 p_unit 19.8 $y c2 vbp vbp vdd
+device XMp2 p_unit 25.4 $y c2 vdd vbp vbn_return
+device dummy_p1 p_unit 31.0 $y c2 vdd vdd vdd
+device XMp3 p_vbnc 36.6 $y c2 vdd vbp vbnc
+device XMp4 p_diode 42.2 $y c2 vdd vbpc vbpc
+device XMsp p_start 46.6 $y c2 vbpc vbnc nstart
 
-# n-well and its tap on vdd
-rect nwell 11.2 30.0 59.8 42.6
-rect nsubdiff 11.5 30.3 59.5 31.3
-rect locali 11.5 30.3 59.5 31.3
-rect metal1 11.5 30.3 59.5 31.3
-rect nsubdiffcont 11.6 30.4 59.4 30.65
-rect viali 11.6 30.85 59.4 31.1
-foreach x {17.0 39.4} {
-    stub $x 30.8 $track(c2_vdd)
-}
+# n-well and its tap
+rect nwell 11.2 30.0 48.6 42.6
+rect nsubdiff 11.5 30.3 48.3 31.3
+rect locali 11.5 30.3 48.3 31.3
+rect metal1 11.5 30.3 48.3 31.3
+rect nsubdiffcont 11.6 30.4 48.2 30.65
+rect viali 11.6 30.85 48.2 31.1
+stub 17.0 30.8 c2_vdd
+stub 28.2 30.8 c2_vdd
 
-# Degeneration: six strips, a dummy at each side, R1 to R4 in series
+# Degeneration, six strips: dummy, R1 to R4, dummy
 set resistor_x 6.1
 set resistor_y 18.3
-place XR sky130_fd_pr__res_high_po_0p69 $resistor_x $resistor_y $cell_half(resistor) {l 28 nx 6 guard 0}
+place XR sky130_fd_pr__res_high_po_0p69 $resistor_x $resistor_y 3.56 16.28 {l 28 nx 6 guard 0}
 set strip {}
 foreach offset {-2.925 -1.755 -0.585 0.585 1.755 2.925} {
     lappend strip [expr {$resistor_x + $offset}]
 }
+lassign $strip dummy_left r1 r2 r3 r4 dummy_right
 set pad_bottom [expr {$resistor_y - 16.05}]
 set pad_top [expr {$resistor_y + 16.05}]
+
 proc bridge {x_left x_right y1 y2} {
     rect metal1 [expr {$x_left - 0.295}] $y1 [expr {$x_right + 0.295}] $y2
 }
-bridge [lindex $strip 1] [lindex $strip 2] [expr {$pad_top - 0.6}] $pad_top
-bridge [lindex $strip 2] [lindex $strip 3] $pad_bottom [expr {$pad_bottom + 0.6}]
-bridge [lindex $strip 3] [lindex $strip 4] [expr {$pad_top - 0.6}] $pad_top
-stub [lindex $strip 1] [expr {$pad_bottom + 1.05}] $track(c0_ndeg)
+bridge $r1 $r2 [expr {$pad_top - 0.6}] $pad_top
+bridge $r2 $r3 $pad_bottom [expr {$pad_bottom + 0.6}]
+bridge $r3 $r4 [expr {$pad_top - 0.6}] $pad_top
+stub $r1 [expr {$pad_bottom + 1.05}] c0_ndeg
 
-# dummy strips shorted end to end, dummies and the foot of R4 dropped to the ring
-foreach x [list [lindex $strip 0] [lindex $strip 5]] {
+# dummy strips shorted end to end, then with the foot of R4 down to the ring
+foreach x [list $dummy_left $dummy_right] {
     via1 $x [expr {$pad_bottom + 1.05}]
     via1 $x [expr {$pad_top - 1.05}]
     rect metal2 [expr {$x - 0.16}] [expr {$pad_bottom + 0.85}] [expr {$x + 0.16}] [expr {$pad_top - 0.85}]
 }
-foreach x [list [lindex $strip 0] [lindex $strip 4] [lindex $strip 5]] {
+foreach x [list $dummy_left $r4 $dummy_right] {
     rect metal1 [expr {$x - 0.295}] 0.5 [expr {$x + 0.295}] [expr {$pad_bottom + 0.5}]
 }
 
-# Channel trunks, met3, each from its leftmost to its rightmost stub, spine or drop
-proc trunk {name x1 x2} {
-    global track
+# Spines and vss drops
+spine 50.4 c1_vbp c2_vbp
+spine 51.2 c1_vbnc c2_vbnc
+spine 52.0 c1_vbpc c2_vbpc
+spine 52.8 c1_nstart c2_nstart
+spine 53.6 c0_vbn c1_vbn
+spine 54.4 c0_ncas c1_ncas
+drop c0_vss
+drop c1_vss
+
+# Tracks, each over the span of its vias and at least 1 um long (met3 area)
+foreach name [array names span] {
+    lassign $span($name) low high
+    set high [expr {max($high, $low + 1.0)}]
     set y $track($name)
-    rect metal3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
 }
 
-# spines, met2, join a net's tracks in two channels at the right of the rows
-proc spine {x y1 y2} {
-    via2 $x $y1
-    via2 $x $y2
-    rect metal2 [expr {$x - 0.16}] [expr {$y1 - 0.2}] [expr {$x + 0.16}] [expr {$y2 + 0.2}]
-}
+# Guard ring
+ptap_band 0.1 0.1 [expr {$width - 0.1}] 0.9 0
+ptap_band 0.1 [expr {$height - 0.9}] [expr {$width - 0.1}] [expr {$height - 0.1}] 0
+ptap_band 0.1 0.1 0.9 [expr {$height - 0.1}] 1
+ptap_band [expr {$width - 0.9}] 0.1 [expr {$width - 0.1}] [expr {$height - 0.1}] 1
 
-# vss tracks drop through met2 to the ring's met1 at the right edge
-proc drop {y} {
-    global width
-    set x [expr {$width - 0.5}]
-    via2 [expr {$x - 0.6}] $y
-    rect metal2 [expr {$x - 0.8}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
-    via1 $x $y
-}
+# The middle nfet row is more than 15 um from the ring (LU.2), so a p-tap band
+# runs above it into the ring's right side.
+ptap_band 11.5 23.95 [expr {$width - 0.1}] 24.75 0
 
-set x_ring_drop [expr {$width - 1.1}]
-trunk c0_vss 12.055 $x_ring_drop
-trunk c0_vbn 19.8 51.255
-trunk c0_ncas 17.655 53.4
-trunk c0_ndeg [lindex $strip 1] 40.055
-trunk c1_vss 21.945 $x_ring_drop
-trunk c1_vbn 19.8 51.255
-trunk c1_ncas 16.345 53.4
-trunk c1_vbp 12.055 50.6
-trunk c1_vbnc 14.2 52.33
-trunk c1_vbpc 17.655 54.47
-trunk c1_nstart 44.0 60.0
-trunk c2_vdd 12.055 51.255
-trunk c2_vbp 19.8 50.6
-trunk c2_vbn_return 23.255 33.145
-trunk c2_vbnc 49.945 57.8
-trunk c2_vbpc 53.4 56.655
-trunk c2_nstart 58.945 60.0
-
-spine 51.255 $track(c0_vbn) $track(c1_vbn)
-spine 53.4 $track(c0_ncas) $track(c1_ncas)
-spine 50.6 $track(c1_vbp) $track(c2_vbp)
-spine 52.33 $track(c1_vbnc) $track(c2_vbnc)
-spine 54.47 $track(c1_vbpc) $track(c2_vbpc)
-spine 60.0 $track(c1_nstart) $track(c2_nstart)
-drop $track(c0_vss)
-drop $track(c1_vss)
-
-# Guard ring, p-tap on vss
-proc ring_side {x1 y1 x2 y2 vertical} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect locali $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    if {$vertical} {
-        rect psubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x1 + 0.35}] [expr {$y2 - 0.1}]
-        rect viali [expr {$x1 + 0.45}] [expr {$y1 + 0.1}] [expr {$x1 + 0.7}] [expr {$y2 - 0.1}]
-    } else {
-        rect psubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y1 + 0.35}]
-        rect viali [expr {$x1 + 0.1}] [expr {$y1 + 0.45}] [expr {$x2 - 0.1}] [expr {$y1 + 0.7}]
-    }
-}
-ring_side 0.1 0.1 [expr {$width - 0.1}] 0.9 0
-ring_side 0.1 [expr {$height - 0.9}] [expr {$width - 0.1}] [expr {$height - 0.1}] 0
-ring_side 0.1 0.1 0.9 [expr {$height - 0.1}] 1
-ring_side [expr {$width - 0.9}] 0.1 [expr {$width - 0.1}] [expr {$height - 0.1}] 1
-
-# Port and probe labels
+# Port and probe labels, at the left end of a track or on the ring
 proc tag {name layer x y} {
     box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
     label $name c $layer
 }
-proc pin {name layer x y} {
-    tag $name $layer $x $y
+
+proc pin {name track_name} {
+    global span track
+    tag $name metal3 [lindex $span($track_name) 0] $track($track_name)
     port make
 }
-pin vdd metal3 13.0 $track(c2_vdd)
-pin vss metal1 30.0 0.5
-pin vbp metal3 21.0 $track(c2_vbp)
-pin vbpc metal3 54.0 $track(c2_vbpc)
-pin vbn metal3 22.0 $track(c1_vbn)
-pin vbnc metal3 51.0 $track(c2_vbnc)
-pin vbn_return metal3 24.0 $track(c2_vbn_return)
-tag ndeg metal3 10.0 $track(c0_ndeg)
+
+pin vdd c2_vdd
+tag vss metal1 30.0 0.5
+port make
+pin vbp c2_vbp
+pin vbpc c2_vbpc
+pin vbn c1_vbn
+pin vbnc c2_vbnc
+pin vbn_return c2_vbn_return
+tag ndeg metal3 [lindex $span(c0_ndeg) 0] $track(c0_ndeg)
 
 select top cell
 gds write kaidet_reference.gds

@@ -1,0 +1,549 @@
+# Magic batch script for kaidet_preamp, run in build/layout/kaidet_preamp/
+
+cellname create kaidet_preamp
+load kaidet_preamp
+snap internal
+drc off
+
+# Painting helpers (um)
+proc internal {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    pad metal1 $x $y 0.16
+    pad metal2 $x $y 0.16
+    pad via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    pad metal2 $x $y 0.185
+    pad metal3 $x $y 0.185
+    pad via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    pad metal3 $x $y 0.19
+    pad metal4 $x $y 0.19
+    pad via3 $x $y 0.16
+}
+
+# horizontal and vertical wires by centre line and width
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc label_on {name layer x y} {
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    label $name c $layer
+}
+
+# Tap strip with contacts, li and met1 over its whole length
+proc tapbar {implant x1 y1 x2 y2} {
+    if {$implant eq "nsd"} {set contact nsc} else {set contact psc}
+    rect $implant [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    rect $contact $x1 $y1 $x2 $y2
+    rect locali [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+    rect mcon $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+}
+
+# Tap strip in li only, for runs that met1 crosses
+proc tapline {x1 y1 x2 y2} {
+    rect psd [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    rect psc $x1 $y1 $x2 $y2
+    rect locali [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+}
+
+# Ring of tap strips, given by the contact centre lines
+proc tapring {implant left bottom right top} {
+    tapbar $implant [expr {$left - 0.085}] [expr {$bottom - 0.085}] [expr {$right + 0.085}] [expr {$bottom + 0.085}]
+    tapbar $implant [expr {$left - 0.085}] [expr {$top - 0.085}] [expr {$right + 0.085}] [expr {$top + 0.085}]
+    tapbar $implant [expr {$left - 0.085}] [expr {$bottom - 0.085}] [expr {$left + 0.085}] [expr {$top + 0.085}]
+    tapbar $implant [expr {$right - 0.085}] [expr {$bottom - 0.085}] [expr {$right + 0.085}] [expr {$top + 0.085}]
+}
+
+# Device placement
+#
+# Every MOSFET gets its gate contacts on one side only (top or bottom), so its
+# source and drain columns can be run out on the other side. The generator then
+# shifts the diffusion off the cell origin by half the contact overhang, which
+# is undone here so that (x, y) is the centre of the diffusion.
+set generated [dict create]
+set devices [dict create]
+
+proc mos {name model x y w l nf side} {
+    global generated devices
+    if {[string match *pfet* $model]} {
+        set shift 0.18
+        set gate_gap 0.32
+    } else {
+        set shift 0.155
+        set gate_gap 0.275
+    }
+    if {$side eq "top"} {
+        set params [list w $w l $l nf $nf guard 0 topc 1 botc 0]
+        set origin [expr {$y + $shift}]
+        set bar [expr {$y + $w / 2.0 + $gate_gap}]
+    } else {
+        set params [list w $w l $l nf $nf guard 0 topc 0 botc 1]
+        set origin [expr {$y - $shift}]
+        set bar [expr {$y - $w / 2.0 - $gate_gap}]
+    }
+    set key "$model $params"
+    if {![dict exists $generated $key]} {
+        dict set generated $key [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$params]
+        load kaidet_preamp
+    }
+    getcell [dict get $generated $key] child 0 0 parent [internal $x] [internal $origin]
+    identify $name
+    dict set devices $name [dict create x $x y $y w $w l $l nf $nf bar $bar]
+}
+
+proc dev {name key} {
+    global devices
+    return [dict get $devices $name $key]
+}
+
+# x of source/drain column k (0 to nf) of a device
+proc col {name k} {
+    set pitch [expr {[dev $name l] + 0.29}]
+    return [expr {[dev $name x] - [dev $name nf] * $pitch / 2.0 + $k * $pitch}]
+}
+
+proc top_edge {name} {
+    return [expr {[dev $name y] + [dev $name w] / 2.0}]
+}
+
+proc bottom_edge {name} {
+    return [expr {[dev $name y] - [dev $name w] / 2.0}]
+}
+
+# met1 over all gate contacts of a device
+proc gatebar {name} {
+    set pitch [expr {[dev $name l] + 0.29}]
+    set half [expr {[dev $name nf] * $pitch / 2.0 - 0.145 - 0.02}]
+    hwire metal1 [dev $name bar] [expr {[dev $name x] - $half}] [expr {[dev $name x] + $half}] 0.23
+}
+
+# dummy with gate, source and drain joined in met1
+proc tie {name} {
+    set nf [dev $name nf]
+    set x1 [expr {[col $name 0] - 0.115}]
+    set x2 [expr {[col $name $nf] + 0.115}]
+    set bar [dev $name bar]
+    if {$bar > [dev $name y]} {
+        rect metal1 $x1 [expr {[top_edge $name] - 0.1}] $x2 [expr {$bar + 0.115}]
+    } else {
+        rect metal1 $x1 [expr {$bar - 0.115}] $x2 [expr {[bottom_edge $name] + 0.1}]
+    }
+}
+
+# Column k of a device run in met1 to height y
+proc extend {name k y} {
+    set x [col $name $k]
+    if {$y > [dev $name y]} {
+        vwire metal1 $x [bottom_edge $name] $y 0.23
+    } else {
+        vwire metal1 $x $y [top_edge $name] 0.23
+    }
+}
+
+# via1 and via2 stacked
+proc drop {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# PMOS rows in the vdd well
+#
+# Twelve 8 um units a row, left to right:
+#   upper  D, XMloadtap, XMloadref x2, XMloadtap, D, XMtail x4, XMrtail, D
+#   lower  D, XMloadctap, XMloadcref x2, XMloadctap, D, XMtailc x4, XMrtailc, D
+# Upper gates are on top and vdd on the right columns, lower gates below. The
+# left column of each upper device runs straight down into the left column of
+# the cascode below it. The pitch of 5.25 um keeps the implant edges of
+# neighbouring units 0.38 um apart.
+set pitch_p 5.25
+set p_upper 67.0
+set p_lower 56.6
+
+for {set i 0} {$i < 12} {incr i} {
+    set x [expr {6.0 + $pitch_p * $i}]
+    mos PU$i pfet_01v8_lvt $x $p_upper 8 4 1 top
+    mos PL$i pfet_01v8_lvt $x $p_lower 8 4 1 bottom
+    vwire metal1 [col PU$i 0] [expr {[top_edge PL$i] - 0.1}] [expr {[bottom_edge PU$i] + 0.1}] 0.23
+}
+
+foreach i {0 5 11} {
+    tie PU$i
+    tie PL$i
+}
+
+# gate contacts of the upper and lower rows
+foreach row {PU PL} {
+    hwire metal1 [dev ${row}1 bar] [expr {[dev ${row}1 x] - 1.98}] [expr {[dev ${row}4 x] + 1.98}] 0.23
+    hwire metal1 [dev ${row}6 bar] [expr {[dev ${row}6 x] - 1.98}] [expr {[dev ${row}10 x] + 1.98}] 0.23
+}
+set gate_upper [expr {[dev PU1 bar] + 0.1}]
+set gate_lower [expr {[dev PL1 bar] - 0.1}]
+hwire metal2 $gate_upper [expr {[dev PU1 x] - 2.0}] [expr {[dev PU4 x] + 2.0}] 0.4
+hwire metal2 $gate_upper [expr {[dev PU6 x] - 2.0}] [expr {[dev PU10 x] + 2.0}] 0.4
+hwire metal2 $gate_lower [expr {[dev PL1 x] - 2.0}] [expr {[dev PL10 x] + 2.0}] 0.4
+foreach i {1 2 3 4 6 7 8 9 10} {
+    via1 [dev PU$i x] $gate_upper
+    via1 [dev PL$i x] $gate_lower
+}
+label_on vbp metal2 [dev PU8 x] $gate_upper
+label_on vbpc metal2 [dev PL8 x] $gate_lower
+
+# vdd across the upper row
+set vdd_y 66.5
+hwire metal2 $vdd_y 2.6 67.2 1.0
+for {set i 0} {$i < 12} {incr i} {
+    via1 [col PU$i 1] $vdd_y
+}
+via1 2.985 $vdd_y
+via1 66.785 $vdd_y
+label_on vdd metal2 4.0 $vdd_y
+
+# nodes between the rows
+set load_tap_y 61.4
+set load_ref_y 62.2
+hwire metal2 $load_tap_y [expr {[col PU1 0] - 0.2}] [expr {[col PU4 0] + 0.2}] 0.4
+hwire metal2 $load_ref_y [expr {[col PU2 0] - 0.2}] [expr {[col PU3 0] + 0.2}] 0.4
+hwire metal2 $load_tap_y [expr {[col PU6 0] - 0.2}] [expr {[col PU9 0] + 0.2}] 0.4
+foreach i {1 4} {via1 [col PU$i 0] $load_tap_y}
+foreach i {2 3} {via1 [col PU$i 0] $load_ref_y}
+foreach i {6 7 8 9} {via1 [col PU$i 0] $load_tap_y}
+label_on tail_mid metal2 [col PU7 0] $load_tap_y
+
+# cascode drains
+set mirror_y 54.0
+set out_y 55.4
+set common_y 58.6
+hwire metal2 $mirror_y 4.95 [expr {[col PL4 1] + 0.2}] 0.4
+hwire metal2 $out_y 3.75 [expr {[col PL3 1] + 0.2}] 0.4
+hwire metal2 $common_y [expr {[col PL6 1] - 0.2}] [expr {[col PL9 1] + 0.2}] 0.4
+foreach i {1 4} {via1 [col PL$i 1] $mirror_y}
+foreach i {2 3} {via1 [col PL$i 1] $out_y}
+foreach i {6 7 8 9} {via1 [col PL$i 1] $common_y}
+
+# mirror gates to the mirror node
+via2 [dev PU1 x] $gate_upper
+via2 [dev PU1 x] $mirror_y
+vwire metal3 [dev PU1 x] $mirror_y $gate_upper 0.4
+
+# replica cascode drain, down to the replica input well
+set rcommon_x 61.2
+via1 [col PL10 1] $mirror_y
+hwire metal2 $mirror_y [expr {[col PL10 1] - 0.16}] [expr {$rcommon_x + 0.185}] 0.4
+via2 $rcommon_x $mirror_y
+
+# vdd well with its n-tap ring
+rect nwell 2.5 50.3 67.27 72.77
+tapring nsd 2.985 50.785 66.785 72.285
+
+# Input pair in its own well on common
+#
+# Two rows of six units, each unit four fingers of 10 um:
+#   upper  D A B B A D
+#   lower  D B A A B D
+# A is XMintap, B is XMinref. The gates of both rows face the channel between
+# them, where the tap and vref tracks run.
+set pitch_pair 4.65
+set pair_upper 42.4
+set pair_lower 29.6
+set pair_upper_roles {dummy tap ref ref tap dummy}
+set pair_lower_roles {dummy ref tap tap ref dummy}
+set tap_y 35.65
+set vref_y 36.35
+set track_upper {common 39.3 tap 42.4 ref 45.5}
+set track_lower {common 26.5 tap 29.6 ref 32.7}
+
+for {set u 0} {$u < 6} {incr u} {
+    set x [expr {12.0 + $pitch_pair * $u}]
+    mos QU$u pfet_01v8_lvt $x $pair_upper 10 0.63 4 bottom
+    mos QL$u pfet_01v8_lvt $x $pair_lower 10 0.63 4 top
+    gatebar QU$u
+    gatebar QL$u
+}
+
+foreach row {QU QL} roles [list $pair_upper_roles $pair_lower_roles] tracks [list $track_upper $track_lower] {
+    for {set u 0} {$u < 6} {incr u} {
+        set role [lindex $roles $u]
+        set name $row$u
+        if {$role eq "dummy"} {
+            tie $name
+            via1 [col $name 1] [dict get $tracks common]
+            via1 [col $name 3] [dict get $tracks common]
+            continue
+        }
+        foreach k {0 2 4} {via1 [col $name $k] [dict get $tracks $role]}
+        foreach k {1 3} {via1 [col $name $k] [dict get $tracks common]}
+
+        # gate stub to its track in the channel
+        if {$role eq "tap"} {set track $tap_y} else {set track $vref_y}
+        if {$row eq "QU"} {
+            set x [expr {[dev $name x] - 0.8}]
+            vwire metal1 $x $track [dev $name bar] 0.23
+        } else {
+            set x [expr {[dev $name x] + 0.8}]
+            vwire metal1 $x [dev $name bar] $track 0.23
+        }
+        via1 $x $track
+    }
+}
+
+# pair tracks, out to the right
+set common_x 40.2
+set fold_ref_x 41.4
+set fold_tap_x 42.6
+set vref_x 43.8
+foreach tracks [list $track_upper $track_lower] {
+    hwire metal2 [dict get $tracks common] 9.95 [expr {$common_x + 0.25}] 0.4
+    hwire metal2 [dict get $tracks tap] [expr {[col QU1 0] - 0.2}] [expr {$fold_tap_x + 0.25}] 0.4
+    hwire metal2 [dict get $tracks ref] [expr {[col QL1 0] - 0.2}] [expr {$fold_ref_x + 0.25}] 0.4
+    via1 38.085 [dict get $tracks common]
+    via2 $common_x [dict get $tracks common]
+    via2 $fold_tap_x [dict get $tracks tap]
+    via2 $fold_ref_x [dict get $tracks ref]
+}
+hwire metal2 $tap_y [expr {[dev QL1 x] - 0.9}] 43.3 0.4
+hwire metal2 $vref_y [expr {[dev QU1 x] - 0.9}] [expr {$vref_x + 0.185}] 0.4
+via2 $vref_x $vref_y
+label_on tap metal2 43.0 $tap_y
+label_on vref metal2 [expr {$vref_x - 0.1}] $vref_y
+label_on common metal2 [expr {$common_x - 1.0}] [dict get $track_lower common]
+
+# pair well with its n-tap ring on common
+rect nwell 8.6 23.25 38.57 48.75
+tapring nsd 9.085 23.735 38.085 48.265
+
+# vertical runs from the pair and the tail
+vwire metal3 $common_x [dict get $track_lower common] $common_y 0.5
+via2 $common_x $common_y
+
+# Folding NMOS rows
+#
+# Six 8 um units a row, left to right:
+#   upper  D, XMfoldtap, XMfoldref x2, XMfoldtap, D
+#   lower  D, XMsinktap, XMsinkref x2, XMsinktap, D
+# Sink gates are below and vss on their right columns, cascode gates on top. As
+# in the PMOS rows, each left column runs straight up into the device above it.
+set pitch_n 5.25
+set n_lower 7.5
+set n_upper 17.9
+
+for {set j 0} {$j < 6} {incr j} {
+    set x [expr {12.0 + $pitch_n * $j}]
+    mos NL$j nfet_01v8 $x $n_lower 8 4 1 bottom
+    mos NU$j nfet_01v8 $x $n_upper 8 4 1 top
+    vwire metal1 [col NL$j 0] [expr {[top_edge NL$j] - 0.1}] [expr {[bottom_edge NU$j] + 0.1}] 0.23
+}
+foreach j {0 5} {
+    tie NL$j
+    tie NU$j
+}
+foreach row {NL NU} {
+    hwire metal1 [dev ${row}1 bar] [expr {[dev ${row}1 x] - 1.98}] [expr {[dev ${row}4 x] + 1.98}] 0.23
+}
+
+# replica compare sink, on the sink row's gate strap
+mos XMrsink nfet_01v8 45.0 5.0 3 4 1 bottom
+gatebar XMrsink
+
+set vbn_y [expr {[dev NL1 bar] - 0.1}]
+set vbnc_y [expr {[dev NU1 bar] + 0.1}]
+hwire metal2 $vbn_y [expr {[dev NL1 x] - 2.0}] [expr {[dev XMrsink x] + 2.0}] 0.4
+hwire metal2 $vbnc_y [expr {[dev NU1 x] - 2.0}] [expr {[dev NU4 x] + 2.0}] 0.4
+foreach j {1 2 3 4} {
+    via1 [dev NL$j x] $vbn_y
+    via1 [dev NU$j x] $vbnc_y
+}
+via1 [dev XMrsink x] $vbn_y
+label_on vbn metal2 [dev NL2 x] $vbn_y
+label_on vbnc metal2 [dev NU2 x] $vbnc_y
+
+# vss across the sink row, tied to the guard ring at both ends
+set vss_y 7.5
+hwire metal2 $vss_y 0.8 67.93 1.0
+for {set j 0} {$j < 6} {incr j} {
+    via1 [col NL$j 1] $vss_y
+}
+extend XMrsink 1 [expr {$vss_y + 0.4}]
+via1 [col XMrsink 1] $vss_y
+via1 1.085 $vss_y
+via1 67.835 $vss_y
+label_on vss metal2 2.0 $vss_y
+
+# folding nodes between the rows
+set fold_tap_y 12.3
+set fold_ref_y 13.1
+hwire metal2 $fold_tap_y [expr {[col NL1 0] - 0.2}] 44.015 0.4
+hwire metal2 $fold_ref_y [expr {[col NL2 0] - 0.2}] [expr {$fold_ref_x + 0.185}] 0.4
+foreach j {1 4} {via1 [col NL$j 0] $fold_tap_y}
+foreach j {2 3} {via1 [col NL$j 0] $fold_ref_y}
+via2 $fold_tap_x $fold_tap_y
+via2 $fold_ref_x $fold_ref_y
+vwire metal3 $fold_tap_x $fold_tap_y [dict get $track_upper tap] 0.5
+vwire metal3 $fold_ref_x $fold_ref_y [dict get $track_upper ref] 0.5
+# substrate tap between the rows
+#
+# The guard ring alone is more than 15 um from the cascode row (latch-up rule
+# LU.2). The strip is li only, so the met1 links cross it, and it reaches vss
+# through the guard ring's li.
+tapline 1.0 12.615 46.6 12.785
+
+label_on fold_tap metal2 [col NL2 0] $fold_tap_y
+label_on fold_ref metal2 [col NL3 0] $fold_ref_y
+
+# cascode drains up the left side
+#
+# out and mirror climb to the load rows on the left, away from the tap and vref
+# tracks, because capacitance from out to tap is positive feedback.
+set n_mirror_y 16.0
+set n_out_y 19.0
+set mirror_x 5.2
+set out_x 4.0
+hwire metal2 $n_mirror_y [expr {$mirror_x - 0.25}] [expr {[col NU4 1] + 0.2}] 0.4
+hwire metal2 $n_out_y [expr {$out_x - 0.25}] 46.305 0.4
+foreach j {1 4} {via1 [col NU$j 1] $n_mirror_y}
+foreach j {2 3} {via1 [col NU$j 1] $n_out_y}
+via2 $mirror_x $n_mirror_y
+via2 $mirror_x $mirror_y
+via2 $out_x $n_out_y
+via2 $out_x $out_y
+vwire metal3 $mirror_x $n_mirror_y $mirror_y 0.5
+vwire metal3 $out_x $n_out_y $out_y 0.5
+label_on out metal2 [expr {$out_x + 1.0}] $n_out_y
+
+# Output clip and clamp beside the cascode row
+mos XMclip nfet_01v8 45.0 $n_upper 0.42 2 1 top
+mos XMclamp nfet_01v8 49.5 $n_upper 1 0.5 1 top
+
+# clip: gate and drain on out, source on fold_tap
+rect metal1 [expr {[col XMclip 1] - 0.345}] [expr {[top_edge XMclip] - 0.1}] [expr {[col XMclip 1] + 0.115}] [expr {[dev XMclip bar] + 0.115}]
+extend XMclip 1 [expr {$n_out_y + 0.16}]
+via1 [col XMclip 1] $n_out_y
+extend XMclip 0 [expr {$fold_tap_y - 0.16}]
+via1 [col XMclip 0] $fold_tap_y
+
+# clamp: drain on out, source on vss, gate on ready_b
+vwire metal2 [col XMclip 1] [expr {$n_upper - 0.16}] [expr {$n_out_y + 0.2}] 0.32
+hwire metal2 $n_upper [expr {[col XMclip 1] - 0.16}] [expr {[col XMclamp 0] + 0.16}] 0.32
+via1 [col XMclamp 0] $n_upper
+extend XMclamp 1 [expr {$vss_y - 0.16}]
+via1 [col XMclamp 1] $vss_y
+set clamp_gate_y [expr {[dev XMclamp bar] + 0.1}]
+via1 [dev XMclamp x] $clamp_gate_y
+set ready_b_x 50.5
+hwire metal2 $clamp_gate_y [expr {[dev XMclamp x] - 0.16}] [expr {$ready_b_x + 0.185}] 0.32
+via2 $ready_b_x $clamp_gate_y
+
+# Delay capacitor, top plate on sense
+set sense_x 47.6
+set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 12 l 12]
+load kaidet_preamp
+getcell $cap child 0 0 parent [internal 57.5] [internal 9.0]
+identify XCdelay
+rect metal3 64.3 6.9 66.1 8.1
+via2 65.3 $vss_y
+rect metal4 47.41 8.5 51.6 9.5
+via3 $sense_x 9.0
+
+# compare sink drain onto the sense line
+via1 [col XMrsink 0] 5.0
+hwire metal2 5.0 [expr {[col XMrsink 0] - 0.16}] [expr {$sense_x + 0.185}] 0.4
+via2 $sense_x 5.0
+vwire metal3 $sense_x 5.0 45.0 0.5
+
+# Weak pull-down from sense to ready
+mos XMkeep nfet_01v8 56.69 24.8 0.5 20 1 top
+gatebar XMkeep
+rect metal1 [expr {[col XMkeep 0] - 0.115}] [expr {[top_edge XMkeep] - 0.1}] [expr {[col XMkeep 0] + 0.355}] [expr {[dev XMkeep bar] + 0.115}]
+via1 [col XMkeep 0] 24.8
+hwire metal2 24.8 [expr {[col XMkeep 0] - 0.16}] [expr {$sense_x + 0.185}] 0.32
+via2 $sense_x 24.8
+via1 [col XMkeep 1] 24.8
+
+# Ready inverters
+mos XMinv1n nfet_01v8 50.0 28.5 2 0.5 1 top
+mos XMinv1p pfet_01v8_lvt 50.0 35.0 0.42 4 1 bottom
+mos XMinv2n nfet_01v8 54.0 28.0 1 0.5 1 top
+mos XMinv2p pfet_01v8_lvt 54.0 35.0 1 1 1 bottom
+foreach pair {{XMinv1n XMinv1p} {XMinv2n XMinv2p}} {
+    lassign $pair lower upper
+    vwire metal1 [dev $lower x] [dev $lower bar] [dev $upper bar] 0.23
+}
+
+# sense into the first inverter
+hwire metal3 31.5 [expr {$sense_x - 0.25}] [expr {[dev XMinv1n x] + 0.185}] 0.5
+drop [dev XMinv1n x] 31.5
+
+# ready_b: first inverter out, second inverter in, clamp gate
+via1 [col XMinv1n 0] 28.0
+via1 [col XMinv1p 0] 35.0
+vwire metal2 48.6 27.84 35.16 0.4
+hwire metal2 28.0 48.4 [col XMinv1n 0] 0.32
+hwire metal2 35.0 48.4 [col XMinv1p 0] 0.32
+hwire metal2 30.6 48.4 52.16 0.4
+via1 52.0 30.6
+hwire metal1 30.6 51.84 [expr {[dev XMinv2n x] + 0.115}] 0.23
+via2 $ready_b_x 30.6
+vwire metal3 $ready_b_x $clamp_gate_y 30.6 0.4
+
+# ready: second inverter out, keep source
+via1 [col XMinv2n 0] 28.0
+via1 [col XMinv2p 0] 35.0
+vwire metal2 53.1 24.64 35.16 0.4
+hwire metal2 28.0 52.9 [col XMinv2n 0] 0.32
+hwire metal2 35.0 52.9 [col XMinv2p 0] 0.32
+hwire metal2 24.8 52.9 [expr {[col XMkeep 1] + 0.16}] 0.4
+label_on ready metal2 60.0 24.8
+
+# inverter sources, on a substrate tap strip
+extend XMinv1n 1 26.485
+extend XMinv2n 1 26.485
+tapbar psd [expr {[col XMinv1n 1] - 0.06}] 26.515 67.92 26.685
+extend XMinv1p 1 37.3
+extend XMinv2p 1 50.8
+rect nwell 48.4 34.0 55.3 38.0
+tapbar nsd 49.0 37.2 54.8 37.37
+
+# Replica input in its own well on rcommon
+mos XMrin pfet_01v8_lvt 61.0 45.0 0.6 1.25 1 bottom
+extend XMrin 1 47.4
+via1 [col XMrin 0] 45.0
+hwire metal2 45.0 [expr {$sense_x - 0.185}] [expr {[col XMrin 0] + 0.16}] 0.4
+via2 $sense_x 45.0
+via1 [dev XMrin x] [expr {[dev XMrin bar] - 0.1}]
+hwire metal2 [expr {[dev XMrin bar] - 0.1}] [expr {$vref_x - 0.185}] [expr {[dev XMrin x] + 0.16}] 0.4
+via2 $vref_x [expr {[dev XMrin bar] - 0.1}]
+vwire metal3 $vref_x $vref_y [expr {[dev XMrin bar] - 0.1}] 0.4
+rect nwell 59.2 43.3 64.2 48.1
+tapbar nsd 59.6 47.4 63.8 47.57
+vwire metal3 $rcommon_x 47.485 $mirror_y 0.4
+drop $rcommon_x 47.485
+
+# Guard ring on vss
+tapring psd 1.085 1.085 67.835 73.385
+
+select top cell
+gds write kaidet_preamp.gds
+quit -noprompt

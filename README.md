@@ -1,6 +1,6 @@
 # Kaidet
 
-Kaidet is a brown-out and power-on reset macro for the 1.8 V core domain of a SKY130 microcontroller, designed at transistor level on the sky130A kit. It watches its own supply and pulls `rst_n` low within about 70 ns of vdd falling through 1.62 V, so that a supply crash reaches the reset tree before the logic misbehaves. `rst_n` is held low from 1.0 V on power-up until the bias is running and the comparator has headroom, and it is released at the rising threshold, about 43 mV above the falling one. These figures, like all below, are schematic results of the CI run listed under Results.
+Kaidet is a brown-out and power-on reset macro for the 1.8 V core domain of a SKY130 microcontroller, designed at transistor level on the sky130A kit. It watches its own supply and pulls `rst_n` low within about 80 ns of vdd falling through 1.62 V, so that a supply crash reaches the reset tree before the logic misbehaves. `rst_n` is held low from 1.0 V on power-up until the bias is running and the comparator has headroom, and it is released at the rising threshold, about 42 mV above the falling one. These figures come from simulations with the reference and the preamp extracted from their layouts, listed under Results.
 
 A res_high_po string divides vdd, and one of eight trim taps is compared with an external 0.5 V reference by a folded-cascode preamp with a pfet_01v8_lvt input pair. A common-source second stage makes the decision a logic level and, while reset is asserted, bypasses a foot segment of the string, which raises the threshold by the hysteresis. A Schmitt driver buffers it onto `rst_n`. A self-biased beta-multiplier reference biases every stage through low-voltage cascode mirrors, and a replica of the preamp's tail and input device raises `ready` only while the comparator can be trusted. Until then the second stage and the driver hold the asserted state through devices that need no bias.
 
@@ -44,36 +44,54 @@ As the supply falls, the input pair's source stays at vref plus the pair's V_SG,
 | 1.50 V | PMOS tail mirror | 183 mV | 107 mV | 76 mV |
 | 1.50 V | PMOS tail cascode | 304 mV | 105 mV | 199 mV |
 | 1.50 V | NMOS folding sink | 188 mV | 71 mV | 117 mV |
-| 1.35 V, where `ready` falls | PMOS tail mirror | 177 mV | 107 mV | 70 mV |
-| 1.35 V, where `ready` falls | PMOS tail cascode | 158 mV | 106 mV | 52 mV |
+| 1.34 V, where `ready` falls | PMOS tail mirror | 177 mV | 107 mV | 70 mV |
+| 1.34 V, where `ready` falls | PMOS tail cascode | 154 mV | 106 mV | 48 mV |
 
-So the first condition binds at the tail mirror at every supply, with the design's smallest margin, and the tail cascode binds as the supply falls. The replica drops `ready` while the cascode is still 52 mV above its knee. The second condition concerns only the diode side, which sits at one V_GS whatever the supply.
+So the first condition binds at the tail mirror at every supply, with the design's smallest margin, and the tail cascode binds as the supply falls. The replica drops `ready` while the cascode is still 48 mV above its knee. The second condition concerns only the diode side, which sits at one V_GS whatever the supply.
 
 Compared with the long-channel original, three things changed. The ratio is near 10 instead of just over 4, because of moderate inversion and body effect. It is a ratio of current densities set by width at one unit of current, not of currents in equal devices. And it was chosen from simulated knees at the worst corner rather than from the square law.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the CI run of 2026-12-25 on a clean clone (`make test`, which runs `signoff run signoff/kaidet.toml`), on the sky130A models in ngspice 45. The corners are tt at 27 C and 1.8 V, ss at -40 C and 1.8 V with high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. The specification asks for the untrimmed and trimmed thresholds and the trip delay after extraction, which is still open.
+The reference and the preamp are drawn, and every whole-circuit bench simulates them as Magic extracts them from their layouts (devices and wiring capacitance), with the divider, stage2 and driver from their schematics. Every figure below comes from `signoff sim signoff/kaidet.toml BENCH --corner C` runs of 2026-12-25 in that form, marked "extracted", on the sky130A models in ngspice 45. The corners are tt at 27 C and 1.8 V, ss at -40 C and 1.8 V with high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. The CI run (`make test`) judges the same rows at the same corners and writes its table to `build/signoff/kaidet/spec/table.md`.
 
-| Row | Limit | tt | ss, -40 C | ff, 125 C |
-|---|---|---|---|---|
-| Falling threshold, code 100, mean ± 3 sigma of 20 samples | 1.56 to 1.68 V | 1.598 to 1.643 V | 1.595 to 1.646 V | 1.597 to 1.638 V |
-| Falling threshold, trimmed (code chosen) | 1.60 to 1.64 V | 1.6205 V (100) | 1.6204 V (100) | 1.6179 V (100) |
-| Hysteresis, every code | 30 to 60 mV | 37.1 to 46.6 mV | 36.9 to 46.8 mV | 37.1 to 46.5 mV |
-| Trip delay at 1 V/us | at most 250 ns (stretch 100 ns) | 67.0 ns | 70.7 ns | 63.7 ns |
-| Reset level under 10 MHz ripple, 100 mV above the rising threshold | at least 0.9 of vdd | 1.00 | 1.00 | 1.00 |
-| Reset level from 1.0 V to the rising threshold, 1 us and 100 us ramps | at most 0.1 of vdd | 0.00002 | 0.0002 | 0.0016 |
-| Bias settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | 1.05 us | 1.60 us | 0.72 us |
-| Reference alone, settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | 1.17 us | 1.04 us | 1.11 us |
-| Supply current at 1.8 V | at most 40 uA | 20.0 uA | | |
-| Whole circuit: power-up, dip to 1.0 V, recovery (level error) | at most 0.1 of vdd | 0.0045 | 0.0047 | 0.0066 |
-| Model trip delay against the transistors | within 15 % | not built | not built | not built |
+| Row | Limit | Source | tt | ss, -40 C | ff, 125 C |
+|---|---|---|---|---|---|
+| Falling threshold, code 100, mean ± 3 sigma of 20 samples | 1.56 to 1.68 V | extracted | 1.601 to 1.642 V | 1.598 to 1.644 V | 1.600 to 1.638 V |
+| Falling threshold, trimmed (code chosen) | 1.60 to 1.64 V | extracted | 1.6205 V (100) | 1.6208 V (100) | 1.6180 V (100) |
+| Hysteresis, every code | 30 to 60 mV | extracted | 37.2 to 46.7 mV | 36.8 to 46.4 mV | 37.1 to 46.0 mV |
+| Trip delay at 1 V/us | at most 250 ns (stretch 100 ns) | extracted | 74.2 ns | 79.0 ns | 70.8 ns |
+| Reset level under 10 MHz ripple, 100 mV above the rising threshold | at least 0.9 of vdd | extracted | 1.00 | 1.00 | 1.00 |
+| Reset level from 1.0 V to the rising threshold, 1 us and 100 us ramps | at most 0.1 of vdd | extracted | 0.00002 | 0.00001 | 0.0016 |
+| Bias settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | extracted | 0.91 us | 1.43 us | 0.67 us |
+| Reference alone, settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | extracted | 1.18 us | 1.05 us | 1.13 us |
+| Reference loop, highest return ratio from 1 Hz to 1 GHz | at most 0.8 | extracted | 0.500 | 0.497 | 0.504 |
+| Supply current | at most 40 uA | extracted | 19.95 uA | 15.44 uA | 32.81 uA |
+| Whole circuit: power-up, dip to 1.0 V, recovery (level error) | at most 0.1 of vdd | extracted | 0.0046 | 0.0052 | 0.0065 |
+| Model trip delay against the transistors | within 15 % | | not built | not built | not built |
+
+The same runs on the schematic (`--schematic`) give the thresholds within 3 mV and the trip delay 12 to 14 ns shorter (60.1, 65.4 and 58.6 ns). `doc/design_notes.rst` puts both side by side, and also lists every row at the eight crossings of the specification's ranges (`make crossings`), where all are met.
 
 ![Power-up, dip to 1.0 V and recovery at tt](doc/function_tt.png)
 
 ![Thresholds at each trim code at tt](doc/thresholds_tt.png)
 
-Both plots are drawn by `make plots` from schematic runs at tt (the function and trim benches). Each CI run writes the whole table to `build/signoff/kaidet/spec/table.md`. Rows of the project's own, all met at every corner in the same run, hold the preamp's tail, folding sinks and input pair saturated at vdd = 1.5 V, keep `ready` high there, check that `ready` falls before the tail leaves saturation, require `rst_n` released at the end of each power-on run, and keep reset asserted after a 1 us power-up to midway between the two thresholds.
+Both plots are drawn by `make plots` from schematic runs at tt (the function and trim benches), before the layouts. Rows of the project's own, all met at every corner in the same runs, hold the preamp's tail, folding sinks and input pair saturated at vdd = 1.5 V, keep `ready` high there, check that `ready` falls before the tail leaves saturation, require `rst_n` released at the end of each power-on run, and keep reset asserted after a 1 us power-up to midway between the two thresholds.
+
+## Layout
+
+| Block | Size | Matching | Own row, extracted (tt / ss, -40 C / ff, 125 C) |
+|---|---|---|---|
+| `kaidet_reference` | 56.6 x 44.6 um | 4:1 nfet pair in one row, D B B A B B D; six res_high_po strips side by side with a dummy at each end; guard ring | unit current 1.03 / 0.74 / 1.54 uA (0.5 to 2 uA) |
+| `kaidet_preamp` | 67.6 x 73.1 um | input pair common-centroid in two rows with dummies, in its own n-well on `common`; mirrors and sinks A B B A between dummies; guard ring | gain 1269 / 1451 / 554 (at least 200) |
+
+`layout/kaidet_reference.tcl` and `layout/kaidet_preamp.tcl` are Magic scripts that place the kit's device generators and draw the wires. `make layout` runs them in batch and writes the GDS to `build/layout`. Both blocks have no DRC error in the kit's KLayout deck or in Magic and match their schematics in LVS (`signoff run signoff/kaidet_reference.toml` and `signoff/kaidet_preamp.toml`, 2026-12-25). The preamp's configuration also holds the crossing at ff, -40 C with high resistors and capacitors, where `ready` once stayed low, with a row that asks for `ready` high after a 1 us power-up. The reference's mirror pair XMp1 and XMp2 sits side by side rather than interdigitated, for the reason given in the design notes.
+
+![Drawn reference](doc/layout_reference.png)
+
+![Drawn preamp](doc/layout_preamp.png)
+
+The pictures are drawn by `make layout-plots` (KLayout) from the built GDS.
 
 ## Ports
 
@@ -85,7 +103,7 @@ Both plots are drawn by `make plots` from schematic runs at tt (the function and
 | trim0, trim1, trim2 | input | Threshold code, CMOS levels on vdd. Code n sets 1.54 V + n x 20 mV, and the default 100 sets 1.62 V |
 | rst_n | output | Reset, asserted low, drives the reset buffer tree |
 
-The macro draws 20 uA at 1.8 V (tt, schematic, CI run). The blocks are one subcircuit a file under `circuit/`, and `circuit/kaidet.spice` only wires them. `circuit/kaidet_divider.spice` is written by `circuit/kaidet_divider.tcl`; the others are written by hand.
+The macro draws 20 uA at 1.8 V (tt, extracted, run above). The blocks are one subcircuit a file under `circuit/`, and `circuit/kaidet.spice` only wires them. `circuit/kaidet_divider.spice` is written by `circuit/kaidet_divider.tcl`; the others are written by hand.
 
 ## Using it
 
@@ -93,11 +111,11 @@ The main job runs the whole circuit through a power-up, a dip to 1.0 V and recov
 
     make main
 
-The tests run the bench decks on a behavioral stand-in with known answers, then the whole sign-off, then print the open items:
+The tests build the layouts, run the bench decks on a behavioral stand-in with known answers, then the sign-off of the two drawn blocks and of the whole macro, then print the open items:
 
     make test
 
-`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, and `make plots` draws the two plots above with gnuplot. None of these runs in CI. A CI run takes about 2.5 minutes on 8 cores, of which the sign-off takes about 80 s.
+`make layout` builds the two drawn blocks, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges and leaves each log in `build/crossings`, `make cascode` prints the square-law fit above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make plots` draws the two plots above with gnuplot, and `make layout-plots` draws the layouts.
 
 ## Tools
 
@@ -107,6 +125,8 @@ The tests run the bench decks on a behavioral stand-in with known answers, then 
 | sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) | device models and the sky130_fd_sc_hd buffer tree |
 | `signoff` | the project's sign-off: benches at every corner, mismatch, limits, planted faults |
 | tclsh 8.6 with tcltest | the bench tests and the divider generator |
+| Magic 8.3 | `make layout`, and extraction in the sign-off |
+| Netgen, KLayout | LVS and DRC in the sign-off; KLayout also for `make layout-plots` |
 | make | the commands above |
 | gnuplot | `make plots` only |
 
@@ -114,6 +134,6 @@ The tests run the bench decks on a behavioral stand-in with known answers, then 
 
 ## What is still open
 
-`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. At this point that is the Verilog-A model and its agreement row, the layouts of the reference and the preamp with their extracted runs, the second circuit fault and the layout fault, the derivation of the low-voltage cascode conditions from nfet_01v8 and pfet_01v8 figures, the datasheet, and the runs at the crossings of the specification's ranges.
+`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. At this point that is the Verilog-A model and its agreement row, the second circuit fault, and the datasheet.
 
 The design's failures so far and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
