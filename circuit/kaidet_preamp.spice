@@ -27,11 +27,12 @@ XMloadctap mirror vbpc load_tap vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64
 XMloadcref out vbpc load_ref vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output clip, minimum width
-XMclip out out fold_tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMclip out out fold_tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The clip holds the high level of out near 1 V, so a falling tap has less swing
 * to slew through before stage2 trips. It returns its current to the diode side of
-* the load, which lowers the push current too. At the stage2 trip point it carries
-* a few nA and moves the offset by less than 0.3 mV.
+* the load, which lowers the push current too. At L = 2 um it already loaded out
+* from 0.72 V at ff, -40 C with high resistors, inside the window where stage2
+* trips, and the gain there fell to 198. At 4 um it is 383.
 
 * output hold, beats the 4 uA push
 XMclamp out ready_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

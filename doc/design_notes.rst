@@ -147,26 +147,27 @@ reference and 556 fF in the preamp. Each block has a row of its own, judged extr
      -
    * - Preamp gain, out from 0.55 to 0.75 V, extracted
      - at least 200
-     - 1269
-     - 1451
-     - 554
-     - 
+     - 1327
+     - 1417
+     - 878
+     - 383
    * - Preamp gain, schematic
      - at least 200
-     - 1618
-     - 2026
-     - 512
-     -
+     - 1765
+     - 1951
+     - 1021
+     - 320
    * - ``ready`` over vdd after a 1 us power-up, extracted
      - at least 0.9
-     -
-     -
-     -
+     - 1.00
+     - 1.00
+     - 1.00
      - 1.00
 
-The gain row was read at the three corners of the block's limits, and the ready row at the
-crossing added for it (``signoff sim`` runs of 2026-12-25; the gain at the fourth corner was not
-read).
+The reference's configuration has the three corners of the specification, and the preamp's
+adds the crossing at ff, -40 C with high resistors and capacitors (see Crossings). The
+extracted figures are from ``signoff run`` of each configuration, the schematic gain from
+``signoff sim --schematic`` runs, all of 2026-12-25 and after the output clip was lengthened.
 
 Schematic against extracted
 ---------------------------
@@ -174,7 +175,7 @@ Schematic against extracted
 The table puts the whole circuit's figures on the schematic beside those with the extracted
 reference and preamp. Each figure comes from one ``signoff sim signoff/kaidet.toml BENCH
 --corner C`` run of 2026-12-25 (with ``--schematic`` for the schematic column), after the ready
-inverter was resized. Thresholds are the mean less and plus three sigma of 20 mismatch samples.
+inverter and the output clip were resized. Thresholds are the mean less and plus three sigma of 20 mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -186,63 +187,63 @@ inverter was resized. Thresholds are the mean less and plus three sigma of 20 mi
    * - Falling threshold, code 100, mean ± 3 sigma
      - tt
      - 1.5975 to 1.6428 V
-     - 1.6005 to 1.6415 V
+     - 1.6023 to 1.6398 V
    * -
      - ss, -40 C
      - 1.5949 to 1.6460 V
-     - 1.5982 to 1.6441 V
+     - 1.5994 to 1.6429 V
    * -
      - ff, 125 C
      - 1.5970 to 1.6382 V
-     - 1.5998 to 1.6376 V
+     - 1.6021 to 1.6352 V
    * - Falling threshold, trimmed (code 100 at each corner)
      - tt
-     - 1.6204 V
      - 1.6205 V
+     - 1.6204 V
    * -
      - ss, -40 C
-     - 1.6204 V
-     - 1.6208 V
+     - 1.6203 V
+     - 1.6207 V
    * -
      - ff, 125 C
-     - 1.6179 V
      - 1.6180 V
+     - 1.6182 V
    * - Hysteresis over the eight codes
      - tt
-     - 37.2 to 46.9 mV
      - 37.2 to 46.7 mV
+     - 37.0 to 46.7 mV
    * -
      - ss, -40 C
-     - 36.8 to 46.5 mV
-     - 36.8 to 46.4 mV
+     - 37.1 to 45.4 mV
+     - 37.0 to 46.5 mV
    * -
      - ff, 125 C
-     - 37.3 to 46.8 mV
-     - 37.1 to 46.0 mV
+     - 37.2 to 46.7 mV
+     - 36.7 to 46.4 mV
    * - Trip delay at 1 V/us
      - tt
-     - 60.1 ns
-     - 74.2 ns
+     - 65.4 ns
+     - 78.8 ns
    * -
      - ss, -40 C
-     - 65.4 ns
-     - 79.0 ns
+     - 69.7 ns
+     - 84.5 ns
    * -
      - ff, 125 C
-     - 58.6 ns
-     - 70.8 ns
+     - 62.7 ns
+     - 75.9 ns
    * - Tap lead at the crossing, in vdd
      - tt
-     - -0.1 mV
-     - -1.6 mV
+     - 0.0 mV
+     - -1.7 mV
    * -
      - ss, -40 C
-     - 0.9 mV
+     - 1.0 mV
      - -0.7 mV
    * -
      - ff, 125 C
-     - -1.6 mV
-     - -3.0 mV
+     - -1.5 mV
+     - -2.9 mV
    * - Supply current at vdd
      - tt
      - 20.04 uA
@@ -256,8 +257,8 @@ inverter was resized. Thresholds are the mean less and plus three sigma of 20 mi
      - 32.84 uA
      - 32.81 uA
 
-The drawn preamp adds 12 to 14 ns of trip delay, from the wiring on ``out`` and the folding
-nodes, and leaves the thresholds within 3 mV. Its tap load moves the tap lead by 1.4 to 1.6 mV
+The drawn preamp adds 13 to 15 ns of trip delay, from the wiring on ``out`` and the folding
+nodes, and leaves the thresholds within 5 mV. Its tap load moves the tap lead by 1.4 to 1.7 mV
 of vdd, which is small beside the hysteresis and the trip-delay budget, so the divider's
 speed-up capacitor keeps its size. The tap lead is worked out from the delay bench's printed
 tap_static, vdd_static, tap_cross and thresholds, because the run log that holds the bench's own
@@ -278,7 +279,8 @@ nominal falling threshold at code 100 and no row judges it.
 The first run, on the schematic before the layouts, met every row but one. At ff, -40 C with
 high resistors and capacitors the function bench read a level error of 1: ``ready`` never rose
 after the dip, and reset was held for good (see "Ready held low at ff, -40 C" below). After the
-fix the whole set was run again with the extracted reference and preamp (run of 2026-12-25):
+fix, and the later one to the output clip, the whole set was run again with the extracted
+reference and preamp (run of 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -297,80 +299,81 @@ fix the whole set was run again with the extracted reference and preamp (run of 
      - 0.501
      - 76 / 117 / 730 mV
      - 45 mV
-     - 1.6207 V
-     - 79.0 ns
-     - 1.43 us
+     - 1.6206 V
+     - 84.5 ns
+     - 1.44 us
      - 0.0052
    * - ss, 125 C, R and C high
      - 1.40 us
      - 0.492
      - 158 / 186 / 290 mV
-     - 40 mV
+     - 37 mV
      - 1.6208 V
-     - 87.6 ns
-     - 0.95 us
-     - 0.0062
+     - 94.6 ns
+     - 0.97 us
+     - 0.0061
    * - ss, -40 C, R and C low
      - 1.01 us
      - 0.518
      - 95 / 139 / 717 mV
      - 45 mV
-     - 1.6204 V
-     - 68.5 ns
-     - 0.88 us
-     - 0.0043
+     - 1.6203 V
+     - 72.8 ns
+     - 0.86 us
+     - 0.0051
    * - ss, 125 C, R and C low
      - 1.20 us
      - 0.513
-     - 192 / 228 / 256 mV
+     - 192 / 228 / 255 mV
      - 29 mV
-     - 1.6205 V
-     - 80.4 ns
+     - 1.6204 V
+     - 86.3 ns
      - 0.72 us
-     - 0.0061
+     - 0.0062
    * - ff, -40 C, R and C high
      - 1.35 us
      - 0.497
      - 69 / 87 / 582 mV
      - 45 mV
-     - 1.6209 V
-     - 74.0 ns
-     - 1.40 us
-     - 0.00001
+     - 1.6205 V
+     - 78.7 ns
+     - 1.41 us
+     - 0.000005
    * - ff, 125 C, R and C high
      - 1.46 us
      - 0.486
      - 145 / 145 / 155 mV
-     - 42 mV
-     - 1.6186 V
-     - 75.3 ns
+     - 41 mV
+     - 1.6184 V
+     - 82.2 ns
      - 0.91 us
-     - 0.0066
+     - 0.0062
    * - ff, -40 C, R and C low
      - 1.16 us
      - 0.513
      - 87 / 104 / 575 mV
-     - 46 mV
+     - 45 mV
      - 1.6204 V
-     - 63.8 ns
-     - 0.81 us
-     - 0.0002
+     - 68.4 ns
+     - 0.83 us
+     - 0.000015
    * - ff, 125 C, R and C low
      - 1.20 us
      - 0.506
      - 177 / 177 / 132 mV
      - 45 mV
-     - 1.6180 V
-     - 70.8 ns
-     - 0.67 us
-     - 0.0065
+     - 1.6181 V
+     - 75.9 ns
+     - 0.68 us
+     - 0.0151
 
 Every row is met at every crossing. The reset level while vdd rises through 1.0 V to the rising
 threshold stays below 0.002 of vdd. The smallest margins are the input pair's 132 mV at ff,
 125 C, where the lvt pair's threshold is lowest, and the 29 mV by which ``ready`` falls ahead
 of the tail at ss, 125 C with low resistors. The ff, -40 C crossing with high resistors, where
 the fault was found, is kept as a fourth corner in ``signoff/kaidet_preamp.toml`` with the row
-preamp_ready, so CI runs it.
+preamp_ready, so CI runs it. The longest trip delay, 94.6 ns at ss, 125 C with high resistors,
+is within the 100 ns stretch goal too.
 
 Failures and fixes
 ------------------
@@ -385,7 +388,7 @@ Cascode diode set the pfet mirrors too high
    put the pfet knee about 75 mV above the model's. The tail mirror then sat 134 to 246 mV
    above its knee, and at tt and ff 125 C the tail cascode left saturation before ``ready``
    fell. We now use the one definition above, and a 1/10 diode. ``ready`` falls with the tail
-   45 to 48 mV above saturation at tt, ss_cold and ff_hot (row headroom_ready_first, extracted
+   45 to 46 mV above saturation at tt, ss_cold and ff_hot (row headroom_ready_first, extracted
    preamp, runs of 2026-12-25).
 
 Random offset of the first preamp
@@ -451,6 +454,13 @@ Ready held low at ff, -40 C
    0.42/4 lvt pfet, which trips at 0.56 to 0.69 V over the corners. The scratch copy with the
    old sizes misses the new row preamp_ready at that crossing (0.0001 of vdd), and the new sizes
    meet it (1.00).
+
+Output clip inside the trip window
+   The preamp's own gain row, read over the window where stage2 trips (``out`` from 0.55 to
+   0.75 V), read 198 against 200 at ff, -40 C with high resistors and capacitors, once that
+   crossing became a corner of ``signoff/kaidet_preamp.toml`` (CI run of 2026-12-25). The
+   output clip, a 0.42/2 nfet diode from ``out`` to the tap-side folding node, already loaded
+   ``out`` from 0.72 V there. At 4 um long it reads 383 at that crossing.
 
 Reference mirror split into halves
    The plan interdigitates XMp1 and XMp2. Drawn as two 4 um halves each, they set a unit

@@ -32,7 +32,7 @@ run of 2026-12-25 before the blocks were drawn, unless another run is named.
      - high
      - A replica of the tail and one input device drives ``ready``. Low ``ready`` forces
        ``cmp`` and ``hyst`` to the asserted state and holds ``rst_n`` low through devices that
-       need no bias. ``ready`` stays high at 1.5 V and falls with the tail 45 to 48 mV above
+       need no bias. ``ready`` stays high at 1.5 V and falls with the tail 45 to 46 mV above
        saturation (extracted preamp, signoff sim runs of 2026-12-25).
      - Rows por_reset_low (1 us and 100 us ramps), function, headroom_ready and
        headroom_ready_first at every corner.
@@ -90,8 +90,8 @@ run of 2026-12-25 before the blocks were drawn, unless another run is named.
        the extracted reference and preamp into the whole circuit.
      - high
      - The reference and the preamp are drawn, and every whole-circuit bench simulates their
-       extracted netlists. Extracted, the trip delay is 71 to 79 ns and the 3-sigma falling
-       threshold 1.598 to 1.644 V (signoff sim runs of 2026-12-25, in the design notes).
+       extracted netlists. Extracted, the trip delay is 76 to 85 ns and the 3-sigma falling
+       threshold 1.599 to 1.643 V (signoff sim runs of 2026-12-25, in the design notes).
      - Rows threshold_untrimmed, threshold_trimmed and trip_delay at every corner, extracted;
        drc, lvs and the blocks' own rows in signoff/kaidet_reference.toml and
        signoff/kaidet_preamp.toml.

@@ -434,13 +434,14 @@ vwire metal3 $out_x $n_out_y $out_y 0.5
 label_on out metal2 [expr {$out_x + 1.0}] $n_out_y
 
 # Output clip and clamp beside the cascode row
-mos XMclip nfet_01v8 45.0 $n_upper 0.42 2 1 top
+mos XMclip nfet_01v8 45.0 $n_upper 0.42 4 1 top
 mos XMclamp nfet_01v8 49.5 $n_upper 1 0.5 1 top
 
 # clip: gate and drain on out, source on fold_tap
 rect metal1 [expr {[col XMclip 1] - 0.345}] [expr {[top_edge XMclip] - 0.1}] [expr {[col XMclip 1] + 0.115}] [expr {[dev XMclip bar] + 0.115}]
 extend XMclip 1 [expr {$n_out_y + 0.16}]
 via1 [col XMclip 1] $n_out_y
+hwire metal2 $n_out_y 46.0 [expr {[col XMclip 1] + 0.16}] 0.4
 extend XMclip 0 [expr {$fold_tap_y - 0.16}]
 via1 [col XMclip 0] $fold_tap_y
 

@@ -1,6 +1,6 @@
 # Kaidet
 
-Kaidet is a brown-out and power-on reset macro for the 1.8 V core domain of a SKY130 microcontroller, designed at transistor level on the sky130A kit. It watches its own supply and pulls `rst_n` low within about 80 ns of vdd falling through 1.62 V, so that a supply crash reaches the reset tree before the logic misbehaves. `rst_n` is held low from 1.0 V on power-up until the bias is running and the comparator has headroom, and it is released at the rising threshold, about 42 mV above the falling one. These figures come from simulations with the reference and the preamp extracted from their layouts, listed under Results.
+Kaidet is a brown-out and power-on reset macro for the 1.8 V core domain of a SKY130 microcontroller, designed at transistor level on the sky130A kit. It watches its own supply and pulls `rst_n` low within about 85 ns of vdd falling through 1.62 V, so that a supply crash reaches the reset tree before the logic misbehaves. `rst_n` is held low from 1.0 V on power-up until the bias is running and the comparator has headroom, and it is released at the rising threshold, about 42 mV above the falling one. These figures come from simulations with the reference and the preamp extracted from their layouts, listed under Results.
 
 A res_high_po string divides vdd, and one of eight trim taps is compared with an external 0.5 V reference by a folded-cascode preamp with a pfet_01v8_lvt input pair. A common-source second stage makes the decision a logic level and, while reset is asserted, bypasses a foot segment of the string, which raises the threshold by the hysteresis. A Schmitt driver buffers it onto `rst_n`. A self-biased beta-multiplier reference biases every stage through low-voltage cascode mirrors, and a replica of the preamp's tail and input device raises `ready` only while the comparator can be trusted. Until then the second stage and the driver hold the asserted state through devices that need no bias.
 
@@ -57,20 +57,20 @@ The reference and the preamp are drawn, and every whole-circuit bench simulates 
 
 | Row | Limit | Source | tt | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|---|
-| Falling threshold, code 100, mean ± 3 sigma of 20 samples | 1.56 to 1.68 V | extracted | 1.601 to 1.642 V | 1.598 to 1.644 V | 1.600 to 1.638 V |
-| Falling threshold, trimmed (code chosen) | 1.60 to 1.64 V | extracted | 1.6205 V (100) | 1.6208 V (100) | 1.6180 V (100) |
-| Hysteresis, every code | 30 to 60 mV | extracted | 37.2 to 46.7 mV | 36.8 to 46.4 mV | 37.1 to 46.0 mV |
-| Trip delay at 1 V/us | at most 250 ns (stretch 100 ns) | extracted | 74.2 ns | 79.0 ns | 70.8 ns |
+| Falling threshold, code 100, mean ± 3 sigma of 20 samples | 1.56 to 1.68 V | extracted | 1.602 to 1.640 V | 1.599 to 1.643 V | 1.602 to 1.635 V |
+| Falling threshold, trimmed (code chosen) | 1.60 to 1.64 V | extracted | 1.6204 V (100) | 1.6207 V (100) | 1.6182 V (100) |
+| Hysteresis, every code | 30 to 60 mV | extracted | 37.0 to 46.7 mV | 37.0 to 46.5 mV | 36.7 to 46.4 mV |
+| Trip delay at 1 V/us | at most 250 ns (stretch 100 ns) | extracted | 78.8 ns | 84.5 ns | 75.9 ns |
 | Reset level under 10 MHz ripple, 100 mV above the rising threshold | at least 0.9 of vdd | extracted | 1.00 | 1.00 | 1.00 |
 | Reset level from 1.0 V to the rising threshold, 1 us and 100 us ramps | at most 0.1 of vdd | extracted | 0.00002 | 0.00001 | 0.0016 |
-| Bias settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | extracted | 0.91 us | 1.43 us | 0.67 us |
+| Bias settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | extracted | 0.90 us | 1.44 us | 0.68 us |
 | Reference alone, settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | extracted | 1.18 us | 1.05 us | 1.13 us |
 | Reference loop, highest return ratio from 1 Hz to 1 GHz | at most 0.8 | extracted | 0.500 | 0.497 | 0.504 |
 | Supply current | at most 40 uA | extracted | 19.95 uA | 15.44 uA | 32.81 uA |
-| Whole circuit: power-up, dip to 1.0 V, recovery (level error) | at most 0.1 of vdd | extracted | 0.0046 | 0.0052 | 0.0065 |
+| Whole circuit: power-up, dip to 1.0 V, recovery (level error) | at most 0.1 of vdd | extracted | 0.0047 | 0.0052 | 0.0151 |
 | Model trip delay against the transistors | within 15 % | | not built | not built | not built |
 
-The same runs on the schematic (`--schematic`) give the thresholds within 3 mV and the trip delay 12 to 14 ns shorter (60.1, 65.4 and 58.6 ns). `doc/design_notes.rst` puts both side by side, and also lists every row at the eight crossings of the specification's ranges (`make crossings`), where all are met.
+The same runs on the schematic (`--schematic`) give the thresholds within 5 mV and the trip delay 13 to 15 ns shorter (65.4, 69.7 and 62.7 ns). `doc/design_notes.rst` puts both side by side, and also lists every row at the eight crossings of the specification's ranges (`make crossings`), where all are met.
 
 ![Power-up, dip to 1.0 V and recovery at tt](doc/function_tt.png)
 
@@ -83,7 +83,7 @@ Both plots are drawn by `make plots` from schematic runs at tt (the function and
 | Block | Size | Matching | Own row, extracted (tt / ss, -40 C / ff, 125 C) |
 |---|---|---|---|
 | `kaidet_reference` | 56.6 x 44.6 um | 4:1 nfet pair in one row, D B B A B B D; six res_high_po strips side by side with a dummy at each end; guard ring | unit current 1.03 / 0.74 / 1.54 uA (0.5 to 2 uA) |
-| `kaidet_preamp` | 67.6 x 73.1 um | input pair common-centroid in two rows with dummies, in its own n-well on `common`; mirrors and sinks A B B A between dummies; guard ring | gain 1269 / 1451 / 554 (at least 200) |
+| `kaidet_preamp` | 67.6 x 73.1 um | input pair common-centroid in two rows with dummies, in its own n-well on `common`; mirrors and sinks A B B A between dummies; guard ring | gain 1327 / 1417 / 878, and 383 at ff, -40 C with high R and C (at least 200) |
 
 `layout/kaidet_reference.tcl` and `layout/kaidet_preamp.tcl` are Magic scripts that place the kit's device generators and draw the wires. `make layout` runs them in batch and writes the GDS to `build/layout`. Both blocks have no DRC error in the kit's KLayout deck or in Magic and match their schematics in LVS (`signoff run signoff/kaidet_reference.toml` and `signoff/kaidet_preamp.toml`, 2026-12-25). The preamp's configuration also holds the crossing at ff, -40 C with high resistors and capacitors, where `ready` once stayed low, with a row that asks for `ready` high after a 1 us power-up. The reference's mirror pair XMp1 and XMp2 sits side by side rather than interdigitated, for the reason given in the design notes.
 
