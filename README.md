@@ -115,7 +115,7 @@ The tests build the layouts, run the bench decks on a behavioral stand-in with k
 
     make test
 
-`make layout` builds the two drawn blocks, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges and leaves each log in `build/crossings`, `make cascode` prints the square-law fit above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make plots` draws the two plots above with gnuplot, and `make layout-plots` draws the layouts.
+`make layout` builds the two drawn blocks, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges and leaves each log in `build/crossings`, `make cascode` prints the square-law fit above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make plots` draws the two plots above with gnuplot, and `make layout-plots` draws the layouts. None of these runs in CI. A CI run takes about 2.5 minutes on 8 cores (clean clone, 2026-12-25), of which the three sign-off runs take about 2 minutes.
 
 ## Tools
 
