@@ -7,12 +7,12 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := kaidet_reference kaidet_preamp
 
-.PHONY: all build layout main bench test decks signoff pending validate clean lag ratio plots crossings cascode layout-plots
+.PHONY: all build layout model records datasheet-plots main bench test decks signoff pending validate clean lag ratio crossings cascode layout-plots
 
 all: build validate
 
 # generated netlists, compared with the committed ones by the sign-off
-build: layout
+build: layout model
 	tclsh circuit/kaidet_divider.tcl build/circuit/kaidet_divider.spice
 
 # drawn blocks, each script run in its own folder, where it writes CELL.gds
@@ -24,6 +24,13 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s build/layout/$*/$*.gds || { tail -n 30 build/layout/$*/magic.log; echo "layout/$*.tcl wrote no $*.gds"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# Verilog-A model of the macro
+model: build/model/kaidet.osdi
+
+build/model/kaidet.osdi: model/kaidet.va
+	mkdir -p build/model
+	openvaf model/kaidet.va -o $@
 
 validate:
 	$(SIGNOFF) validate $(CONFIG)
@@ -70,9 +77,14 @@ layout-plots: layout
 cascode:
 	tclsh tests/cascode.tcl
 
-# plots for the documents, outside CI
-plots:
-	tclsh doc/plots.tcl
+# trip delay of the model against fall rate and trim code, with transistor points, outside CI
+records: model
+	tclsh tests/records.tcl
+
+# curves of the datasheet, outside CI
+datasheet-plots:
+	tclsh doc/datasheet_plots.tcl
+
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # The reference's fixed-supply benches run at 1.5 V. Each run's log and table go to build/crossings.

@@ -10,6 +10,7 @@ rmark mark 0 1meg
 set num_threads=1
 let stop = 60e-6 + 2*(@vmark[dc] - 1.0)/1e6
 tran 20n $&stop
+wrdata function_wave.txt v(vdd) v(rst_n)
 let first_end = 30e-6
 let stop = 60e-6 + 2*(@vmark[dc] - 1.0)/1e6
 let ratio = v(rst_n)/(v(vdd) + 1e-6)

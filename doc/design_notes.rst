@@ -375,6 +375,101 @@ the fault was found, is kept as a fourth corner in ``signoff/kaidet_preamp.toml`
 preamp_ready, so CI runs it. The longest trip delay, 94.6 ns at ss, 125 C with high resistors,
 is within the 100 ns stretch goal too.
 
+Model
+-----
+
+``model/kaidet.va`` is the macro as the plan's equations, compiled by OpenVAF (``make model``).
+The tap is k_eff times vdd, with k_eff = k(n) - dk(n) (1 - s) and s = rst_n/vdd. The
+comparator is x = tanh((vref - tap - v_os)/v_lin), one pole gives tau dy/dt + y = x, and s
+follows the sign of y through a sharp output decision, held near 0 below v_ready. rst_n is
+driven to s times vdd through r_out. The trim code is decoded from the pins by smooth logic
+levels, exact at CMOS levels.
+
+The model bench (``benches/model.tcl``, a command bench) fits the parameters at the corner it
+is given from block runs of the extracted reference and preamp and the schematic divider,
+stage2 and driver:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - k(n), dk(n)
+     - divider alone, operating point at each code with hyst low and high
+   * - v_os
+     - reference, preamp, stage2 and driver into the buffer tree, tap falling through vref at
+       0.2 mV/us through 1 kOhm
+   * - v_lin, tau
+     - the same chain, tap steps from 20 mV above the trip point to 5 and 20 mV below it.
+       A step crosses y = 0 after tau ln((x1 - x0)/x1), and the ratio of the two delays
+       sets v_lin alone
+   * - v_ready, v_w
+     - reference and preamp alone, vdd rising at 10 mV/us, where ``ready`` crosses half of
+       vdd, and half the supply span from 12 % to 88 %
+   * - r_out
+     - driver alone with rst_n held low, 10 uA into rst_n
+
+It then runs the whole transistor circuit and the model through the delay bench's control
+block (threshold search, then the fall from 1.8 V at 1 V/us) and prints delay_error. The run
+fails when v_ready + 3 v_w does not lie below the lowest falling threshold of the corner, or
+when the step delays fit no v_lin. ``signoff sim signoff/kaidet.toml model`` runs of
+2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss, -40 C
+     - ff, 125 C
+   * - v_os
+     - 0.30 mV
+     - 0.27 mV
+     - 1.18 mV
+   * - v_lin
+     - 10.2 mV
+     - 10.8 mV
+     - 12.0 mV
+   * - tau
+     - 91.7 ns
+     - 99.9 ns
+     - 86.9 ns
+   * - v_ready, v_w
+     - 1.280 V, 0.12 mV
+     - 1.409 V, 0.14 mV
+     - 1.154 V, 0.17 mV
+   * - r_out
+     - 391 Ohm
+     - 346 Ohm
+     - 428 Ohm
+   * - Step delay at 5 mV, transistors / model
+     - 104.2 / 104.2 ns
+     - 116.1 / 116.1 ns
+     - 105.2 / 105.2 ns
+   * - Step delay at 10 mV, transistors / model
+     - 79.2 / 75.4 ns
+     - 86.9 / 83.4 ns
+     - 79.2 / 74.7 ns
+   * - Step delay at 20 mV, transistors / model
+     - 63.6 / 63.6 ns
+     - 69.2 / 69.2 ns
+     - 60.2 / 60.2 ns
+   * - Trip delay at 1 V/us, transistors / model
+     - 78.8 / 69.3 ns
+     - 84.6 / 75.3 ns
+     - 75.9 / 67.4 ns
+   * - delay_error (row model_agreement, at most 15 %)
+     - 12.1 %
+     - 11.0 %
+     - 11.3 %
+
+The 5 and 20 mV steps match by construction, and the 10 mV step, which the fit does not use,
+is 4 to 6 % short. The model's step delays are from its equation with the fitted parameters.
+The model is 11 to 12 % fast on the ramp. When vdd falls at 1 V/us the tap has been within
+2 v_lin of the trip point for about 65 ns before it crosses, and y has started to move, while
+the transistors' preamp output is still held near its clip level. The falling threshold of
+the model at tt reads 1.62038 V in the same run, against 1.62037 V for the transistors.
+
 Failures and fixes
 ------------------
 
@@ -473,6 +568,21 @@ Drawn device names and lengths
    Magic extracts the 0.69 um res_high_po generator as ``sky130_fd_pr__res_high_po_0p69``, and
    the pfet generator turns a 0.625 um length into 0.63 um. The reference's schematic now uses
    the 0p69 device and the input pair 0.63 um, so that LVS compares like with like.
+
+Model without hysteresis
+   The first model bench runs met model_agreement (7.3 to 7.6 %) with a model that had no
+   hysteresis. With s following y linearly, the loop folds only when dk V/(2 v_lin) exceeds 1,
+   and the fitted v_lin of 10 to 12 mV is above dk V/2 (6.7 mV), so the model's falling
+   threshold sat at the middle, 1.639 V at ff, 125 C against 1.618 V. Choosing k and dk so that
+   the fold points sat at the divider's thresholds put the threshold right but made the delay
+   29 % long at tt, because the model then passes slowly through its fold. The output decision
+   is now sharp, as stage2 and the driver are, so the hysteresis acts after the decision and
+   the thresholds are those of the divider's k and dk. The delay error is 11 to 12 %.
+
+Model not loaded
+   ``pre_osdi`` is not a command in ``.spiceinit``, so the first model run read the model card
+   as an unknown type. The decks now start their control block with ``pre_osdi``, which loads
+   the compiled model before the circuit is parsed.
 
 Bench mechanics
 ---------------

@@ -41,8 +41,9 @@ foreach configuration $configurations {
 
 puts "\nOpen items (signoff/pending):"
 set channel [open signoff/pending]
-puts [read -nonewline $channel]
+set open [read -nonewline $channel]
 close $channel
+puts [expr {$open eq "" ? "none" : $open}]
 
 puts "\nTests and sign-off took [expr {[clock seconds] - $started}] s."
 puts "$passed passed, $failed failed"

@@ -68,15 +68,11 @@ The reference and the preamp are drawn, and every whole-circuit bench simulates 
 | Reference loop, highest return ratio from 1 Hz to 1 GHz | at most 0.8 | extracted | 0.500 | 0.497 | 0.504 |
 | Supply current | at most 40 uA | extracted | 19.95 uA | 15.44 uA | 32.81 uA |
 | Whole circuit: power-up, dip to 1.0 V, recovery (level error) | at most 0.1 of vdd | extracted | 0.0047 | 0.0052 | 0.0151 |
-| Model trip delay against the transistors | within 15 % | | not built | not built | not built |
+| Model trip delay against the transistors, 1 V/us fall (model faster) | within 15 % | model against extracted | 12.1 % | 11.0 % | 11.3 % |
 
 The same runs on the schematic (`--schematic`) give the thresholds within 5 mV and the trip delay 13 to 15 ns shorter (65.4, 69.7 and 62.7 ns). `doc/design_notes.rst` puts both side by side, and also lists every row at the eight crossings of the specification's ranges (`make crossings`), where all are met.
 
-![Power-up, dip to 1.0 V and recovery at tt](doc/function_tt.png)
-
-![Thresholds at each trim code at tt](doc/thresholds_tt.png)
-
-Both plots are drawn by `make plots` from schematic runs at tt (the function and trim benches), before the layouts. Rows of the project's own, all met at every corner in the same runs, hold the preamp's tail, folding sinks and input pair saturated at vdd = 1.5 V, keep `ready` high there, check that `ready` falls before the tail leaves saturation, require `rst_n` released at the end of each power-on run, and keep reset asserted after a 1 us power-up to midway between the two thresholds.
+The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the typical curves (power-up and brown-out, thresholds and hysteresis at each trim code, trip delay against fall rate) and the Verilog-A model. Rows of the project's own, all met at every corner in the same runs, hold the preamp's tail, folding sinks and input pair saturated at vdd = 1.5 V, keep `ready` high there, check that `ready` falls before the tail leaves saturation, require `rst_n` released at the end of each power-on run, and keep reset asserted after a 1 us power-up to midway between the two thresholds.
 
 ## Layout
 
@@ -115,7 +111,7 @@ The tests build the layouts, run the bench decks on a behavioral stand-in with k
 
     make test
 
-`make layout` builds the two drawn blocks, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges and leaves each log in `build/crossings`, `make cascode` prints the square-law fit above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make plots` draws the two plots above with gnuplot, and `make layout-plots` draws the layouts. None of these runs in CI. A CI run takes about 2.5 minutes on 8 cores (clean clone, 2026-12-25), of which the three sign-off runs take about 2 minutes.
+`make layout` builds the two drawn blocks, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges and leaves each log in `build/crossings`, `make cascode` prints the square-law fit above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot, and `make layout-plots` draws the layouts. None of these runs in CI. A CI run takes about 2.5 minutes on 8 cores (clean clone, 2026-12-25), of which the three sign-off runs take about 2 minutes.
 
 ## Tools
 
@@ -128,12 +124,13 @@ The tests build the layouts, run the bench decks on a behavioral stand-in with k
 | Magic 8.3 | `make layout`, and extraction in the sign-off |
 | Netgen, KLayout | LVS and DRC in the sign-off; KLayout also for `make layout-plots` |
 | make | the commands above |
-| gnuplot | `make plots` only |
+| OpenVAF | `make model`, the Verilog-A model |
+| gnuplot | `make datasheet-plots` only |
 
 `signoff` is a tool the project needs and does not contain. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Until every part of the specification is built, the run ends SIGNOFF OPEN, with each miss on the pending list.
 
 ## What is still open
 
-`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. At this point that is the Verilog-A model and its agreement row, the second circuit fault, and the datasheet.
+`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification is met at every corner, and the three planted faults (two in circuits, one in the layout) are caught. The model's delay on slow falls is a recorded miss outside the specification's rows (design notes, Model records).
 
 The design's failures so far and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
