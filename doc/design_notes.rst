@@ -470,6 +470,69 @@ The model is 11 to 12 % fast on the ramp. When vdd falls at 1 V/us the tap has b
 the transistors' preamp output is still held near its clip level. The falling threshold of
 the model at tt reads 1.62038 V in the same run, against 1.62037 V for the transistors.
 
+Model records
+~~~~~~~~~~~~~
+
+``make records`` runs the model bench at each corner for its parameters, then the model alone
+through the delay bench's control block at other fall rates and trim codes, with one transistor
+run beside each record (run of 2026-12-25, reference and preamp extracted in the transistor
+runs). These runs are too long for CI.
+
+.. list-table:: Trip delay against fall rate, code 100 (ns)
+   :header-rows: 1
+
+   * - Fall rate (V/us)
+     - 0.01
+     - 0.03
+     - 0.1
+     - 0.3
+     - 1
+     - 3
+     - 10
+   * - Model, tt
+     - 164.6
+     - 121.4
+     - 99.3
+     - 83.7
+     - 69.3
+     - 64.7
+     - 38.5
+   * - Model, ss, -40 C
+     - 185.1
+     - 133.9
+     - 108.4
+     - 90.9
+     - 75.3
+     - 70.3
+     - 23.8
+   * - Model, ff, 125 C
+     - 156.1
+     - 116.3
+     - 95.7
+     - 81.7
+     - 67.4
+     - 61.6
+     - 52.5
+   * - Transistors at 0.1 V/us, tt / ss / ff
+     -
+     -
+     - 170.3 / 178.9 / 171.5
+     -
+     -
+     -
+     -
+
+The model holds near 1 V/us, where it is fitted and judged, and misses slow falls: at
+0.1 V/us it is 39 to 44 % short. On a slow fall the preamp integrates a small
+overdrive for a long time, and its delay grows faster than the model's single pole allows.
+At 10 V/us the supply passes v_ready 40 to 60 ns after the threshold, and the model's power-on
+hold asserts reset before its comparator does, which is why the ss figure is the lowest there.
+We record the miss and use the model only near 1 V/us.
+
+Against trim code at 1 V/us the model reads 68.9 to 69.8 ns at tt, 74.7 to 75.5 ns at ss,
+-40 C and 67.0 to 67.9 ns at ff, 125 C, and the transistors 79.0 ns at code 0, tt, so the
+model is 12.8 % short there, as at code 100.
+
 Failures and fixes
 ------------------
 

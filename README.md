@@ -107,7 +107,7 @@ The main job runs the whole circuit through a power-up, a dip to 1.0 V and recov
 
     make main
 
-The tests build the layouts, run the bench decks on a behavioral stand-in with known answers, then the sign-off of the two drawn blocks and of the whole macro, then print the open items:
+The tests build the layouts and the model, run the measurement helpers' tcltest cases and the bench decks on a behavioral stand-in with known answers, then the sign-off of the two drawn blocks and of the whole macro, then print the open items:
 
     make test
 
@@ -120,14 +120,14 @@ The tests build the layouts, run the bench decks on a behavioral stand-in with k
 | ngspice 45 | every simulation |
 | sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) | device models and the sky130_fd_sc_hd buffer tree |
 | `signoff` | the project's sign-off: benches at every corner, mismatch, limits, planted faults |
-| tclsh 8.6 with tcltest | the bench tests and the divider generator |
+| tclsh 8.6 with tcltest | the bench tests, the measurement helpers in `lib/` and their tests, the model bench and the divider generator |
 | Magic 8.3 | `make layout`, and extraction in the sign-off |
 | Netgen, KLayout | LVS and DRC in the sign-off; KLayout also for `make layout-plots` |
 | make | the commands above |
 | OpenVAF | `make model`, the Verilog-A model |
 | gnuplot | `make datasheet-plots` only |
 
-`signoff` is a tool the project needs and does not contain. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Until every part of the specification is built, the run ends SIGNOFF OPEN, with each miss on the pending list.
+`signoff` is a tool the project needs and does not contain. Its last line gives the verdict, and only SIGNOFF PASS is signed off. A run with a miss on the pending list ends SIGNOFF OPEN.
 
 ## What is still open
 
