@@ -54,16 +54,27 @@ tran 20n 115u
 
 * two operating points: the end of the 1.5 V hold, and the moment ready falls
 let half = 0.5*v(vdd)
-meas tran t_ready when v(ready)=half fall=1 td=65u
 meas tran ready_at_hold find v(ready) at=65u
 meas tran supply_at_hold find v(vdd) at=65u
 let ready_level = ready_at_hold/supply_at_hold
 set ready_level = "$&ready_level"
 set point_1 = 65e-6
-set point_2 = "$&t_ready"
+
+* A replica that keeps ready high to the end of the ramp has no second point,
+* and its margin is printed as -1 V, which fails the row.
+let below = (v(ready) lt half) * (time gt 65e-6)
+let fell = mean(below) * length(below)
+set points = 1
+if fell > 0
+  meas tran t_ready when v(ready)=half fall=1 td=65u
+  set point_2 = "$&t_ready"
+  set points = 2
+else
+  echo "ready did not fall by the end of the ramp"
+end
 
 set point = 1
-repeat 2
+repeat $points
   if $point = 1
     set at = $point_1
   else
@@ -143,6 +154,9 @@ repeat 2
     echo "ready_first_margin = $&tail"
   end
   set point = 2
+end
+if $points = 1
+  echo "ready_first_margin = -1"
 end
 echo "ready_level = $ready_level"
 .endc

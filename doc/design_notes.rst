@@ -642,6 +642,13 @@ Model without hysteresis
    is now sharp, as stage2 and the driver are, so the hysteresis acts after the decision and
    the thresholds are those of the divider's k and dk. The delay error is 11 to 12 %.
 
+Headroom bench stopped by a replica that never let go
+   With the planted fault replica_at_pair_length, ``ready`` stayed high to the end of the
+   headroom bench's ramp at ff, 125 C, the measure of its fall failed and the run stopped, so
+   the fault check saw an error instead of a miss (CI run of 2026-12-25). The bench now checks
+   that ``ready`` fell before it takes the second operating point, and prints a margin of
+   -1 V when it did not.
+
 Model not loaded
    ``pre_osdi`` is not a command in ``.spiceinit``, so the first model run read the model card
    as an unknown type. The decks now start their control block with ``pre_osdi``, which loads
