@@ -203,11 +203,13 @@ Typical curves
 
 .. figure:: layout_reference.png
 
-   Drawn reference, 56.6 x 44.6 um (``make layout-plots``).
+   Drawn reference, 56.6 x 44.6 um, from the GDS that ``make layout`` builds (``make layout-plots``
+   of 2026-12-25).
 
 .. figure:: layout_preamp.png
 
-   Drawn preamp, 67.6 x 73.1 um (``make layout-plots``).
+   Drawn preamp, 67.6 x 73.1 um, from the GDS that ``make layout`` builds (``make layout-plots``
+   of 2026-12-25).
 
 Model
 -----
