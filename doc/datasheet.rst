@@ -6,7 +6,7 @@ microcontroller. It watches the supply it runs from and pulls ``rst_n`` low with
 85 ns of vdd falling through its threshold (1.62 V at the default trim code), so that a supply
 crash reaches the reset tree before the logic misbehaves. On power-up ``rst_n`` stays low from
 1.0 V until the bias is running and the supply has passed the rising threshold, about 42 mV
-above the falling one.
+above the falling one. Both figures are extracted, at tt, from the runs in the table below.
 
 The macro sits beside the core supply pins, on the same vdd and vss as the logic it resets.
 It needs a 0.5 V reference (for example the chip's bandgap, through 10 kOhm) and drives the

@@ -610,8 +610,11 @@ Ready held low at ff, -40 C
    1.95 V, so it never switched. At low resistors ``sense`` crossed the trip while vdd was still
    rising, which is why the other corners passed. The first inverter is now a 2/0.5 nfet with a
    0.42/4 lvt pfet, which trips at 0.56 to 0.69 V over the corners. The scratch copy with the
-   old sizes misses the new row preamp_ready at that crossing (0.0001 of vdd), and the new sizes
-   meet it (1.00).
+   old sizes misses the new row preamp_ready at that crossing (0.0001 of vdd, schematic), and
+   the new sizes meet it (1.00, extracted). In the layout a 0.42/8 pfet would have run into
+   the second inverter, so the pfet is 0.42/4 (trip 0.685 V at ff, -40 C, 1.95 V, 90 mV below
+   the hold level, scratch run), and the 2 um nfet sits 0.5 um higher, clear of the substrate
+   tap strip.
 
 Output clip inside the trip window
    The preamp's own gain row, read over the window where stage2 trips (``out`` from 0.55 to
@@ -619,6 +622,11 @@ Output clip inside the trip window
    crossing became a corner of ``signoff/kaidet_preamp.toml`` (CI run of 2026-12-25). The
    output clip, a 0.42/2 nfet diode from ``out`` to the tap-side folding node, already loaded
    ``out`` from 0.72 V there. At 4 um long it reads 383 at that crossing.
+
+Clip drain off the out track
+   The 4 um clip moved its drain column 1 um to the right, past the end of the ``out`` track,
+   and LVS found ``out`` in two pieces (``signoff run signoff/kaidet_preamp.toml``). A short
+   met2 piece now joins the track to the column.
 
 Reference mirror split into halves
    The plan interdigitates XMp1 and XMp2. Drawn as two 4 um halves each, they set a unit
@@ -649,6 +657,20 @@ Headroom bench stopped by a replica that never let go
    that ``ready`` fell before it takes the second operating point, and prints a margin of
    -1 V when it did not.
 
+Replica sink as the planted fault
+   The second circuit fault was first the replica's compare sink drawn at the unit width of
+   4 um. The headroom bench then found no fall of ``ready`` at any corner and stopped, with
+   the bench as it was then, so the fault gave errors rather than a moved figure. The replica
+   input at the pair's length makes ``ready`` fall too late instead, which fails
+   headroom_ready_first and moves v_ready (extracted scratch runs).
+
+Smoke runs of the first model
+   At its first defaults (k = 0.5/V_th, v_lin = 2 mV, s following y linearly) the model's
+   thresholds sat 24 mV apart instead of about 40 mV, because the loop folds inside 0.5/k and
+   0.5/(k - dk). A DC sweep of vdd in 10 mV steps also needed gmin stepping where the
+   operating point jumps branch at the rising threshold. The sharp output decision removed
+   the first, and the benches use transients only, so the second does not arise there.
+
 Model not loaded
    ``pre_osdi`` is not a command in ``.spiceinit``, so the first model run read the model card
    as an unknown type. The decks now start their control block with ``pre_osdi``, which loads
@@ -676,6 +698,11 @@ No kick inside the macro
 One bench at two corners at once
    Two ``signoff sim`` runs of the same bench share one build folder, and the first run's
    results were lost when the second emptied it. Runs of one bench go one corner at a time.
+
+Run helper declared twice
+   ``ngspice::setup`` first declared its namespace variables with qualified names inside the
+   procedure, which Tcl refuses once they exist, so the model bench stopped at ff, 125 C. It
+   now binds them with plain ``variable`` names.
 
 Model-check reports in the work tree
    ngspice writes its model-check warnings (``bsim4v5.out``) to its working folder, so the test

@@ -136,5 +136,5 @@ run of 2026-12-25 before the blocks were drawn, unless another run is named.
        three v_w does not lie below the lowest falling threshold of its corner. v_ready is 1.15
        to 1.41 V against 1.54 V at code 0.
      - Row model_agreement; the model bench's own check. The planted fault
-       replica_at_pair_length moves v_ready from 1.28 to 1.17 V at tt (scratch run) and fails
+       replica_at_pair_length moves v_ready from 1.28 to 1.17 V at tt (scratch run, extracted) and fails
        headroom_ready_first.

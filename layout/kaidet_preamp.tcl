@@ -170,6 +170,13 @@ proc drop {x y} {
     via2 $x $y
 }
 
+# 8/4 unit over 8/4 unit, gates facing out, the left columns joined in met1
+proc stack {upper lower model x y_upper y_lower} {
+    mos $upper $model $x $y_upper 8 4 1 top
+    mos $lower $model $x $y_lower 8 4 1 bottom
+    vwire metal1 [col $lower 0] [expr {[top_edge $lower] - 0.1}] [expr {[bottom_edge $upper] + 0.1}] 0.23
+}
+
 # PMOS rows in the vdd well
 #
 # Twelve 8 um units a row, left to right:
@@ -184,10 +191,7 @@ set p_upper 67.0
 set p_lower 56.6
 
 for {set i 0} {$i < 12} {incr i} {
-    set x [expr {6.0 + $pitch_p * $i}]
-    mos PU$i pfet_01v8_lvt $x $p_upper 8 4 1 top
-    mos PL$i pfet_01v8_lvt $x $p_lower 8 4 1 bottom
-    vwire metal1 [col PU$i 0] [expr {[top_edge PL$i] - 0.1}] [expr {[bottom_edge PU$i] + 0.1}] 0.23
+    stack PU$i PL$i pfet_01v8_lvt [expr {6.0 + $pitch_p * $i}] $p_upper $p_lower
 }
 
 foreach i {0 5 11} {
@@ -351,10 +355,7 @@ set n_lower 7.5
 set n_upper 17.9
 
 for {set j 0} {$j < 6} {incr j} {
-    set x [expr {12.0 + $pitch_n * $j}]
-    mos NL$j nfet_01v8 $x $n_lower 8 4 1 bottom
-    mos NU$j nfet_01v8 $x $n_upper 8 4 1 top
-    vwire metal1 [col NL$j 0] [expr {[top_edge NL$j] - 0.1}] [expr {[bottom_edge NU$j] + 0.1}] 0.23
+    stack NU$j NL$j nfet_01v8 [expr {12.0 + $pitch_n * $j}] $n_upper $n_lower
 }
 foreach j {0 5} {
     tie NL$j

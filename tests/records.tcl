@@ -25,6 +25,9 @@ proc delay {name cell control} {
 # The delay bench's control with another fall rate or trim code. The fall
 # section sets rate=1e6 (V/s) and the threshold search comes first.
 proc varied {control rate code} {
+    if {[string first "alterparam rate=1e6" $control] < 0} {
+        error "the delay bench's control block no longer sets rate=1e6 for its fall"
+    }
     set control [string map [list "alterparam rate=1e6" "alterparam rate=[expr {$rate * 1e6}]"] $control]
     return "alterparam code=$code\n$control"
 }
