@@ -5,7 +5,7 @@ CONFIG := signoff/kaidet.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := kaidet_reference kaidet_preamp
+LAYOUTS := kaidet_reference kaidet_preamp kaidet_divider kaidet_stage2 kaidet_driver
 
 .PHONY: all build layout model records datasheet-plots main bench test decks signoff pending validate clean lag ratio crossings cascode layout-plots
 
@@ -18,7 +18,7 @@ build: layout model
 # drawn blocks, each script run in its own folder, where it writes CELL.gds
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	rm -rf build/layout/$* $@
 	mkdir -p build/layout/$*
 	cd build/layout/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }

@@ -2,6 +2,7 @@
 
 cellname create kaidet_reference
 load kaidet_reference
+source [file join [file dirname [info script]] paint.tcl]
 
 # Block outline (um)
 set width 56.6
@@ -31,24 +32,6 @@ array set kind {
     p_start {sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 2} 1.145 -0.53 1.47 0.715}
 }
 
-# Painting helpers
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
 # Every via2 on a track widens that track's span
 proc reach {name x} {
     global span
@@ -62,7 +45,7 @@ proc reach {name x} {
 
 proc land {name x} {
     global track
-    via2 $x $track($name)
+    pad via2 $x $track($name) 0.2
     reach $name $x
 }
 
@@ -96,9 +79,9 @@ proc drop {name} {
 }
 
 proc place {instance model x y half_width half_height params} {
-    set x1 [grid [expr {$x - $half_width}]]
-    set y1 [grid [expr {$y - $half_height}]]
-    box ${x1}um ${y1}um ${x1}um ${y1}um
+    set x1 [internal [expr {$x - $half_width}]]
+    set y1 [internal [expr {$y - $half_height}]]
+    box values $x1 $y1 $x1 $y1
     magic::gencell sky130::$model $instance {*}$params
 }
 
@@ -225,26 +208,19 @@ ptap_band [expr {$width - 0.9}] 0.1 [expr {$width - 0.1}] [expr {$height - 0.1}]
 ptap_band 11.5 23.95 [expr {$width - 0.1}] 24.75 0
 
 # Port and probe labels, at the left end of a track or on the ring
-proc tag {name layer x y} {
-    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
-    label $name c $layer
-}
-
-proc pin {name track_name} {
+proc track_pin {name track_name} {
     global span track
-    tag $name metal3 [lindex $span($track_name) 0] $track($track_name)
-    port make
+    pin $name metal3 [lindex $span($track_name) 0] $track($track_name)
 }
 
-pin vdd c2_vdd
-tag vss metal1 30.0 0.5
-port make
-pin vbp c2_vbp
-pin vbpc c2_vbpc
-pin vbn c1_vbn
-pin vbnc c2_vbnc
-pin vbn_return c2_vbn_return
-tag ndeg metal3 [lindex $span(c0_ndeg) 0] $track(c0_ndeg)
+track_pin vdd c2_vdd
+pin vss metal1 30.0 0.5
+track_pin vbp c2_vbp
+track_pin vbpc c2_vbpc
+track_pin vbn c1_vbn
+track_pin vbnc c2_vbnc
+track_pin vbn_return c2_vbn_return
+label_on ndeg metal3 [lindex $span(c0_ndeg) 0] $track(c0_ndeg)
 
 select top cell
 gds write kaidet_reference.gds
