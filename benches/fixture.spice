@@ -6,8 +6,10 @@ rsupply supply vdd 1
 vpin vdd vdd_macro 0
 xdut vdd_macro 0 vref trim0 trim1 trim2 rst_n kaidet
 
-* vref source impedance
-vref_source vref_ideal 0 0.5
+* vref through its source impedance, moved from vref_start to vref_end
+* between vref_t1 and vref_t2 by the benches of the reference check
+.param vref_start=0.5 vref_end=0.5 vref_t1=1 vref_t2=2
+vref_source vref_ideal 0 pwl(0 {vref_start} {vref_t1} {vref_start} {vref_t2} {vref_end})
 rvref vref_ideal vref 10k
 
 * trim pins to vdd or vss through 1 kOhm

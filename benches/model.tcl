@@ -28,7 +28,7 @@ vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 0 {vdd*floor(code/4)}
 vhyst hyst 0 {vdd*level}
-xdivider vdd 0 trim0 trim1 trim2 hyst tap kaidet_divider
+xdivider vdd 0 trim0 trim1 trim2 hyst tap ok_tap ok_hold kaidet_divider
 } {
 foreach code 0 1 2 3 4 5 6 7
   foreach level 0 1
@@ -59,7 +59,10 @@ rvref vref_ideal vref 10k
 vtap tap_ideal 0 pwl(0 {vstart} {tstep} {vstart} {tstep+fall} {vend})
 rtap tap_ideal tap 1k
 xreference vdd 0 vbp vbpc vbn vbnc vbn kaidet_reference
-xpreamp vdd 0 tap vref vbp vbpc vbn vbnc out ready kaidet_preamp
+xpreamp vdd 0 tap vref ok_tap ok_hold vbp vbpc vbn vbnc out ready kaidet_preamp
+* reference check taps, 0.2 and 0.22 of vdd as the divider gives them
+eok ok_tap 0 vdd 0 0.2
+eokhold ok_hold 0 vdd 0 0.22
 xstage2 vdd 0 out ready vbp cmp hyst kaidet_stage2
 xdriver vdd 0 cmp ready rst_n kaidet_driver
 $tree"
@@ -144,7 +147,10 @@ vref_source vref_ideal 0 0.5
 rvref vref_ideal vref 10k
 vtap tap 0 0.55
 xreference vdd 0 vbp vbpc vbn vbnc vbn kaidet_reference
-xpreamp vdd 0 tap vref vbp vbpc vbn vbnc out ready kaidet_preamp
+xpreamp vdd 0 tap vref ok_tap ok_hold vbp vbpc vbn vbnc out ready kaidet_preamp
+* reference check taps, 0.2 and 0.22 of vdd as the divider gives them
+eok ok_tap 0 vdd 0 0.2
+eokhold ok_hold 0 vdd 0 0.22
 " {
 tran 20n 160u
 write ready.raw v(vdd) v(ready)

@@ -16,7 +16,10 @@ rref refsrc vref 10k
 vtapsrc tapsrc 0 pwl(0 0.485 60u 0.485 210u 0.515)
 rtap tapsrc tap 100k
 
-xpreamp vdd 0 tap vref vbp vbpc vbn vbnc out ready kaidet_preamp
+xpreamp vdd 0 tap vref ok_tap ok_hold vbp vbpc vbn vbnc out ready kaidet_preamp
+* reference check taps, 0.2 and 0.22 of vdd as the divider gives them
+eok ok_tap 0 vdd 0 0.2
+eokhold ok_hold 0 vdd 0 0.22
 
 * stage2 input device as the load on out
 XMstage2 0 out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

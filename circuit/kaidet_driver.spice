@@ -21,7 +21,4 @@ XMgnb gmid ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMop rst_n gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMon rst_n gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * buf_4 root plus wiring, a few ns
-
-Cwire_rst rst_n vss 20f
-* wire estimate
 .ends kaidet_driver

@@ -1,5 +1,5 @@
 * Kaidet comparator preamp: folded cascode with a headroom replica for ready
-.subckt kaidet_preamp vdd vss tap vref vbp vbpc vbn vbnc out ready
+.subckt kaidet_preamp vdd vss tap vref ok_tap ok_hold vbp vbpc vbn vbnc out ready
 
 * tail, four units (4 uA)
 XMtail tail_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -52,6 +52,32 @@ XMrin sense vref rcommon rcommon sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1.25 ad=0.1
 
 * compare sink, 0.75 unit
 XMrsink sense vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* reference check, half a unit
+XMoktail ok_common vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMokref vss vref ok_common ok_common sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMoktap ok_mirror ok_in ok_common ok_common sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pair compares vref with a fraction of vdd near 0.2. vref's side drains to
+* vss, because a missing vref puts the pair's source only one V_SG above vss,
+* below the V_GS that an nfet mirror would need there.
+XMokdiode ok_mirror ok_mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMokmirror vref_low ok_mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* wide and short, so that the diode needs less than the tap side of the pair
+* leaves it at 125 C
+XMokload vref_low vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a quarter unit, so vref_low flips where the pair splits its tail evenly
+XMokpull sense vref_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While vref is low, vref_low is high and this sinks sense far harder than the
+* replica charges it, so ready falls as on power-up. With no bias nothing flows
+* and sense rests low on XMkeep.
+
+* check tap select
+XMokrun ok_in ready ok_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMokheld ok_in ready_b ok_hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Held reset bypasses the divider's foot, which lowers every string node by
+* 1.2 % of vdd, 4.8 % of ok_tap. While ready is low the check reads ok_hold, two
+* units higher, so it releases about 19 mV of vref above the level at which
+* it asserted instead of 17 mV below.
 
 * weak pull-down, longest usable bin
 XMkeep sense sense ready vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -12,9 +12,6 @@ XMload2 cmp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=1
 XMhold cmp ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * on while ready is low, needs no bias
 
-Cwire_cmp cmp vss 10f
-* wire estimate
-
 * hyst = cmp or not ready
 XMinvp cmpb cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinvn cmpb cmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

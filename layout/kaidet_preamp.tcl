@@ -310,14 +310,14 @@ label_on vbnc metal2 [dev NU2 x] $vbnc_y
 
 # vss across the sink row, tied to the guard ring at both ends
 set vss_y 7.5
-hwire metal2 $vss_y 0.8 67.93 1.0
+hwire metal2 $vss_y 0.8 93.1 1.0
 for {set j 0} {$j < 6} {incr j} {
     via1 [col NL$j 1] $vss_y
 }
 extend XMrsink 1 [expr {$vss_y + 0.4}]
 via1 [col XMrsink 1] $vss_y
 via1 1.085 $vss_y
-via1 67.835 $vss_y
+via1 93.0 $vss_y
 label_on vss metal2 2.0 $vss_y
 
 # folding nodes between the rows
@@ -449,7 +449,7 @@ label_on ready metal2 60.0 24.8
 # inverter sources, on a substrate tap strip
 extend XMinv1n 1 26.485
 extend XMinv2n 1 26.485
-tapbar psd [expr {[col XMinv1n 1] - 0.06}] 26.515 67.92 26.685
+tapbar psd [expr {[col XMinv1n 1] - 0.06}] 26.515 93.08 26.685
 extend XMinv1p 1 37.3
 extend XMinv2p 1 50.8
 rect nwell 48.4 34.0 55.3 38.0
@@ -470,8 +470,160 @@ tapbar nsd 59.6 47.4 63.8 47.57
 vwire metal3 $rcommon_x 47.485 $mirror_y 0.4
 drop $rcommon_x 47.485
 
+# Reference check in a column of its own on the right
+#
+# The pair shares a well on ok_common. vref comes along the top of the pair
+# well from the vref track, sense goes left to the sense line, and vref_low
+# climbs the right edge from the mirror to the quarter-unit load. The two tap
+# select switches sit right of the pair, with ok_tap and ok_hold on pads.
+mos XMoktail pfet_01v8_lvt 73.0 60.0 4 4 1 bottom
+mos XMokload pfet_01v8_lvt 79.5 60.0 2 4 1 bottom
+mos XMokref pfet_01v8_lvt 73.5 46.0 4 1 1 top
+mos XMoktap pfet_01v8_lvt 78.5 46.0 4 1 1 top
+mos XMokdiode nfet_01v8 76.0 30.5 4 2 2 top
+mos XMokmirror nfet_01v8 82.0 30.5 4 2 2 top
+mos XMokpull nfet_01v8 70.5 30.5 1 1 1 bottom
+mos XMokrun nfet_01v8 85.5 46.0 1 0.5 1 bottom
+mos XMokheld nfet_01v8 88.5 46.0 1 0.5 1 bottom
+foreach name {XMoktail XMokload XMokref XMoktap XMokdiode XMokmirror XMokpull XMokrun XMokheld} {
+    gatebar $name
+}
+
+# pfet well, its tap strip on vdd joined to the vdd line
+rect nwell 69.6 56.4 83.5 64.3
+tapbar nsd 70.0 63.415 83.0 63.585
+extend XMoktail 0 63.5
+extend XMokload 1 63.5
+via1 70.1 63.5
+vwire metal2 70.1 63.34 66.7 0.32
+hwire metal2 $vdd_y 67.2 70.3 1.0
+
+# vbp from the mirror gates of the upper row
+set check_vbp_y 57.0
+hwire metal2 $gate_upper [expr {[dev PU10 x] + 2.0}] 68.5 0.4
+via2 68.3 $gate_upper
+vwire metal3 68.3 $check_vbp_y $gate_upper 0.4
+via2 68.3 $check_vbp_y
+hwire metal2 $check_vbp_y 68.1 79.66 0.4
+via1 73.0 [expr {[dev XMoktail bar] - 0.1}]
+vwire metal2 73.0 $check_vbp_y [expr {[dev XMoktail bar] - 0.1}] 0.32
+vwire metal1 79.5 $check_vbp_y [dev XMokload bar] 0.23
+via1 79.5 $check_vbp_y
+
+# ok_common from the tail drain down to the pair sources and their well tap
+set ok_common_y 42.8
+set ok_common_x 76.5
+extend XMoktail 1 62.3
+via1 [col XMoktail 1] 62.3
+hwire metal2 62.3 [expr {[col XMoktail 1] - 0.16}] [expr {$ok_common_x + 0.185}] 0.4
+via2 $ok_common_x 62.3
+vwire metal3 $ok_common_x $ok_common_y 62.3 0.4
+via2 $ok_common_x $ok_common_y
+hwire metal2 $ok_common_y 71.4 [expr {[col XMoktap 1] + 0.16}] 0.4
+foreach name {XMokref XMoktap} {
+    extend $name 1 [expr {$ok_common_y - 0.16}]
+    via1 [col $name 1] $ok_common_y
+}
+rect nwell 70.9 43.3 80.6 49.9
+tapbar nsd 71.55 44.0 71.72 48.0
+vwire metal1 71.635 [expr {$ok_common_y - 0.16}] 44.0 0.23
+via1 71.635 $ok_common_y
+label_on ok_common metal2 74.8 $ok_common_y
+
+# sources on the substrate tap strip
+extend XMokref 0 26.6
+foreach name {XMokdiode XMokmirror} {
+    extend $name 0 26.6
+    extend $name 2 26.6
+}
+rect metal1 68.885 26.6 69.115 31.8
+extend XMokpull 0 31.8
+rect metal1 68.885 31.57 [expr {[col XMokpull 0] + 0.115}] 31.8
+
+# ok_mirror: diode drain and gate, the tap side of the pair, the mirror gate
+set ok_mirror_y 33.6
+vwire metal1 [col XMokdiode 1] [expr {[top_edge XMokdiode] - 0.1}] [dev XMokdiode bar] 0.23
+hwire metal2 $ok_mirror_y 75.84 82.16 0.4
+foreach name {XMokdiode XMokmirror} {
+    vwire metal1 [dev $name x] [dev $name bar] $ok_mirror_y 0.23
+    via1 [dev $name x] $ok_mirror_y
+}
+extend XMoktap 0 [expr {$ok_mirror_y - 0.16}]
+via1 [col XMoktap 0] $ok_mirror_y
+
+# vref_low: mirror drain, load drain and pull-down gate on the right edge
+set vref_low_x 91.8
+extend XMokmirror 1 27.8
+via1 [col XMokmirror 1] 27.8
+hwire metal2 27.8 [expr {[col XMokmirror 1] - 0.16}] [expr {$vref_low_x + 0.185}] 0.4
+via2 $vref_low_x 27.8
+extend XMokload 0 62.5
+via1 [col XMokload 0] 62.5
+hwire metal2 62.5 [expr {[col XMokload 0] - 0.16}] [expr {$vref_low_x + 0.185}] 0.4
+via2 $vref_low_x 62.5
+vwire metal3 $vref_low_x 27.8 62.5 0.4
+via1 [dev XMokpull x] [expr {[dev XMokpull bar] - 0.1}]
+hwire metal2 [expr {[dev XMokpull bar] - 0.1}] [expr {[dev XMokpull x] - 0.16}] [expr {$vref_low_x + 0.185}] 0.4
+via2 $vref_low_x [expr {[dev XMokpull bar] - 0.1}]
+label_on vref_low metal2 83.0 27.8
+
+# pull-down drain onto the sense line
+set check_sense_y 40.5
+extend XMokpull 1 $check_sense_y
+via1 [col XMokpull 1] $check_sense_y
+hwire metal2 $check_sense_y [expr {$sense_x - 0.185}] [expr {[col XMokpull 1] + 0.16}] 0.4
+via2 $sense_x $check_sense_y
+
+# vref from its track to the pair
+set check_vref_y 49.0
+vwire metal3 $vref_x $vref_y $check_vref_y 0.4
+via2 $vref_x $check_vref_y
+hwire metal2 $check_vref_y [expr {$vref_x - 0.185}] 73.66 0.4
+via1 73.5 [expr {[dev XMokref bar] + 0.1}]
+vwire metal2 73.5 [expr {[dev XMokref bar] + 0.1}] $check_vref_y 0.32
+
+# ok_in: tap side gate and the two switches
+set ok_in_y [expr {[dev XMoktap bar] + 0.1}]
+via1 78.5 $ok_in_y
+hwire metal2 $ok_in_y 78.34 [expr {[col XMokheld 0] + 0.16}] 0.4
+foreach name {XMokrun XMokheld} {
+    extend $name 0 $ok_in_y
+    via1 [col $name 0] $ok_in_y
+}
+label_on ok_in metal2 82.0 $ok_in_y
+
+# ok_tap and ok_hold to their pads
+foreach name {XMokrun XMokheld} port {ok_tap ok_hold} y {50.0 51.4} {
+    set x [col $name 1]
+    extend $name 1 $y
+    via1 $x $y
+    hwire metal2 $y [expr {$x - 0.16}] [expr {$x + 0.9}] 0.4
+    via2 [expr {$x + 0.7}] $y
+    pad metal3 [expr {$x + 0.7}] $y 0.5
+    label_on $port metal3 [expr {$x + 0.7}] $y
+}
+
+# ready to the run switch, ready_b to the held switch
+set check_ready_x 66.5
+set check_ready_y 44.0
+via2 $check_ready_x 24.8
+vwire metal3 $check_ready_x 24.8 $check_ready_y 0.4
+via2 $check_ready_x $check_ready_y
+hwire metal2 $check_ready_y [expr {$check_ready_x - 0.185}] [expr {[dev XMokrun x] + 0.16}] 0.4
+set check_ready_b_y 38.5
+vwire metal2 48.6 35.0 [expr {$check_ready_b_y + 0.2}] 0.4
+via2 48.6 $check_ready_b_y
+hwire metal3 $check_ready_b_y 48.4 65.6 0.4
+via2 65.4 $check_ready_b_y
+hwire metal2 $check_ready_b_y 65.2 [expr {[dev XMokheld x] + 0.16}] 0.4
+foreach name {XMokrun XMokheld} from [list $check_ready_y $check_ready_b_y] {
+    set bar [expr {[dev $name bar] - 0.1}]
+    vwire metal2 [dev $name x] $from $bar 0.32
+    via1 [dev $name x] $bar
+}
+
 # Guard ring on vss
-tapring psd 1.085 1.085 67.835 73.385
+tapring psd 1.085 1.085 93.0 73.385
 
 select top cell
 gds write kaidet_preamp.gds
