@@ -5,7 +5,8 @@ CONFIG := signoff/kaidet.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := kaidet_reference kaidet_preamp kaidet_divider kaidet_stage2 kaidet_driver
+LEAVES := kaidet_reference kaidet_preamp kaidet_divider kaidet_stage2 kaidet_driver
+LAYOUTS := $(LEAVES) kaidet
 
 .PHONY: all build layout model records datasheet-plots main bench test decks signoff pending validate clean lag ratio crossings cascode layout-plots
 
@@ -15,8 +16,15 @@ all: build validate
 build: layout model
 	tclsh circuit/kaidet_divider.tcl build/circuit/kaidet_divider.spice
 
-# drawn blocks, each script run in its own folder, where it writes CELL.gds
-layout: $(LAYOUTS:%=build/layout/%.gds)
+# drawn blocks, each script run in its own folder, where it writes CELL.gds;
+# the macro reads the blocks' GDS and also writes its LEF
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/kaidet.lef
+
+build/layout/kaidet.gds: $(LEAVES:%=build/layout/%.gds)
+
+build/layout/kaidet.lef: build/layout/kaidet.gds
+	test -s build/layout/kaidet/kaidet.lef || { echo "layout/kaidet.tcl wrote no kaidet.lef"; exit 1; }
+	cp build/layout/kaidet/kaidet.lef $@
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	rm -rf build/layout/$* $@

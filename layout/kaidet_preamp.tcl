@@ -259,6 +259,11 @@ hwire metal2 $tap_y [expr {[dev QL1 x] - 0.9}] 43.3 0.4
 hwire metal2 $vref_y [expr {[dev QU1 x] - 0.9}] [expr {$vref_x + 0.185}] 0.4
 via2 $vref_x $vref_y
 label_on tap metal2 43.0 $tap_y
+
+# tap reachable from above, right of the vref line
+hwire metal2 $tap_y 43.0 44.9 0.4
+via2 44.7 $tap_y
+pad metal3 44.7 $tap_y 0.3
 label_on vref metal2 [expr {$vref_x - 0.1}] $vref_y
 label_on common metal2 [expr {$common_x - 1.0}] [dict get $track_lower common]
 

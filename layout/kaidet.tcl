@@ -1,0 +1,264 @@
+# Magic batch script for the kaidet macro, run in build/layout/kaidet/
+
+foreach block {kaidet_reference kaidet_preamp kaidet_divider kaidet_stage2 kaidet_driver} {
+    gds read ../$block.gds
+}
+cellname create kaidet
+load kaidet
+drc off
+source [file join [file dirname [info script]] paint.tcl]
+
+# Outline (um)
+set width 230.0
+set height 148.0
+
+# Blocks
+#
+# The preamp sits in the middle with the reference below it, so the four bias
+# lines climb straight up. The divider is turned by 180 degrees to the right of
+# the preamp, which puts its tap, ok_tap and ok_hold pads next to the preamp's
+# right side, where tap enters without passing out. Stage2 and the driver are
+# turned by 180 degrees to the left, by out, so that out, cmp and rst_n never
+# come near tap or vref.
+set size(kaidet_reference) {56.6 44.6}
+set size(kaidet_preamp) {93.4 73.8}
+set size(kaidet_divider) {57.0 78.6}
+set size(kaidet_stage2) {33.4 20.8}
+set size(kaidet_driver) {16.5 18.0}
+
+# x and y of the block's own origin, and whether it is turned
+array set placement {
+    kaidet_reference {51.0 10.0 0}
+    kaidet_preamp {66.0 60.0 0}
+    kaidet_divider {224.0 110.25 1}
+    kaidet_stage2 {63.0 84.8 1}
+    kaidet_driver {26.6 86.1 1}
+}
+
+foreach block [array names placement] {
+    lassign $placement($block) x y turned
+    if {$turned} {
+        getcell $block 180 child 0 0 parent [internal $x] [internal $y]
+    } else {
+        getcell $block child 0 0 parent [internal $x] [internal $y]
+    }
+    identify x$block
+}
+
+# A point of a block, from the block's own coordinates
+proc at {block x y} {
+    global placement
+    lassign $placement($block) origin_x origin_y turned
+    if {$turned} {
+        return [list [expr {$origin_x - $x}] [expr {$origin_y - $y}]]
+    }
+    return [list [expr {$origin_x + $x}] [expr {$origin_y + $y}]]
+}
+
+proc via4 {x y} {
+    pad metal4 $x $y 0.6
+    pad metal5 $x $y 0.8
+    pad via4 $x $y 0.6
+}
+
+# met2 terminal of a block up to met4
+proc lift2 {x y} {
+    via2 $x $y
+    pad metal3 $x $y 0.3
+    via3 $x $y
+}
+
+# Supply straps in met5, vss outside vdd at both ends
+set vss_bottom 3.5
+set vdd_bottom 7.0
+set vss_top [expr {$height - 7.5}]
+set vdd_top [expr {$height - 4.0}]
+foreach y [list $vss_bottom $vdd_bottom $vss_top $vdd_top] {
+    hwire metal5 $y 0 $width 1.6
+}
+
+# Guard ring on vss, its implant on the outline, tied to both vss straps at
+# both ends. The two vdd straps are joined at both ends too.
+set ring 0.285
+tapring psd $ring $ring [expr {$width - $ring}] [expr {$height - $ring}]
+foreach x [list 6.0 [expr {$width - 4.0}]] {
+    vwire metal4 $x $vdd_bottom $vdd_top 0.6
+    via4 $x $vdd_bottom
+    via4 $x $vdd_top
+}
+foreach x [list 3.0 [expr {$width - 2.5}]] {
+    foreach y_ring [list $ring [expr {$height - $ring}]] y_strap [list $vss_bottom $vss_top] {
+        pad metal1 $x $y_ring 0.16
+        via1 $x $y_ring
+        lift2 $x $y_ring
+        vwire metal4 $x [expr {min($y_ring, $y_strap)}] [expr {max($y_ring, $y_strap)}] 0.6
+        via4 $x $y_strap
+    }
+}
+
+# Each block's supply pads to the straps
+proc strap {x y to} {
+    vwire metal4 $x [expr {min($y, $to)}] [expr {max($y, $to)}] 0.6
+    via4 $x $to
+}
+
+lassign [at kaidet_preamp 30.0 66.5] x y
+lift2 $x $y
+strap $x $y $vdd_top
+lassign [at kaidet_preamp 30.0 7.5] x y
+lift2 $x $y
+strap $x $y $vss_bottom
+
+lassign [at kaidet_reference 15.5 24.9] x y
+via3 $x $y
+strap $x $y $vdd_bottom
+lassign [at kaidet_reference 30.0 0.5] x y
+via1 $x $y
+lift2 $x $y
+strap $x $y $vss_bottom
+
+foreach {block vdd_x vdd_y vss_x vss_y} {
+    kaidet_stage2 12.0 20.2 6.0 0.6
+    kaidet_driver 3.0 17.5 6.1 0.8
+    kaidet_divider 3.48 78.0 45.0 0.6
+} {
+    lassign [at $block $vdd_x $vdd_y] x y
+    via3 $x $y
+    strap $x $y $vdd_bottom
+    lassign [at $block $vss_x $vss_y] x y
+    via3 $x $y
+    strap $x $y $vss_top
+}
+
+# Bias from the reference's met3 tracks up to the preamp's met2 gate lines
+#
+# The vbp track is carried a little past its ends, to the left for stage2's
+# branch and to the right under the preamp's branch.
+lassign [at kaidet_reference 12.8 25.8] x1 y
+lassign [at kaidet_reference 17.8 25.8] x2 y
+hwire metal3 $y $x1 $x2 0.4
+lassign [at kaidet_reference 50.2 25.8] x1 y
+lassign [at kaidet_reference 51.4 25.8] x2 y
+hwire metal3 $y $x1 $x2 0.4
+
+foreach {net ref_x ref_y preamp_x preamp_y} {
+    vbn 37.5 13.0 22.5 3.125
+    vbnc 39.5 27.6 24.5 22.275
+    vbpc 49.0 28.5 34.0 52.18
+    vbp 51.0 25.8 36.0 71.42
+} {
+    lassign [at kaidet_reference $ref_x $ref_y] x y1
+    lassign [at kaidet_preamp $preamp_x $preamp_y] x y2
+    via3 $x $y1
+    lift2 $x $y2
+    vwire metal4 $x $y1 $y2 0.4
+}
+
+# vbn_return joins vbn
+lassign [at kaidet_reference 28.0 26.7] x y1
+lassign [at kaidet_reference 28.0 13.0] x y2
+via3 $x $y1
+via3 $x $y2
+vwire metal4 $x $y2 $y1 0.4
+
+# vbp branch to stage2
+lassign [at kaidet_reference 13.0 25.8] x y1
+lassign [at kaidet_stage2 0.6 7.8] pad_x y2
+via3 $x $y1
+vwire metal4 $x $y1 $y2 0.4
+hwire metal4 $y2 $pad_x [expr {$x + 0.2}] 0.4
+via3 $pad_x $y2
+
+# tap, from the divider's pad across the preamp's right side
+lassign [at kaidet_divider 56.4 14.6] pad_x y
+lassign [at kaidet_preamp 44.7 35.65] tap_x y
+set hop [expr {$pad_x - 6.6}]
+hwire metal3 $y $hop $pad_x 0.4
+via3 $hop $y
+hwire metal4 $y $tap_x $hop 0.4
+via3 $tap_x $y
+
+# ok_tap and ok_hold, up the gap and over the preamp's vref_low line
+foreach {net local_y preamp_x preamp_y offset} {
+    ok_tap 10.4 86.6 50.0 5.1
+    ok_hold 7.0 89.6 51.4 3.6
+} {
+    lassign [at kaidet_divider 56.4 $local_y] pad_x y1
+    lassign [at kaidet_preamp $preamp_x $preamp_y] x2 y2
+    set hop [expr {$pad_x - $offset}]
+    hwire metal3 $y1 [expr {$hop - 0.2}] $pad_x 0.4
+    vwire metal3 $hop [expr {$y1 - 0.2}] $y2 0.4
+    via3 $hop $y2
+    hwire metal4 $y2 $x2 $hop 0.4
+    via3 $x2 $y2
+}
+
+# hyst, over the top of the preamp in met5
+set hyst_y [expr {$height - 11.0}]
+lassign [at kaidet_divider 56.4 4.4] pad_x y1
+set hop [expr {$pad_x - 2.1}]
+hwire metal3 $y1 $hop $pad_x 0.4
+via3 $hop $y1
+vwire metal4 $hop $y1 $hyst_y 0.6
+via4 $hop $hyst_y
+lassign [at kaidet_stage2 32.8 5.4] pad_x y2
+set drop [expr {$pad_x - 2.2}]
+hwire metal5 $hyst_y $drop $hop 1.6
+via4 $drop $hyst_y
+vwire metal4 $drop $y2 $hyst_y 0.6
+hwire metal4 $y2 $drop $pad_x 0.4
+via3 $pad_x $y2
+
+# out into stage2
+lassign [at kaidet_preamp 4.0 20.2] x y
+lassign [at kaidet_stage2 0.6 4.6] pad_x y
+via3 $x $y
+hwire metal4 $y $pad_x $x 0.4
+via3 $pad_x $y
+
+# ready, below stage2 and the driver in met5
+set ready_y 59.5
+lassign [at kaidet_preamp 66.5 26.0] source_x source_y
+via3 $source_x $source_y
+vwire metal4 $source_x $ready_y $source_y 0.6
+via4 $source_x $ready_y
+lassign [at kaidet_stage2 0.6 6.2] stage2_x stage2_y
+lassign [at kaidet_driver 0.5 9.6] driver_x driver_y
+set stage2_drop [expr {$stage2_x + 3.2}]
+hwire metal5 $ready_y [expr {$driver_x - 0.8}] [expr {$source_x + 0.8}] 1.6
+foreach {drop pad_x pad_y} [list $stage2_drop $stage2_x $stage2_y $driver_x $driver_x $driver_y] {
+    via4 $drop $ready_y
+    vwire metal4 $drop $ready_y $pad_y 0.6
+    hwire metal4 $pad_y $pad_x $drop 0.4
+    via3 $pad_x $pad_y
+}
+
+# cmp between stage2 and the driver
+lassign [at kaidet_stage2 32.8 7.0] x1 y
+lassign [at kaidet_driver 0.5 8.3] x2 y
+hwire metal3 $y $x2 $x1 0.4
+
+# Ports at the edges
+lassign [at kaidet_driver 15.75 8.1] x y
+hwire metal3 $y 0 $x 0.6
+pin rst_n metal3 0.5 $y
+
+lassign [at kaidet_preamp 43.8 45.0] x y
+via3 $x $y
+vwire metal4 $x $y $height 0.4
+pin vref metal4 $x [expr {$height - 0.3}]
+
+foreach bit {0 1 2} local_x {7.2 4.9 2.6} {
+    lassign [at kaidet_divider $local_x 0.6] x y
+    via3 $x $y
+    vwire metal4 $x $y $height 0.4
+    pin trim$bit metal4 $x [expr {$height - 0.3}]
+}
+
+pin vdd metal5 1.0 $vdd_top
+pin vss metal5 1.0 $vss_bottom
+
+select top cell
+gds write kaidet.gds
+lef write kaidet.lef
+quit -noprompt
