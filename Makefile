@@ -98,7 +98,7 @@ datasheet-plots:
 # The reference's fixed-supply benches run at 1.5 V. Each run's log and table go to build/crossings.
 CROSSINGS := ss_cold_rc_high ss_hot_rc_high ff_cold_rc_low ff_hot_rc_low \
 	ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high
-CROSSING_BENCHES ?= startup stability headroom threshold delay por function
+CROSSING_BENCHES ?= startup stability headroom threshold delay por function vref_ok_level
 
 crossings:
 	mkdir -p build/crossings

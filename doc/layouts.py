@@ -9,7 +9,14 @@ import klayout.lay as lay
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-for block in ("kaidet_reference", "kaidet_preamp"):
+pictures = {
+    "kaidet_reference": "layout_reference.png",
+    "kaidet_preamp": "layout_preamp.png",
+    "kaidet_divider": "layout_divider.png",
+    "kaidet": "layout_macro.png",
+}
+
+for block, name in pictures.items():
     gds = os.path.join(root, "build", "layout", block + ".gds")
     if not os.path.exists(gds):
         sys.exit(f"{gds} is missing: run make layout first")
@@ -21,6 +28,7 @@ for block in ("kaidet_reference", "kaidet_preamp"):
     view.load_layer_props(layers)
     view.max_hier()
     view.zoom_fit()
-    image = os.path.join(root, "doc", f"layout_{block.split('_', 1)[1]}.png")
-    view.save_image(image, 640, 720)
+    image = os.path.join(root, "doc", name)
+    width, height = (960, 640) if block == "kaidet" else (640, 720)
+    view.save_image(image, width, height)
     print(f"wrote {image}")

@@ -109,4 +109,34 @@ test quiescent-known "18 uA into a 100 kOhm load at 1.8 V" -body {
     near [dict get $figures supply_current] 18.0 0.2
 } -result 1
 
+test vref-ok-known "the stand-in asserts where vref passes 0.2 of vdd" -body {
+    set figures [deck::run vref_ok_level tt {vdd 1.8}]
+    near [dict get $figures vref_ok_level] 0.36 0.002
+} -result 1
+
+test vref-ok-higher "a check at 0.25 of vdd reads 90 mV higher" -body {
+    set figures [deck::run vref_ok_level tt {vdd 1.8 standin_ok 0.25}]
+    near [dict get $figures vref_ok_level] 0.45 0.002
+} -result 1
+
+test vref-loss-known "vref reaches 0.36 V 0.28 us into its fall, then the 50 ns RC" -body {
+    set figures [deck::run vref_loss tt {vdd 1.8}]
+    near [dict get $figures vref_loss] 0.315 0.02
+} -result 1
+
+test vref-loss-stuck "reset never released before the fall fails the figure" -body {
+    set figures [deck::run vref_loss tt {vdd 1.8 standin_stuck 1}]
+    dict get $figures vref_loss
+} -result 1000
+
+test vref-late-known "held until vref passes 0.36 V, 33.6 us into the run" -body {
+    set figures [deck::run vref_late_hold tt {vdd 1.8}]
+    list [expr {[dict get $figures late_level] < 0.01}] [near [dict get $figures late_release] 33.64 0.1]
+} -result {1 1}
+
+test vref-late-stuck "a reset that never releases reads 1000 us" -body {
+    set figures [deck::run vref_late_hold tt {vdd 1.8 standin_stuck 1}]
+    dict get $figures late_release
+} -result 1000
+
 cleanupTests
