@@ -3,16 +3,18 @@ Kaidet datasheet
 
 Kaidet is a brown-out and power-on reset macro for the 1.8 V core domain of a SKY130
 microcontroller. It watches the supply it runs from and pulls ``rst_n`` low within about
-85 ns of vdd falling through its threshold (1.62 V at the default trim code), so that a supply
+83 ns of vdd falling through its threshold (1.62 V at the default trim code), so that a supply
 crash reaches the reset tree before the logic misbehaves. On power-up ``rst_n`` stays low from
 1.0 V until the bias is running and the supply has passed the rising threshold, about 42 mV
-above the falling one. Both figures are extracted, at tt, from the runs in the table below.
+above the falling one. A missing or collapsed reference holds reset too. Both figures are
+for the drawn and extracted circuit at tt, from the runs in the table below.
 
 The macro sits beside the core supply pins, on the same vdd and vss as the logic it resets.
 It needs a 0.5 V reference (for example the chip's bandgap, through 10 kOhm) and drives the
 root of the reset buffer tree. Inside, a res_high_po string divides vdd, a folded-cascode
 preamp compares the selected tap with vref, a common-source stage adds the hysteresis, and a
-Schmitt driver buffers the result. A beta-multiplier reference biases every stage.
+Schmitt driver buffers the result. A beta-multiplier reference biases every stage, and a
+small comparator holds reset while vref is below about 0.2 of vdd.
 
 Ports
 -----
@@ -80,10 +82,12 @@ Electrical characteristics
 
 Min and max are taken over three corners: tt at 27 C and 1.8 V, ss at -40 C and 1.8 V with
 high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. Typ is tt.
-"Extracted" means the reference and the preamp as Magic extracts them from their layouts, with
-the divider, stage2 and driver from their schematics. Every figure is from a ``signoff sim``
-run of 2026-12-25 on the committed design (one bench at one corner), and the CI run of the
-same day judged the same rows with the same figures.
+"Extracted" means the five blocks as Magic extracts them from their layouts, joined by the
+top netlist, and "macro" the whole drawn macro extracted with its wiring between the blocks.
+The reset buffer tree is the kit's cells from their SPICE netlist. Every figure is from the CI
+run of 2026-12-25 on a clean clone, except the supply current at ss and ff, which comes from
+``signoff sim`` runs of the same day (one bench at one corner). The power-on level of
+``ready`` and the model rows come from the model bench in the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -97,32 +101,46 @@ same day judged the same rows with the same figures.
      - Source
    * - Falling threshold, untrimmed
      - code 100, mean ± 3 sigma of 20 mismatch samples
-     - 1.599
+     - 1.596
      - 1.621
-     - 1.643
+     - 1.647
      - V
      - extracted
    * - Falling threshold, trimmed
      - code 100 chosen at each corner
      - 1.618
-     - 1.620
+     - 1.621
      - 1.621
      - V
      - extracted
+   * - Threshold against vref
+     - code 100, the falling threshold per volt of vref
+     -
+     - 3.24
+     -
+     - V/V
+     - divider ratio
    * - Hysteresis
      - every code
-     - 36.7
-     - 42.4
-     - 46.7
+     - 37.0
+     - 42.3
+     - 46.6
      - mV
      - extracted
    * - Trip delay
      - vdd falling from 1.8 V at 1 V/us, threshold crossing to rst_n at vdd/2
-     - 75.9
      - 78.8
-     - 84.5
+     - 83.0
+     - 88.4
      - ns
      - extracted
+   * - Trip delay, whole macro
+     - as above
+     - 79.7
+     - 83.7
+     - 90.2
+     - ns
+     - macro
    * - Reset level on power-up
      - 0 to 1.8 V in 1 us and 100 us, from 1.0 V to the rising threshold
      -
@@ -132,24 +150,46 @@ same day judged the same rows with the same figures.
      - extracted
    * - Bias settling
      - after a 1 us supply ramp, to 95 % of the final bias
-     - 0.68
-     - 0.90
-     - 1.44
+     - 0.74
+     - 0.94
+     - 1.46
      - us
      - extracted
    * - Ripple immunity
      - 100 mV above the rising threshold, 20 mV peak-to-peak at 10 MHz, lowest rst_n
-     - 0.99998
+     - 0.99999
      -
      -
      - of vdd
      - extracted
    * - Supply current
      - reset released
-     - 15.4
-     - 19.9
-     - 32.8
+     - 16.1
+     - 20.8
+     - 34.1
      - uA
+     - extracted
+   * - vref check level
+     - vref falling at 5 mV/us, the vref at which reset asserts
+     - 0.372
+     - 0.372
+     - 0.407
+     - V
+     - extracted
+   * - vref loss to reset
+     - vref falling from 0.5 V to 0 V in 1 us, from the start of the fall to rst_n below 0.1 of vdd
+     - 0.38
+     - 0.48
+     - 0.51
+     - us
+     - extracted
+   * - Late vref
+     - vref at 0 V until 30 us after a 10 us power-up, then to 0.5 V in 5 us: highest rst_n
+       until vref passes 0.30 V / release
+     -
+     - 0.00001 / 35.3 us
+     - 0.0016 / 35.9 us
+     - of vdd / us
      - extracted
    * - Reference loop, highest return ratio
      - 1 Hz to 1 GHz
@@ -167,14 +207,64 @@ same day judged the same rows with the same figures.
      - extracted
    * - Model trip delay against the transistors
      - 1 V/us fall, as above
-     - 11.0
-     - 12.1
-     - 12.1
+     - 10.5
+     - 13.3
+     - 13.3
      - % (model faster)
-     - model
+     - model against extracted
 
 The supply current at ss and ff is read at that corner's supply (1.8 V and 1.95 V). The
 thresholds are read on slow ramps, corrected for the ramp lag as the design notes describe.
+
+Reference input
+---------------
+
+The thresholds are vref divided by the divider's ratio, so every threshold and the hysteresis
+move in proportion to vref: 3.24 V of falling threshold per volt of vref at code 100, and
+1.54 V + n x 20 mV at code n for vref = 0.5 V. vref draws no DC current.
+
+The macro checks that vref is present. It compares vref with 0.198 of vdd from the divider
+and holds reset, through the same path as on power-up, while vref is lower, whatever the supply
+does. Reset asserts at 0.372 to 0.407 V of vref over the corners (table above, 0.366 to
+0.408 V at the eight crossings of process, temperature and passives), and it is released again
+once vref is 34 to 45 mV above that level and the supply is above its rising threshold. A
+reference that starts late or collapses therefore keeps reset asserted, and the chip must
+supply at least 0.47 V of vref for the thresholds above to apply.
+
+Layout and pins
+---------------
+
+.. figure:: layout_macro.png
+
+   The drawn macro, 230 x 148 um, from the GDS that ``make layout`` builds (``make
+   layout-plots`` of 2026-12-25). The preamp is in the middle with the reference below it, the
+   divider on the right, stage2 and the driver on the left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Position on the edge (um, from the lower-left corner)
+   * - vdd
+     - met5
+     - straps across the whole width at y = 7.0 and 144.0
+   * - vss
+     - met5
+     - straps across the whole width at y = 3.5 and 140.5, and the guard ring
+   * - vref
+     - met4
+     - top edge, x = 109.8
+   * - trim0, trim1, trim2
+     - met4
+     - top edge, x = 216.8, 219.1 and 221.4
+   * - rst_n
+     - met3
+     - left edge, y = 78.0
+
+``make layout`` writes ``build/layout/kaidet.gds`` and the LEF ``build/layout/kaidet.lef``
+(a block with its pins and obstructions), and ``model/kaidet.v`` is the blackbox for a digital
+flow. The SPICE netlist is ``circuit/kaidet.spice`` with the five blocks in ``circuit/``.
 
 Typical curves
 --------------
@@ -182,24 +272,27 @@ Typical curves
 .. figure:: datasheet_function.png
 
    Power-up in 10 us, hold, fall at 1 V/us to 1.0 V, hold and recovery, at tt, ss, -40 C and
-   ff, 125 C (function bench, extracted, ``make datasheet-plots`` of 2026-12-25).
+   ff, 125 C (function bench, five leaves extracted, ``make datasheet-plots`` of 2026-12-25).
 
 .. figure:: datasheet_thresholds.png
 
    Falling and rising thresholds at each trim code and corner, with the nominal
-   1.54 V + 20 mV x code (trim bench, extracted, ``make datasheet-plots`` of 2026-12-25).
+   1.54 V + 20 mV x code (trim bench, five leaves extracted, ``make datasheet-plots`` of
+   2026-12-25).
 
 .. figure:: datasheet_hysteresis.png
 
-   Hysteresis at each trim code and corner, with the 30 and 60 mV limits (trim bench,
-   extracted, ``make datasheet-plots`` of 2026-12-25).
+   Hysteresis at each trim code and corner, with the 30 and 60 mV limits (trim bench, five
+   leaves extracted, ``make datasheet-plots`` of 2026-12-25).
 
 .. figure:: datasheet_delay_rate.png
 
    Trip delay against the fall rate of vdd at code 100: the model (lines, fitted at each
-   corner) and one transistor run per corner at 0.1 V/us (points, extracted), from
-   ``make records`` of 2026-12-25. The model holds near 1 V/us, where it is fitted and judged,
-   and is short at slow falls, where the preamp's integration sets the delay.
+   corner) and one transistor run per corner at 0.1 V/us (points), from ``make records`` of
+   2026-12-25 in the previous cut, with the reference and preamp extracted and the other blocks
+   from their schematics. It was not redrawn with all five leaves drawn. The model holds near
+   1 V/us, where it is fitted and judged, and is short at slow falls, where the preamp's
+   integration sets the delay.
 
 .. figure:: layout_reference.png
 
@@ -208,8 +301,13 @@ Typical curves
 
 .. figure:: layout_preamp.png
 
-   Drawn preamp, 67.6 x 73.1 um, from the GDS that ``make layout`` builds (``make layout-plots``
-   of 2026-12-25).
+   Drawn preamp with the reference check on its right, 93.4 x 73.8 um, from the GDS that
+   ``make layout`` builds (``make layout-plots`` of 2026-12-25).
+
+.. figure:: layout_divider.png
+
+   Drawn divider, 57.0 x 78.6 um, from the GDS that ``make layout`` builds (``make
+   layout-plots`` of 2026-12-25).
 
 Model
 -----
@@ -224,4 +322,5 @@ as the first line of the control block, and placed as::
 The model bench prints the fitted parameters of each corner (``signoff sim
 signoff/kaidet.toml model --corner tt``), and the design notes list them with the step delays
 they were fitted on. The model follows the thresholds, the hysteresis and the 1 V/us trip
-delay. It does not model the supply current, the bias start-up time or the lag on slow falls.
+delay. It does not model the supply current, the bias start-up time, the lag on slow falls or
+the check of vref, so a simulation with the model releases reset without a reference.

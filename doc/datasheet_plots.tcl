@@ -12,7 +12,7 @@ file mkdir build/datasheet
 set corners {tt ss_cold ff_hot}
 set cornerList [join $corners ", "]
 set today [clock format [clock seconds] -format %Y-%m-%d]
-set source "reference and preamp extracted, other blocks schematic"
+set source "five leaves extracted"
 set done {}
 
 proc fail {message} {

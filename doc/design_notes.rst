@@ -97,14 +97,116 @@ bench prints 1000. A larger degeneration resistor lowers the figure instead (0.4
 resistance), because in weak inversion the loop gain goes roughly as 1/(1 + ln K) for a pair
 ratio K and does not depend on R.
 
+Reference check
+---------------
+
+With vref held at 0 V the tap always looks higher than vref, and the replica, whose input gate
+is vref, has more headroom than ever, so reset was released at 1.03 to 1.33 V and stayed high.
+A pfet pair in the preamp now compares vref with ``ok_tap``, the string node 18 units above
+the base piece (0.198 of vdd with the foot in), on half a unit of tail current. The vref side
+drains to vss and the tap side into a wide nfet mirror. A quarter-unit load on the mirror's
+output ``vref_low`` makes it flip where the pair splits its tail evenly, so the check asserts
+where vref meets the tap, by resistor ratio and not by a device threshold. While vref is the
+lower, ``vref_low`` is high and a W = 1 um nfet sinks ``sense`` far harder than the replica
+charges it, so ``ready`` falls and the power-on hold takes over (``out`` clamped, ``cmp`` and
+``hyst`` forced, ``rst_n`` low). With no bias nothing in the check conducts and ``sense`` rests
+low on XMkeep, so the hold is the rest state. When vref returns, ``ready`` rises after the same
+0.3 pF delay as on power-up, and the comparator starts from the asserted state.
+
+Holding reset bypasses the divider's foot, which lowers every string node by 1.2 % of vdd,
+4.8 % of ``ok_tap`` (17 mV at 1.8 V). Read on ``ok_tap`` alone, the check would then release
+below the level at which it asserted, and with vref in that 17 mV window ``ready`` would cycle.
+While ``ready`` is low the check reads ``ok_hold`` instead, two units higher (0.209 of vdd with
+the foot bypassed), through a pair of nfet switches driven by ``ready`` and ``ready_b``. In
+scratch runs on the schematic, vref swept down and back up at 5 mV/us, reset asserted at
+0.370, 0.370 and 0.403 V and was released at 0.404, 0.407 and 0.447 V (tt, ss_cold, ff_hot).
+
+The CI run of 2026-12-25 (five leaves extracted) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss, -40 C
+     - ff, 125 C
+   * - vref_ok_level, vref at which reset asserts, vref falling at 5 mV/us
+     - 0.30 to 0.47 V
+     - 0.372 V
+     - 0.372 V
+     - 0.407 V
+   * - vref_loss, start of a 1 us fall of vref to reset asserted
+     - at most 5 us
+     - 0.48 us
+     - 0.51 us
+     - 0.38 us
+   * - vref_late_hold, highest rst_n/vdd until a late vref passes 0.30 V
+     - at most 0.1
+     - 0.00001
+     - 0.000001
+     - 0.0016
+   * - vref_late_release, release after vref returns at 30 to 35 us
+     - by 60 us
+     - 35.3 us
+     - 35.9 us
+     - 35.2 us
+
+At the eight crossings (``make crossings`` with ``CROSSING_BENCHES=vref_ok_level``, five leaves
+extracted, run of 2026-12-25) vref_ok_level reads 0.366 to 0.373 V for every ss crossing and
+0.405 to 0.408 V for every ff crossing, inside 0.30 to 0.47 V. The ff corners sit about 35 mV
+above ``ok_tap`` because the tap side's nfet mirror has less headroom at 125 C, where the lvt
+pair's V_SG is smallest.
+
+The check must not move the comparator. It adds gate load on vref (one 4/1 pfet) and on two
+string nodes, about 0.9 uA at tt (quiescent 20.04 to 20.93 uA on the schematic, 19.95 to
+20.84 uA extracted), and nothing on ``tap``. The table compares the committed design before
+the check (``before``) with the design with it (``after``), both on the schematic, in
+``signoff sim signoff/kaidet.toml trim --schematic`` runs of 2026-12-25 made with reltol
+1e-5 in scratch copies of the two configurations. The bench's own repeatability at the
+default reltol is about 1 mV on a rising threshold: a scratch copy of the old design with only
+an inert 1 TOhm resistor added moved the rising threshold of code 111 at ss_cold by 1.26 mV.
+At reltol 1e-5 that noise is gone, and every code agrees to 0.02 mV.
+
+.. list-table:: Thresholds and hysteresis before and after the check (schematic, reltol 1e-5)
+   :header-rows: 1
+
+   * - Corner
+     - Trimmed threshold, code 100, before / after
+     - Hysteresis at codes 000 to 111, before
+     - Largest change of any falling threshold or hysteresis
+   * - tt
+     - 1.62026 / 1.62025 V
+     - 37.04 to 46.49 mV
+     - 0.02 mV
+   * - ss, -40 C
+     - 1.62041 / 1.62040 V
+     - 36.91 to 46.39 mV
+     - 0.02 mV
+   * - ff, 125 C
+     - 1.61782 / 1.61782 V
+     - 37.05 to 46.44 mV
+     - 0.02 mV
+
+The trip delay on the schematic (default reltol, delay bench) was 65.42, 69.72 and 62.73 ns
+before and is 63.96, 69.52 and 62.55 ns after (tt, ss_cold, ff_hot), within 1.5 ns.
+
+The planted fault check_pull_on_mirror wires the pull-down's gate to the mirror's diode node
+instead of ``vref_low``. The pull-down then follows the tap side of the pair: with vref present
+it sinks less than the replica's spare current, so reset is released as usual, and once vref
+has gone it sinks nothing. Reset is never asserted after the fall, and vref_loss reads 970 us
+(no assertion within the run) at every corner in the CI run, so the fault is caught.
+
 Layout
 ------
 
-The reference and the preamp are drawn, each by a Magic script in ``layout/`` that places the
-kit's device generators and draws the wires. ``make layout`` runs both in batch and writes the
-GDS to ``build/layout``. The divider, stage2 and driver are not drawn, so every whole-circuit
-bench simulates the extracted reference and preamp with the other three blocks from their
-schematics.
+Every cell is drawn by a Magic script in ``layout/`` that places the kit's device generators
+and draws the wires, with the painting primitives of ``layout/paint.tcl`` (rectangles, pads,
+vias, wires, labels and tap strips on a 5 nm grid). When the two first scripts moved onto it,
+an XOR of their GDS before and after showed the preamp unchanged and the reference changed
+only in its pin and label markers, whose labels became points. ``make layout`` runs every
+script in batch and writes the GDS, and the macro's LEF, to ``build/layout``. Every
+whole-circuit bench simulates the five extracted leaves.
 
 The reference (56.6 x 44.6 um) has three device rows over three routing channels, one met3 track
 a net. The 4:1 nfet pair is one row, D B B A B B D, with the diode XMn1 in the middle. The
@@ -168,6 +270,50 @@ The reference's configuration has the three corners of the specification, and th
 adds the crossing at ff, -40 C with high resistors and capacitors (see Crossings). The
 extracted figures are from ``signoff run`` of each configuration, the schematic gain from
 ``signoff sim --schematic`` runs, all of 2026-12-25 and after the output clip was lengthened.
+
+The divider (57.0 x 78.6 um) has its 105 res_high_po pieces of w = 1 um as vertical strips in
+three rows of 35, each row with a dummy strip on vss at both ends. The string snakes through
+the rows from vss at the bottom right to vdd at the top left, and the foot, the base piece,
+the seven tap steps and the top fraction stand in the rows at their places in the series, so
+every ratio comes from strips of one orientation in one gradient. The kit has no generator
+for a 1 um res_high_po, but its 0.69 um generator draws any width, and a 1 um strip extracts as
+``sky130_fd_pr__res_high_po w=1``, the schematic's device, which we checked on one strip
+before drawing the rest. The tap-select tree, the foot switch (ten 2 um fingers) and the trim
+inverters form one row below the string, and the eight taps come down in met2 to their
+switches. The speed-up MIM sits over the top of the string, on the side away from ``out``.
+Its own row judges the string's ratio at code 100: 1.6200, 1.6200 and 1.6202 V of threshold,
+and 44.6, 44.6 and 44.5 mV more with the foot bypassed (tt, ss_cold, ff_hot).
+
+Stage2 (33.4 x 20.8 um) has its two 8/4 load units side by side between dummies tied to vdd,
+drains facing, so ``cmp`` leaves the row between them and drops straight onto the common-source
+device. Its row reads the level of ``in`` at which ``cmp`` crosses vdd/2 with one bias unit and
+the driver as load: 0.658, 0.722 and 0.598 V, inside the 0.55 to 0.75 V window in which the
+preamp's gain is judged. The driver (16.5 x 18.0 um) has one nfet and one pfet row, the Schmitt
+stack side by side and the output pair at the ``rst_n`` edge, with ``rst_n`` in 0.6 um metal and
+doubled vias. Its row reads the fall of ``rst_n`` into the buffer tree, 58, 54 and 63 ps against
+1 ns. Extraction adds 223 fF of wiring in the divider, 59 fF in stage2 and 32 fF in the driver.
+
+The macro (230 x 148 um) places the preamp in the middle with the reference below it, so the
+four bias lines climb straight up in met4 from the reference's met3 tracks to the preamp's
+gate lines. The divider is turned by 180 degrees to the right of the preamp, which puts its
+``tap``, ``ok_tap`` and ``ok_hold`` pads next to the preamp's right side. ``tap`` enters the
+preamp there in met4, right of the ``vref`` line, and never passes ``out``, which climbs the
+preamp's left side. Stage2 and the driver, both turned, sit left of the preamp by ``out``, so
+``out``, ``cmp`` and ``rst_n`` stay on that side. ``hyst`` crosses over the top and ``ready``
+under the preamp, both in met5. vdd and vss run in met5 straps along the top and bottom, joined
+at both ends, and every block's supply pads drop onto them in met4. A p-tap guard ring on vss
+surrounds the macro. Magic's ``lef write`` gives the LEF from the top cell's ports, and the
+macro's configuration checks it. The flat extraction (``signoff extract``) holds every block's
+devices, 296 of them counting fingers, units and dummies against 201 lines in the schematics,
+and 1.30 pF of wiring, and it matches ``circuit/kaidet.spice`` with its blocks in LVS. The trip
+delay of the whole macro reads 83.7, 90.2 and 79.7 ns (tt, ss_cold, ff_hot).
+
+The divider's own capacitance moved the compensated divider. With the 7 x 7 um speed-up MIM
+and the drawn divider, the delay bench's tap lagged its static ratio by 5.96 mV of vdd at
+the crossing (tt), against 1.4 to 1.7 mV before with the divider from its schematic. An
+8 x 8 um MIM overshot to leads of 1.04, 3.22 and -1.26 mV (tt, ss_cold, ff_hot), and a lead
+hides delay. At 7.7 x 7.7 um the tap lags by 1.16 mV at tt and 3.03 mV at ff_hot and leads by
+0.57 mV at ss_cold (``signoff sim signoff/kaidet.toml delay``, five leaves extracted).
 
 Schematic against extracted
 ---------------------------
@@ -265,6 +411,59 @@ tap_static, vdd_static, tap_cross and thresholds, because the run log that holds
 line is kept for the last run only. The schematic figures differ from those in the README's
 earlier tables because the wire-load estimates were removed from the two blocks when they
 were drawn.
+
+The table above predates the reference check and the drawn divider, stage2 and driver. With
+all five leaves drawn (CI run of 2026-12-25) and the check in place, the schematic and
+extracted figures compare as follows. The schematic column is from ``signoff sim --schematic``
+runs of the same day, the macro column from the macro's own configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Five leaves extracted
+     - Macro extracted
+   * - Trip delay at 1 V/us
+     - tt
+     - 63.96 ns
+     - 82.97 ns
+     - 83.67 ns
+   * -
+     - ss, -40 C
+     - 69.52 ns
+     - 88.41 ns
+     - 90.18 ns
+   * -
+     - ff, 125 C
+     - 62.55 ns
+     - 78.78 ns
+     - 79.74 ns
+   * - Falling threshold, trimmed (code 100)
+     - tt
+     - 1.6203 V
+     - 1.6206 V
+     -
+   * -
+     - ss, -40 C
+     - 1.6206 V
+     - 1.6206 V
+     -
+   * -
+     - ff, 125 C
+     - 1.6179 V
+     - 1.6180 V
+     -
+   * - Supply current at 1.8 V
+     - tt
+     - 20.93 uA
+     - 20.84 uA
+     -
+
+Against the runs with only the reference and the preamp drawn (78.8, 84.5 and 75.9 ns), the
+drawn divider, stage2 and driver add 2.9 to 4.2 ns of trip delay, and the macro's wiring
+between the blocks adds 0.7 to 1.8 ns more.
 
 Crossings
 ---------
@@ -374,6 +573,9 @@ of the tail at ss, 125 C with low resistors. The ff, -40 C crossing with high re
 the fault was found, is kept as a fourth corner in ``signoff/kaidet_preamp.toml`` with the row
 preamp_ready, so CI runs it. The longest trip delay, 94.6 ns at ss, 125 C with high resistors,
 is within the 100 ns stretch goal too.
+
+The table was not run again with all five leaves drawn. The reference check's level was run at
+every crossing with the five leaves extracted, as the Reference check section gives.
 
 Model
 -----
@@ -676,8 +878,70 @@ Model not loaded
    as an unknown type. The decks now start their control block with ``pre_osdi``, which loads
    the compiled model before the circuit is parsed.
 
+Reference check that lost its own level on reset
+   The check first read one tap, ``ok_tap``. Holding reset bypasses the foot and lowers that
+   tap by 4.8 %, so the check released about 17 mV of vref below its assert level, and with
+   vref in between ``ready`` would have cycled. Moving the foot above ``ok_tap`` gave the
+   right sign, but the foot switch's gate then kicked the mid-string node when ``hyst`` rose,
+   the kick reached vref through the check's pair, and the trip delay fell by 3.5 to 6 ns and
+   the trimmed threshold at tt moved 1.4 mV (schematic runs). The foot is back at vss, and the
+   check reads ``ok_hold``, two units higher, while ``ready`` is low.
+
+Check with no headroom without vref
+   The check's first nfet mirror was on the vref side of the pair. With vref at 0 V the pair's
+   source sits one lvt V_SG above vss, about the V_GS the nfet diode needs at 125 C, so that
+   side carried little, the pull-down sank 0.2 uA against the replica's spare 0.25 uA, and
+   reset was released at ff_hot with vref held at 0 V (vref_late_hold, schematic). The vref
+   side now drains to vss, the mirror takes the tap side, and the pull-down is a switch driven
+   by ``vref_low``.
+
+Extra load as the check's hysteresis
+   A switched eighth-unit load on ``vref_low`` while ``ready`` was low was tried for the
+   hysteresis before the second tap. The narrow devices gave 0.17 instead of 0.125 unit, the
+   tap side of the pair sat only 0.1 V from the edge of saturation at 125 C, and reset was
+   never released at ff_hot after a late vref. The lvt switch also leaked enough at 125 C to
+   move the assert level from 0.42 to 0.45 V. The second tap replaced the load.
+
+Tap side out of saturation at 125 C
+   With a 4/4 nfet diode the tap side of the check's pair had 0.1 V of V_SD at ff_hot. The
+   diode and mirror are 8/2 now, about 90 mV less V_GS.
+
+Two vdd nets in the macro
+   The first macro had a vdd strap at the top for the preamp and one at the bottom for the other
+   blocks, not joined, and LVS found a second vdd net. met4 straps at both ends join them.
+
+Strap spacing and corner notches in the macro
+   The first met5 straps were 2 um wide, 1.5 um apart (rule 1.6 um), and the L-shaped wires
+   of ``ok_tap``, ``ok_hold`` and the stage2 ``vbp`` branch left 0.2 um notches at their
+   corners. The straps are 1.6 um now, and each run reaches past the corner by half a width.
+
+Divider pads and implant past the outline
+   The divider's and stage2's first pads stopped at the guard ring, whose p+ implant reached
+   0.125 um beyond it, so the cell was larger than its outline and the pads did not touch its
+   edge. Each ring is now inset so its implant lies on the outline, and the pads reach it.
+
+Speed-up capacitor against capm rules
+   In the divider the via3 onto the MIM's top plate first sat 0.5 um below the bottom plate and
+   the vdd rail 1.12 um from capm (capm.2b, capm.11). The via3 moved 1.3 um below the plate and
+   the rail to the cell's edge.
+
+tap beside ok_tap
+   The divider's first ``tap`` and ``ok_tap`` tracks ran side by side to the edge, 3.2 fF apart.
+   ``ok_tap`` moved to the lowest track, which left 0.54 fF.
+
 Bench mechanics
 ---------------
+
+Labels landed on vias and contacts
+   Labels placed on a via or on a tap's contacts are moved by Magic onto the via or contact
+   layer. The drawn leaves label vss on a met1 tab of the ring and every other port on metal
+   clear of vias.
+
+Fall time read too coarsely
+   The driver's row measures a fall of tens of picoseconds. At a 20 ps step the bench read
+   44 ps where the fall is 34 ps (tt, schematic), so its run holds the step at 2 ps and is kept
+   short.
+
 
 Measures judged by accident
    ngspice prints a ``meas`` result as ``name = value``, and the sign-off judges every such

@@ -5,7 +5,10 @@ The plan went through two reviews before design work, each given only the specif
 the plan. The first found six faults, and the plan was changed before the first circuit. The
 second found four cases by reading. After the first circuit, the plan's model, layout and
 stability sections went to a third review with the landed netlists, which showed three more
-faults (rows 11 to 13). Each case was then checked with the shortest simulation or
+faults (rows 11 to 13). With the specification signed off, the plan's work beyond it (a check
+for a missing reference, the drawn macro, a dual-domain variant and a closer model) went to a
+fourth review with the landed netlists and design notes, which showed five faults by reading
+(rows 14 to 18). Each case was then checked with the shortest simulation or
 reading that would show it. Figures are from the schematic, at the corner named, in the CI
 run of 2026-12-25 before the blocks were drawn, unless another run is named.
 
@@ -138,3 +141,49 @@ run of 2026-12-25 before the blocks were drawn, unless another run is named.
      - Row model_agreement; the model bench's own check. The planted fault
        replica_at_pair_length moves v_ready from 1.28 to 1.17 V at tt (scratch run, extracted) and fails
        headroom_ready_first.
+   * - 14
+     - Dual-domain variant at tt with vddio at 3.3 V: the divider's trim inverters run from the
+       string's own supply pin, which in the io divider is vddio. A 1.8 V trim input leaves the
+       pfet 1.5 V of V_SG fighting its nfet, and a 0 V input drives the pass gates to 3.3 V.
+     - high
+     - The io divider's trim inverters get a supply port of their own, tied to vdd, so only
+       the string and its MIM sit on vddio. The variant is not built yet.
+     - Later, with the variant: its rows on the current from vddio and on the largest voltage
+       across any two terminals of the io channel's devices, and a planted fault with the
+       inverters on vddio.
+   * - 15
+     - vref_loss timed from vref passing 0.30 V: a check that asserts near 0.45 V does so
+       before that point, so the printed delay is negative and a lone maximum met only by
+       being negative fails.
+     - medium
+     - The delay is taken from the start of vref's fall.
+     - Row vref_loss at every corner, 0.38 to 0.51 us (CI run of 2026-12-25, five leaves
+       extracted).
+   * - 16
+     - vref_ok_level at ss_cold and ff_hot with a weak-inversion detector gated by vref: the beta
+       multiplier's current does not track V_T, so the level would move about 0.3 V between
+       the two corners.
+     - high
+     - The check compares vref with a string tap near 0.2 of vdd, so the level is a resistor
+       ratio. It rests in the hold with no bias, and reads a tap two units higher while reset
+       is held, so it releases above its assert level.
+     - Rows vref_ok_level (0.372 to 0.407 V), vref_late_hold and vref_loss at every corner, and
+       vref_ok_level at the eight crossings (0.366 to 0.408 V, ``make crossings``).
+   * - 17
+     - The new devices change which mismatch draw each device gets, which moves the 20-sample
+       untrimmed threshold by 2 to 4 mV through sampling alone, so a 0.5 mV criterion cannot
+       apply to it.
+     - medium
+     - The 0.5 mV criterion covers the trimmed threshold and the hysteresis at each code. The
+       untrimmed threshold is judged by its row.
+     - Trimmed thresholds and hysteresis before and after, within 0.02 mV at every code and
+       corner (design notes, Reference check); row threshold_untrimmed, 1.596 to 1.647 V.
+   * - 18
+     - Model at 10 V/us: it asserts through its power-on hold as soon as vdd passes v_ready,
+       while the transistors' ``ready`` falls only after ``sense`` has discharged 0.3 pF, about
+       0.45 us later, so the model is early in the direction that hides a race.
+     - medium
+     - The model's hold gets the falling lag of ``sense`` as a second ddt state, fitted from the
+       preamp's block run. Not built yet.
+     - Later, with the model's next cut: the records at 0.1, 1 and 10 V/us with transistor
+       points, and a tighter agreement row.

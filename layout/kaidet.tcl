@@ -241,18 +241,18 @@ hwire metal3 $y $x2 $x1 0.4
 # Ports at the edges
 lassign [at kaidet_driver 15.75 8.1] x y
 hwire metal3 $y 0 $x 0.6
-pin rst_n metal3 0.5 $y
+pin rst_n metal3 0.5 $y output
 
 lassign [at kaidet_preamp 43.8 45.0] x y
 via3 $x $y
 vwire metal4 $x $y $height 0.4
-pin vref metal4 $x [expr {$height - 0.3}]
+pin vref metal4 $x [expr {$height - 0.3}] input
 
 foreach bit {0 1 2} local_x {7.2 4.9 2.6} {
     lassign [at kaidet_divider $local_x 0.6] x y
     via3 $x $y
     vwire metal4 $x $y $height 0.4
-    pin trim$bit metal4 $x [expr {$height - 0.3}]
+    pin trim$bit metal4 $x [expr {$height - 0.3}] input
 }
 
 pin vdd metal5 1.0 $vdd_top

@@ -51,9 +51,12 @@ proc label_on {name layer x y} {
     label $name c $layer
 }
 
-proc pin {name layer x y} {
+proc pin {name layer x y {class ""}} {
     label_on $name $layer $x $y
     port make
+    if {$class ne ""} {
+        port class $class
+    }
     if {$name eq "vdd"} {
         port use power
         port class inout

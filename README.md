@@ -1,22 +1,36 @@
 # Kaidet
 
-Kaidet is a brown-out and power-on reset macro for the 1.8 V core domain of a SKY130 microcontroller, designed at transistor level on the sky130A kit. It watches its own supply and pulls `rst_n` low within about 85 ns of vdd falling through 1.62 V, so that a supply crash reaches the reset tree before the logic misbehaves. `rst_n` is held low from 1.0 V on power-up until the bias is running and the comparator has headroom, and it is released at the rising threshold, about 42 mV above the falling one. These figures come from simulations with the reference and the preamp extracted from their layouts, listed under Results.
+Kaidet is a brown-out and power-on reset macro for the 1.8 V core domain of a SKY130 microcontroller, designed at transistor level on the sky130A kit. It watches its own supply and pulls `rst_n` low within about 90 ns of vdd falling through 1.62 V, so that a supply crash reaches the reset tree before the logic misbehaves. `rst_n` is held low from 1.0 V on power-up until the bias is running, the comparator has headroom and the 0.5 V reference is present, and it is released at the rising threshold, about 42 mV above the falling one. These figures come from simulations of the drawn and extracted circuit, listed under Results.
 
-A res_high_po string divides vdd, and one of eight trim taps is compared with an external 0.5 V reference by a folded-cascode preamp with a pfet_01v8_lvt input pair. A common-source second stage makes the decision a logic level and, while reset is asserted, bypasses a foot segment of the string, which raises the threshold by the hysteresis. A Schmitt driver buffers it onto `rst_n`. A self-biased beta-multiplier reference biases every stage through low-voltage cascode mirrors, and a replica of the preamp's tail and input device raises `ready` only while the comparator can be trusted. Until then the second stage and the driver hold the asserted state through devices that need no bias.
+A res_high_po string divides vdd, and one of eight trim taps is compared with an external 0.5 V reference by a folded-cascode preamp with a pfet_01v8_lvt input pair. A common-source second stage makes the decision a logic level and, while reset is asserted, bypasses a foot segment of the string, which raises the threshold by the hysteresis. A Schmitt driver buffers it onto `rst_n`. A self-biased beta-multiplier reference biases every stage through low-voltage cascode mirrors, and a replica of the preamp's tail and input device raises `ready` only while the comparator can be trusted. A small comparator beside the replica holds `ready` low while vref is below about 0.2 of vdd, so a missing or collapsed reference keeps reset asserted. Until `ready` rises the second stage and the driver hold the asserted state through devices that need no bias.
 
 ```
-              trim[2:0]              vref
-                  │                    │
-  vdd ──► ┌───────┴───┐ tap  ┌─────────┴─────┐ out  ┌────────┐ cmp  ┌────────┐
-          │ divider   ├─────►│ preamp        ├─────►│ stage2 ├─────►│ driver ├──► rst_n
-          └───────▲───┘      │ with replica  │      └─┬──▲───┘      └───▲────┘
-                  │          └──▲─────────┬──┘        │  │              │
-                  │             │ bias    │ ready     │  │ ready        │ ready
-                  │       ┌─────┴──────┐  └───────────┼──┴──────────────┘
-                  │       │ reference  │              │
-                  │       └────────────┘              │
-                  └──────────────── hyst ─────────────┘
+              trim[2:0]                vref
+                  │                      │
+  vdd ──► ┌───────┴───┐  tap     ┌────────┴──────┐ out  ┌────────┐ cmp  ┌────────┐
+          │ divider   ├─────────►│ preamp        ├─────►│ stage2 ├─────►│ driver ├──► rst_n
+          │           ├─────────►│ with replica  │      └─┬──▲───┘      └───▲────┘
+          └───────▲───┘ ok_tap,  │ and vref check│        │  │              │
+                  │     ok_hold  └──▲─────────┬──┘        │  │ ready        │ ready
+                  │                 │ bias    │ ready     │  │              │
+                  │          ┌──────┴─────┐   └───────────┼──┴──────────────┘
+                  │          │ reference  │               │
+                  │          └────────────┘               │
+                  └─────────────── hyst ──────────────────┘
 ```
+
+## The reference input
+
+The thresholds are set by vref through the divider's ratio, so they scale with it: the falling threshold at code n is vref / k(n), 3.24 V per volt of vref at the default code, and the hysteresis scales the same way. A reference 1 % high raises every threshold by 1 %.
+
+The macro also checks that vref is there. A pfet pair on half a unit of current compares vref with `ok_tap`, a tap of the string at 0.198 of vdd, and while vref is the lower one it sinks the replica's sense node, which drops `ready` just as on power-up. Reset is then held, whatever the supply does, until vref comes back. While reset is held the check reads `ok_hold`, two string units higher, so it releases 34 to 45 mV of vref above the level at which it asserted (scratch runs on the schematic, vref swept down and up at 5 mV/us). The check draws no current from vref and about 0.9 uA from vdd.
+
+| Figure | tt | ss, -40 C | ff, 125 C |
+|---|---|---|---|
+| vref at which reset asserts, vref falling at 5 mV/us (row vref_ok_level, 0.30 to 0.47 V) | 0.372 V | 0.372 V | 0.407 V |
+| Time from the start of a 1 us fall of vref to 0 V to reset asserted (row vref_loss, at most 5 us) | 0.48 us | 0.51 us | 0.38 us |
+| vref held at 0 V for 30 us after a 10 us power-up: highest rst_n/vdd (row vref_late_hold, at most 0.1) | 0.00001 | 0.000001 | 0.0016 |
+| Release after vref rises from 0 to 0.5 V in 5 us from 30 us (row vref_late_release, by 60 us) | 35.3 us | 35.9 us | 35.2 us |
 
 ## Low-voltage cascode mirrors
 
@@ -53,53 +67,75 @@ Compared with the long-channel original, three things changed. The ratio is near
 
 ## Results
 
-The reference and the preamp are drawn, and every whole-circuit bench simulates them as Magic extracts them from their layouts (devices and wiring capacitance), with the divider, stage2 and driver from their schematics. Every figure below comes from `signoff sim signoff/kaidet.toml BENCH --corner C` runs of 2026-12-25 in that form, marked "extracted", on the sky130A models in ngspice 45. The corners are tt at 27 C and 1.8 V, ss at -40 C and 1.8 V with high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. The CI run (`make test`) judges the same rows at the same corners and writes its table to `build/signoff/kaidet/spec/table.md`.
+Every leaf is drawn, and every whole-circuit bench simulates the five blocks as Magic extracts them from their layouts (devices and wiring capacitance), joined by `circuit/kaidet.spice`. The reset buffer tree is the kit's sky130_fd_sc_hd__buf_4 from its SPICE netlist, which is why the sign-off prints "met on the schematic" for these rows. The drawn macro is also extracted whole, with the wiring between the blocks, and judged on the trip delay. The figures below come from the CI run of 2026-12-25 on a clean clone (`.ci/run`), on the sky130A models in ngspice 45, except the supply current at ss and ff, which comes from `signoff sim signoff/kaidet.toml quiescent --corner C` runs of the same day. The corners are tt at 27 C and 1.8 V, ss at -40 C and 1.8 V with high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. CI writes the table to `build/signoff/kaidet/spec/table.md`.
 
 | Row | Limit | Source | tt | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|---|
-| Falling threshold, code 100, mean ± 3 sigma of 20 samples | 1.56 to 1.68 V | extracted | 1.602 to 1.640 V | 1.599 to 1.643 V | 1.602 to 1.635 V |
-| Falling threshold, trimmed (code chosen) | 1.60 to 1.64 V | extracted | 1.6204 V (100) | 1.6207 V (100) | 1.6182 V (100) |
-| Hysteresis, every code | 30 to 60 mV | extracted | 37.0 to 46.7 mV | 37.0 to 46.5 mV | 36.7 to 46.4 mV |
-| Trip delay at 1 V/us | at most 250 ns (stretch 100 ns) | extracted | 78.8 ns | 84.5 ns | 75.9 ns |
-| Reset level under 10 MHz ripple, 100 mV above the rising threshold | at least 0.9 of vdd | extracted | 1.00 | 1.00 | 1.00 |
-| Reset level from 1.0 V to the rising threshold, 1 us and 100 us ramps | at most 0.1 of vdd | extracted | 0.00002 | 0.00001 | 0.0016 |
-| Bias settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | extracted | 0.90 us | 1.44 us | 0.68 us |
-| Reference alone, settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | extracted | 1.18 us | 1.05 us | 1.13 us |
-| Reference loop, highest return ratio from 1 Hz to 1 GHz | at most 0.8 | extracted | 0.500 | 0.497 | 0.504 |
-| Supply current | at most 40 uA | extracted | 19.95 uA | 15.44 uA | 32.81 uA |
-| Whole circuit: power-up, dip to 1.0 V, recovery (level error) | at most 0.1 of vdd | extracted | 0.0047 | 0.0052 | 0.0151 |
-| Model trip delay against the transistors, 1 V/us fall (model faster) | within 15 % | model against extracted | 12.1 % | 11.0 % | 11.3 % |
+| Falling threshold, code 100, mean ± 3 sigma of 20 samples | 1.56 to 1.68 V | five leaves extracted | 1.598 to 1.644 V | 1.596 to 1.647 V | 1.597 to 1.640 V |
+| Falling threshold, trimmed (code chosen) | 1.60 to 1.64 V | five leaves extracted | 1.6206 V (100) | 1.6206 V (100) | 1.6180 V (100) |
+| Hysteresis, every code | 30 to 60 mV | five leaves extracted | 37.1 to 46.6 mV | 37.2 to 46.3 mV | 37.0 to 46.5 mV |
+| Trip delay at 1 V/us | at most 250 ns (stretch 100 ns) | five leaves extracted | 83.0 ns | 88.4 ns | 78.8 ns |
+| Trip delay at 1 V/us, macro_trip_delay | at most 250 ns | extracted macro | 83.7 ns | 90.2 ns | 79.7 ns |
+| Reset level under 10 MHz ripple, 100 mV above the rising threshold | at least 0.9 of vdd | five leaves extracted | 1.00 | 1.00 | 1.00 |
+| Reset level from 1.0 V to the rising threshold, 1 us and 100 us ramps | at most 0.1 of vdd | five leaves extracted | 0.00002 | 0.00004 | 0.0016 |
+| Bias settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | five leaves extracted | 0.94 us | 1.46 us | 0.74 us |
+| Reference alone, settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | extracted reference | 1.18 us | 1.05 us | 1.13 us |
+| Reference loop, highest return ratio from 1 Hz to 1 GHz | at most 0.8 | extracted reference | 0.500 | 0.497 | 0.504 |
+| Supply current | at most 40 uA | five leaves extracted | 20.84 uA | 16.11 uA | 34.09 uA |
+| Whole circuit: power-up, dip to 1.0 V, recovery (level error) | at most 0.1 of vdd | five leaves extracted | 0.0020 | 0.0021 | 0.0039 |
+| Model trip delay against the transistors, 1 V/us fall (model faster) | within 15 % | model against five leaves extracted | 13.3 % | 10.5 % | 12.0 % |
 
-The same runs on the schematic (`--schematic`) give the thresholds within 5 mV and the trip delay 13 to 15 ns shorter (65.4, 69.7 and 62.7 ns). `doc/design_notes.rst` puts both side by side, and also lists every row at the eight crossings of the specification's ranges (`make crossings`), where all are met.
+The same benches on the schematic (`--schematic`) give the thresholds within 5 mV and the trip delay 16 to 19 ns shorter (64.0, 69.5 and 62.6 ns). The drawn leaves add it in the preamp's wiring, in the divider string's capacitance, which moved the speed-up capacitor from 7 to 7.7 um, and in stage2 and the driver. `doc/design_notes.rst` puts the figures side by side, and also lists the rows at the eight crossings of the specification's ranges (`make crossings`), where all are met.
 
-The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the typical curves (power-up and brown-out, thresholds and hysteresis at each trim code, trip delay against fall rate) and the Verilog-A model. Rows of the project's own, all met at every corner in the same runs, hold the preamp's tail, folding sinks and input pair saturated at vdd = 1.5 V, keep `ready` high there, check that `ready` falls before the tail leaves saturation, require `rst_n` released at the end of each power-on run, and keep reset asserted after a 1 us power-up to midway between the two thresholds.
+The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the typical curves and the Verilog-A model. Rows of the project's own, all met at every corner in the same run, hold the preamp's tail, folding sinks and input pair saturated at vdd = 1.5 V, keep `ready` high there, check that `ready` falls before the tail leaves saturation, require `rst_n` released at the end of each power-on run, keep reset asserted after a 1 us power-up to midway between the two thresholds, and judge the reference check (the table under The reference input).
 
 ## Layout
 
-| Block | Size | Matching | Own row, extracted (tt / ss, -40 C / ff, 125 C) |
+Every cell is a Magic script in `layout/` that places the kit's device generators and draws the wires, with the painting primitives of `layout/paint.tcl`. `make layout` runs them in batch and writes the GDS and the macro's LEF to `build/layout`. Each leaf has its own configuration of kind analog, `signoff/kaidet_BLOCK.toml`, with a row on that block alone, and the macro has `signoff/kaidet_macro.toml`. Every cell has no DRC error in the kit's KLayout deck or in Magic and matches its schematic in LVS, the macro flat against `circuit/kaidet.spice` with its blocks (CI run of 2026-12-25).
+
+| Cell | Size | Matching | Own row, extracted (tt / ss, -40 C / ff, 125 C) |
 |---|---|---|---|
 | `kaidet_reference` | 56.6 x 44.6 um | 4:1 nfet pair in one row, D B B A B B D; six res_high_po strips side by side with a dummy at each end; guard ring | unit current 1.03 / 0.74 / 1.54 uA (0.5 to 2 uA) |
-| `kaidet_preamp` | 67.6 x 73.1 um | input pair common-centroid in two rows with dummies, in its own n-well on `common`; mirrors and sinks A B B A between dummies; guard ring | gain 1327 / 1417 / 878, and 383 at ff, -40 C with high R and C (at least 200) |
+| `kaidet_preamp` | 93.4 x 73.8 um | input pair common-centroid in two rows with dummies, in its own n-well on `common`; mirrors and sinks A B B A between dummies; the reference check in a column of its own on the right, its pair side by side in a well on its common source; guard ring | gain 1326 / 1417 / 878, and 383 at ff, -40 C with high R and C (at least 200); `ready` high after a 1 us power-up |
+| `kaidet_divider` | 57.0 x 78.6 um | 105 res_high_po strips of w = 1 um in three rows of 35, one orientation, a dummy at each end of every row; the foot, the base piece, the tap steps and the top fraction in the rows between units; tap-select tree and foot switch in one row by the tap end; 7.7 x 7.7 um MIM over the string's top; guard ring | threshold from the ratio at code 100, 1.6200 / 1.6200 / 1.6202 V (1.615 to 1.625 V); its rise with the foot bypassed, 44.6 / 44.6 / 44.5 mV (40 to 49 mV) |
+| `kaidet_stage2` | 33.4 x 20.8 um | the two load units side by side between dummies, `cmp` short; guard ring | switching level of `in`, 0.658 / 0.722 / 0.598 V (0.55 to 0.75 V) |
+| `kaidet_driver` | 16.5 x 18.0 um | nfet row under pfet row, the Schmitt stack side by side, the output buffer by the `rst_n` edge; guard ring | `rst_n` fall into the buffer tree, 0.058 / 0.054 / 0.063 ns (at most 1 ns) |
+| `kaidet` | 230 x 148 um | the five blocks as placed below, vdd and vss straps in met5 at the top and bottom, a vss guard ring | trip delay of the whole macro, 83.7 / 90.2 / 79.7 ns (at most 250 ns) |
 
-`layout/kaidet_reference.tcl` and `layout/kaidet_preamp.tcl` are Magic scripts that place the kit's device generators and draw the wires. `make layout` runs them in batch and writes the GDS to `build/layout`. Both blocks have no DRC error in the kit's KLayout deck or in Magic and match their schematics in LVS (`signoff run signoff/kaidet_reference.toml` and `signoff/kaidet_preamp.toml`, 2026-12-25). The preamp's configuration also holds the crossing at ff, -40 C with high resistors and capacitors, where `ready` once stayed low, with a row that asks for `ready` high after a 1 us power-up. The reference's mirror pair XMp1 and XMp2 sits side by side rather than interdigitated, for the reason given in the design notes.
+In the macro the preamp sits in the middle with the reference under it, so the four bias lines climb straight up. The divider is turned by 180 degrees to the right of the preamp, so that `tap`, `ok_tap` and `ok_hold` enter the preamp from its right side, away from `out`. Stage2 and the driver sit to the left, by `out`, and `cmp` and `rst_n` stay on that side. `hyst` runs over the top in met5 and `ready` under the preamp in met5. The reference's mirror pair XMp1 and XMp2 sits side by side rather than interdigitated, for the reason given in the design notes.
 
-![Drawn reference](doc/layout_reference.png)
+![Drawn macro](doc/layout_macro.png)
 
 ![Drawn preamp](doc/layout_preamp.png)
+
+![Drawn divider](doc/layout_divider.png)
+
+![Drawn reference](doc/layout_reference.png)
 
 The pictures are drawn by `make layout-plots` (KLayout) from the built GDS.
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| vdd | supply | Monitored 1.8 V supply, also the macro's own |
-| vss | ground | Ground and substrate |
-| vref | input | 0.5 V reference, driven through 10 kOhm |
-| trim0, trim1, trim2 | input | Threshold code, CMOS levels on vdd. Code n sets 1.54 V + n x 20 mV, and the default 100 sets 1.62 V |
-| rst_n | output | Reset, asserted low, drives the reset buffer tree |
+| Port | Direction | Pin, on the macro's edge | Description |
+|---|---|---|---|
+| vdd | supply | met5 straps across the whole width at y = 7 and 144 um | Monitored 1.8 V supply, also the macro's own |
+| vss | ground | met5 straps across the whole width at y = 3.5 and 140.5 um, and the guard ring | Ground and substrate |
+| vref | input | met4, top edge, x = 109.8 um | 0.5 V reference, driven through 10 kOhm; draws no DC current |
+| trim0, trim1, trim2 | input | met4, top edge, x = 216.8, 219.1 and 221.4 um | Threshold code, CMOS levels on vdd. Code n sets 1.54 V + n x 20 mV, and the default 100 sets 1.62 V |
+| rst_n | output | met3, left edge, y = 78.0 um | Reset, asserted low, drives the reset buffer tree |
 
-The macro draws 20 uA at 1.8 V (tt, extracted, run above). The blocks are one subcircuit a file under `circuit/`, and `circuit/kaidet.spice` only wires them. `circuit/kaidet_divider.spice` is written by `circuit/kaidet_divider.tcl`; the others are written by hand.
+Coordinates are from the macro's lower-left corner. The macro draws 20.8 uA at 1.8 V (tt, five leaves extracted, run above). The blocks are one subcircuit a file under `circuit/`, and `circuit/kaidet.spice` only wires them. `circuit/kaidet_divider.spice` is written by `circuit/kaidet_divider.tcl`; the others are written by hand.
+
+## Views for integration
+
+| View | File | Made by |
+|---|---|---|
+| SPICE netlist | `circuit/kaidet.spice` and the five blocks in `circuit/` | committed; `tclsh circuit/kaidet_divider.tcl` rewrites the divider |
+| GDS | `build/layout/kaidet.gds` | `make layout` |
+| LEF | `build/layout/kaidet.lef` | `make layout` (Magic's `lef write`) |
+| Blackbox for a digital flow | `model/kaidet.v` | committed |
+| Verilog-A model | `build/model/kaidet.osdi` from `model/kaidet.va` | `make model` |
+| Datasheet | `doc/datasheet.rst` | committed; curves by `make datasheet-plots`, layouts by `make layout-plots` |
 
 ## Using it
 
@@ -107,11 +143,11 @@ The main job runs the whole circuit through a power-up, a dip to 1.0 V and recov
 
     make main
 
-The tests build the layouts and the model, run the measurement helpers' tcltest cases and the bench decks on a behavioral stand-in with known answers, then the sign-off of the two drawn blocks and of the whole macro, then print the open items:
+The tests build the layouts, the LEF and the model, run the measurement helpers' tcltest cases and the bench decks on a behavioral stand-in with known answers, then the sign-off of every configuration (the five leaves, the drawn macro and the whole circuit), then print the open items:
 
     make test
 
-`make layout` builds the two drawn blocks, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges and leaves each log in `build/crossings`, `make cascode` prints the square-law fit above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot, and `make layout-plots` draws the layouts. None of these runs in CI. A CI run takes about 4 minutes on 8 cores (clean clone, 2026-12-25), almost all of it in the three sign-off runs, and it ends SIGNOFF PASS on each of them.
+`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges and leaves each log in `build/crossings`, `make cascode` prints the square-law fit above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot, and `make layout-plots` draws the layouts. None of these runs in CI. A CI run takes about 10 minutes on 8 cores (clean clone, 2026-12-25, 515 s in the tests and sign-off), and it ends SIGNOFF PASS on every configuration.
 
 ## Tools
 
@@ -131,6 +167,6 @@ The tests build the layouts and the model, run the measurement helpers' tcltest 
 
 ## What is still open
 
-`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification is met at every corner, and the three planted faults (two in circuits, one in the layout) are caught. The model's delay on slow falls is a recorded miss outside the specification's rows (design notes, Model records).
+`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification and every row of the project's own is met at every corner, and the four planted faults (three in circuits, one in the layout) are caught. The model's delay on slow falls is a recorded miss outside the specification's rows (design notes, Model records).
 
 The design's failures so far and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
