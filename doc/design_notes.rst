@@ -925,6 +925,11 @@ Speed-up capacitor against capm rules
    the vdd rail 1.12 um from capm (capm.2b, capm.11). The via3 moved 1.3 um below the plate and
    the rail to the cell's edge.
 
+Foot switch gate strap
+   The generator puts the gate contacts of the foot switch's neighbouring fingers on opposite
+   sides, so the two gate bars need a strap, and the first strap sat 0.125 um from the last
+   finger's via pad (m1.2). The strap moved 0.1 um to the right.
+
 tap beside ok_tap
    The divider's first ``tap`` and ``ok_tap`` tracks ran side by side to the edge, 3.2 fF apart.
    ``ok_tap`` moved to the lowest track, which left 0.54 fF.
