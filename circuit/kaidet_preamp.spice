@@ -76,8 +76,8 @@ XMokrun ok_in ready ok_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 XMokheld ok_in ready_b ok_hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Held reset bypasses the divider's foot, which lowers every string node by
 * 1.2 % of vdd, 4.8 % of ok_tap. While ready is low the check reads ok_hold, two
-* units higher, so it releases about 19 mV of vref above the level at which
-* it asserted instead of 17 mV below.
+* units higher, so by the string's ratios alone it releases about 19 mV of vref
+* above the level at which it asserted instead of 17 mV below.
 
 * weak pull-down, longest usable bin
 XMkeep sense sense ready vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -61,6 +61,14 @@ proc via4 {x y} {
     pad via4 $x $y 0.6
 }
 
+# A met5 run down onto a block's met3 pad: met4 down at x, then across to the pad
+proc from_met5 {x y5 pad_x pad_y} {
+    via4 $x $y5
+    vwire metal4 $x [expr {min($pad_y, $y5)}] [expr {max($pad_y, $y5)}] 0.6
+    hwire metal4 $pad_y [expr {min($pad_x, $x)}] [expr {max($pad_x, $x)}] 0.4
+    via3 $pad_x $pad_y
+}
+
 # met2 terminal of a block up to met4
 proc lift2 {x y} {
     via2 $x $y
@@ -204,10 +212,7 @@ via4 $hop $hyst_y
 lassign [at kaidet_stage2 32.8 5.4] pad_x y2
 set drop [expr {$pad_x - 2.2}]
 hwire metal5 $hyst_y $drop $hop 1.6
-via4 $drop $hyst_y
-vwire metal4 $drop $y2 $hyst_y 0.6
-hwire metal4 $y2 $drop $pad_x 0.4
-via3 $pad_x $y2
+from_met5 $drop $hyst_y $pad_x $y2
 
 # out into stage2
 lassign [at kaidet_preamp 4.0 20.2] x y
@@ -226,12 +231,8 @@ lassign [at kaidet_stage2 0.6 6.2] stage2_x stage2_y
 lassign [at kaidet_driver 0.5 9.6] driver_x driver_y
 set stage2_drop [expr {$stage2_x + 3.2}]
 hwire metal5 $ready_y [expr {$driver_x - 0.8}] [expr {$source_x + 0.8}] 1.6
-foreach {drop pad_x pad_y} [list $stage2_drop $stage2_x $stage2_y $driver_x $driver_x $driver_y] {
-    via4 $drop $ready_y
-    vwire metal4 $drop $ready_y $pad_y 0.6
-    hwire metal4 $pad_y $pad_x $drop 0.4
-    via3 $pad_x $pad_y
-}
+from_met5 $stage2_drop $ready_y $stage2_x $stage2_y
+from_met5 $driver_x $ready_y $driver_x $driver_y
 
 # cmp between stage2 and the driver
 lassign [at kaidet_stage2 32.8 7.0] x1 y
