@@ -281,13 +281,14 @@ for a 1 um res_high_po, but its 0.69 um generator draws any width, and a 1 um st
 before drawing the rest. The tap-select tree, the foot switch (ten 2 um fingers) and the trim
 inverters form one row below the string, and the eight taps come down in met2 to their
 switches. The speed-up MIM sits over the top of the string, on the side away from ``out``.
-Its own row judges the string's ratio at code 100: 1.6200, 1.6200 and 1.6202 V of threshold,
-and 44.6, 44.6 and 44.5 mV more with the foot bypassed (tt, ss_cold, ff_hot).
+Its own row judges the string's ratio at code 100, extracted, in the CI run of 2026-12-25:
+1.6200, 1.6200 and 1.6202 V of threshold, and 44.6, 44.6 and 44.5 mV more with the foot
+bypassed (tt, ss_cold, ff_hot).
 
 Stage2 (33.4 x 20.8 um) has its two 8/4 load units side by side between dummies tied to vdd,
 drains facing, so ``cmp`` leaves the row between them and drops straight onto the common-source
-device. Its row reads the level of ``in`` at which ``cmp`` crosses vdd/2 with one bias unit and
-the driver as load: 0.658, 0.722 and 0.598 V, inside the 0.55 to 0.75 V window in which the
+device. Its row, extracted in the same CI run, reads the level of ``in`` at which ``cmp``
+crosses vdd/2 with one bias unit and the driver as load: 0.658, 0.722 and 0.598 V, inside the 0.55 to 0.75 V window in which the
 preamp's gain is judged. The driver (16.5 x 18.0 um) has one nfet and one pfet row, the Schmitt
 stack side by side and the output pair at the ``rst_n`` edge, with ``rst_n`` in 0.6 um metal and
 doubled vias. Its row reads the fall of ``rst_n`` into the buffer tree, 58, 54 and 63 ps against
@@ -306,7 +307,8 @@ surrounds the macro. Magic's ``lef write`` gives the LEF from the top cell's por
 macro's configuration checks it. The flat extraction (``signoff extract``) holds every block's
 devices, 296 of them counting fingers, units and dummies against 201 lines in the schematics,
 and 1.30 pF of wiring, and it matches ``circuit/kaidet.spice`` with its blocks in LVS. The trip
-delay of the whole macro reads 83.7, 90.2 and 79.7 ns (tt, ss_cold, ff_hot).
+delay of the whole macro reads 83.7, 90.2 and 79.7 ns (tt, ss_cold, ff_hot, macro extracted,
+CI run of 2026-12-25).
 
 The divider's own capacitance moved the compensated divider. With the 7 x 7 um speed-up MIM
 and the drawn divider, the delay bench's tap lagged its static ratio by 5.96 mV of vdd at

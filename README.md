@@ -23,7 +23,7 @@ A res_high_po string divides vdd, and one of eight trim taps is compared with an
 
 The thresholds are set by vref through the divider's ratio, so they scale with it: the falling threshold at code n is vref / k(n), 3.24 V per volt of vref at the default code, and the hysteresis scales the same way. A reference 1 % high raises every threshold by 1 %.
 
-The macro also checks that vref is there. A pfet pair on half a unit of current compares vref with `ok_tap`, a tap of the string at 0.198 of vdd, and while vref is the lower one it sinks the replica's sense node, which drops `ready` just as on power-up. Reset is then held, whatever the supply does, until vref comes back. While reset is held the check reads `ok_hold`, two string units higher, so it releases 34 to 45 mV of vref above the level at which it asserted (scratch runs on the schematic, vref swept down and up at 5 mV/us). The check draws no current from vref and about 0.9 uA from vdd.
+The macro also checks that vref is there. A pfet pair on half a unit of current compares vref with `ok_tap`, a tap of the string at 0.198 of vdd, and while vref is the lower one it sinks the replica's sense node, which drops `ready` just as on power-up. Reset is then held, whatever the supply does, until vref comes back. While reset is held the check reads `ok_hold`, two string units higher, so it releases 34 to 45 mV of vref above the level at which it asserted (scratch runs on the schematic, vref swept down and up at 5 mV/us). The check draws no current from vref and about 0.9 uA from vdd. The table comes from the CI run of 2026-12-25 on a clean clone, with the five leaves extracted.
 
 | Figure | tt | ss, -40 C | ff, 125 C |
 |---|---|---|---|
