@@ -627,6 +627,26 @@ foreach name {XMokrun XMokheld} from [list $check_ready_y $check_ready_b_y] {
     via1 [dev $name x] $bar
 }
 
+# Load mirror hold-off in a tab below the vdd well
+mos XMloadoff pfet_01v8_lvt 45.5 47.3 1 0.35 1 bottom
+gatebar XMloadoff
+rect nwell 44.6 46.3 46.4 50.3
+extend XMloadoff 1 50.8
+
+# drain up to the mirror line, carried on under the tail cascodes
+set loadoff_drain_x [col XMloadoff 0]
+drop $loadoff_drain_x 47.3
+vwire metal3 $loadoff_drain_x 47.3 $mirror_y 0.4
+via2 $loadoff_drain_x $mirror_y
+hwire metal2 $mirror_y [col PL4 1] [expr {$loadoff_drain_x + 0.185}] 0.4
+
+# gate from the ready riser
+set loadoff_gate_y [expr {[dev XMloadoff bar] - 0.1}]
+via1 [dev XMloadoff x] $loadoff_gate_y
+hwire metal2 $loadoff_gate_y [expr {[dev XMloadoff x] - 0.16}] [expr {$check_ready_x + 0.185}] 0.4
+vwire metal3 $check_ready_x $check_ready_y $loadoff_gate_y 0.4
+via2 $check_ready_x $loadoff_gate_y
+
 # Guard ring on vss
 tapring psd 1.085 1.085 93.0 73.385
 

@@ -60,7 +60,7 @@ proc ngspice::logged {log pattern name} {
 # The delay bench's control block, less its tap-lead lines, which probe inside
 # the transistor divider
 proc ngspice::delay_control {root} {
-    set channel [open [file join $root benches delay.sp]]
+    set channel [open [file join $root benches delay.control]]
     set deck [read $channel]
     close $channel
     set kept {}

@@ -31,6 +31,7 @@ proc deck::assemble {path corner params {top standin} {extra {}}} {
     set out [list "* [file rootname [file tail $path]] on the $top" [header $corner]]
     if {$top eq "standin"} {
         lappend out [read $root/tests/cases/kaidet_standin.spice]
+        lappend out [read $root/tests/cases/kaidet_dual_standin.spice]
     } elseif {$top eq "circuit"} {
         foreach block {divider reference preamp stage2 driver} {
             lappend out [read $root/circuit/kaidet_$block.spice]
@@ -43,7 +44,7 @@ proc deck::assemble {path corner params {top standin} {extra {}}} {
     set body [lrange [split [read $path] \n] 1 end]
     foreach line $body {
         if {[regexp {^\.include\s+(\S+)} $line -> file]} {
-            if {$file eq "../circuit/kaidet.spice"} continue
+            if {$file in {../circuit/kaidet.spice ../circuit/kaidet_dual.spice}} continue
             lappend out [read [file join [file dirname $path] $file]]
         } elseif {$line eq ".endc"} {
             lappend out {*}$extra $line
