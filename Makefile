@@ -5,8 +5,8 @@ CONFIG := signoff/kaidet.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := kaidet_reference kaidet_preamp kaidet_divider kaidet_stage2 kaidet_driver
-LAYOUTS := $(LEAVES) kaidet
+LEAVES := kaidet_reference kaidet_preamp kaidet_divider kaidet_stage2 kaidet_driver kaidet_divider_io
+LAYOUTS := $(LEAVES) kaidet kaidet_dual
 
 .PHONY: all build layout model records datasheet-plots main bench test decks signoff pending validate clean lag ratio crossings cascode layout-plots
 
@@ -14,17 +14,19 @@ all: build validate
 
 # generated netlists, compared with the committed ones by the sign-off
 build: layout model
-	tclsh circuit/kaidet_divider.tcl build/circuit/kaidet_divider.spice
+	tclsh circuit/kaidet_divider.tcl kaidet_divider build/circuit/kaidet_divider.spice
+	tclsh circuit/kaidet_divider.tcl kaidet_divider_io build/circuit/kaidet_divider_io.spice
 
 # drawn blocks, each script run in its own folder, where it writes CELL.gds;
-# the macro reads the blocks' GDS and also writes its LEF
-layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/kaidet.lef
+# the two top cells read the blocks' GDS, share the core's placement and
+# wiring, and also write their LEF
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/kaidet.lef build/layout/kaidet_dual.lef
 
-build/layout/kaidet.gds: $(LEAVES:%=build/layout/%.gds)
+build/layout/kaidet.gds build/layout/kaidet_dual.gds: $(LEAVES:%=build/layout/%.gds) layout/kaidet_core.tcl
 
-build/layout/kaidet.lef: build/layout/kaidet.gds
-	test -s build/layout/kaidet/kaidet.lef || { echo "layout/kaidet.tcl wrote no kaidet.lef"; exit 1; }
-	cp build/layout/kaidet/kaidet.lef $@
+build/layout/%.lef: build/layout/%.gds
+	test -s build/layout/$*/$*.lef || { echo "layout/$*.tcl wrote no $*.lef"; exit 1; }
+	cp build/layout/$*/$*.lef $@
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	rm -rf build/layout/$* $@

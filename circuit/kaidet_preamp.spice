@@ -40,11 +40,13 @@ XMclamp out ready_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 * asserted (low) state when ready rises.
 
 * load mirror held off while ready is low
-XMloadoff mirror ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMloadoff mirror ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Without it the mirror gates are still charging when ready rises at ff 125 C
 * after a 1 us power-up, and with the tap far below vref the loads pull out high
 * for about 0.2 us. Held at vdd, the loads turn on only once the tap side of the
-* fold pulls the mirror down, which takes a real input above vref.
+* fold pulls the mirror down, which takes a real input above vref. An lvt device
+* leaked enough at ff 125 C to raise the falling threshold by 27 mV; this one
+* needs ready at least 1.1 V below vdd, which it has wherever ready is low.
 
 * replica tail, one unit (1 uA)
 XMrtail rtail_mid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -14,6 +14,8 @@ pictures = {
     "kaidet_preamp": "layout_preamp.png",
     "kaidet_divider": "layout_divider.png",
     "kaidet": "layout_macro.png",
+    "kaidet_divider_io": "layout_divider_io.png",
+    "kaidet_dual": "layout_dual.png",
 }
 
 for block, name in pictures.items():
@@ -29,6 +31,6 @@ for block, name in pictures.items():
     view.max_hier()
     view.zoom_fit()
     image = os.path.join(root, "doc", name)
-    width, height = (960, 640) if block == "kaidet" else (640, 720)
+    width, height = {"kaidet": (960, 640), "kaidet_dual": (800, 840)}.get(block, (640, 720))
     view.save_image(image, width, height)
     print(f"wrote {image}")

@@ -628,7 +628,7 @@ foreach name {XMokrun XMokheld} from [list $check_ready_y $check_ready_b_y] {
 }
 
 # Load mirror hold-off in a tab below the vdd well
-mos XMloadoff pfet_01v8_lvt 45.5 47.3 1 0.35 1 bottom
+mos XMloadoff pfet_01v8 45.5 47.3 1 0.35 1 bottom
 gatebar XMloadoff
 rect nwell 44.6 46.3 46.4 50.3
 extend XMloadoff 1 50.8
