@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LEAVES := kaidet_reference kaidet_preamp kaidet_divider kaidet_stage2 kaidet_driver kaidet_divider_io
 LAYOUTS := $(LEAVES) kaidet kaidet_dual
 
-.PHONY: all build layout model records datasheet-plots main bench test decks signoff pending validate clean lag ratio crossings cascode layout-plots
+.PHONY: all build layout model records datasheet-plots main bench test decks signoff pending validate clean lag ratio crossings crossings-dual cascode layout-plots
 
 all: build validate
 
@@ -96,13 +96,15 @@ datasheet-plots:
 	tclsh doc/datasheet_plots.tcl
 
 
-# each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# each block's shortest bench at the crossings of the specification's ranges, outside CI, and
+# the dual-domain variant's with vddio at 3.0 V on slow and 3.6 V on fast silicon.
 # The reference's fixed-supply benches run at 1.5 V. Each run's log and table go to build/crossings.
 CROSSINGS := ss_cold_rc_high ss_hot_rc_high ff_cold_rc_low ff_hot_rc_low \
 	ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high
 CROSSING_BENCHES ?= startup stability headroom threshold delay por function vref_ok_level
+DUAL_CROSSING_BENCHES ?= io_delay io_absent io_current io_device_voltage io_power_orders dual_delay
 
-crossings:
+crossings: crossings-dual
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
@@ -111,6 +113,18 @@ crossings:
 	    $(SIGNOFF) sim crossings/kaidet_crossings.toml $$bench --corner $$corner --samples 0 $$at >$$log 2>&1; \
 	    echo "exit status $$?" >>$$log; \
 	    cp build/signoff/kaidet_crossings.sim.$$bench/spec/table.md build/crossings/$$bench.$$corner.md 2>/dev/null; \
+	    grep -h "^row \|exit status" $$log; \
+	  done; \
+	done
+
+crossings-dual:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in $(DUAL_CROSSING_BENCHES); do \
+	    log=build/crossings/dual.$$bench.$$corner.log; \
+	    $(SIGNOFF) sim crossings/kaidet_dual_crossings.toml $$bench --corner $$corner --samples 0 >$$log 2>&1; \
+	    echo "exit status $$?" >>$$log; \
+	    cp build/signoff/kaidet_dual_crossings.sim.$$bench/spec/table.md build/crossings/dual.$$bench.$$corner.md 2>/dev/null; \
 	    grep -h "^row \|exit status" $$log; \
 	  done; \
 	done

@@ -3,7 +3,7 @@ Kaidet datasheet
 
 Kaidet is a brown-out and power-on reset macro for the 1.8 V core domain of a SKY130
 microcontroller. It watches the supply it runs from and pulls ``rst_n`` low within about
-83 ns of vdd falling through its threshold (1.62 V at the default trim code), so that a supply
+82 ns of vdd falling through its threshold (1.62 V at the default trim code), so that a supply
 crash reaches the reset tree before the logic misbehaves. On power-up ``rst_n`` stays low from
 1.0 V until the bias is running and the supply has passed the rising threshold, about 42 mV
 above the falling one. A missing or collapsed reference holds reset too. Both figures are
@@ -85,7 +85,7 @@ high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. Typ is 
 "Extracted" means the five blocks as Magic extracts them from their layouts, joined by the
 top netlist, and "macro" the whole drawn macro extracted with its wiring between the blocks.
 The reset buffer tree is the kit's cells from their SPICE netlist. Every figure is from the CI
-run of 2026-12-25 on a clean clone, except the supply current at ss and ff, which comes from
+run of 2026-12-25 on a clean clone, with the preamp's load-off switch in place, except the supply current at ss and ff, which comes from
 ``signoff sim`` runs of the same day (one bench at one corner). The power-on level of
 ``ready`` and the model rows come from the model bench in the same CI run.
 
@@ -101,9 +101,9 @@ run of 2026-12-25 on a clean clone, except the supply current at ss and ff, whic
      - Source
    * - Falling threshold, untrimmed
      - code 100, mean ± 3 sigma of 20 mismatch samples
-     - 1.596
-     - 1.621
-     - 1.647
+     - 1.598
+     - 1.620
+     - 1.642
      - V
      - extracted
    * - Falling threshold, trimmed
@@ -122,22 +122,22 @@ run of 2026-12-25 on a clean clone, except the supply current at ss and ff, whic
      - divider ratio
    * - Hysteresis
      - every code
-     - 37.0
-     - 42.3
-     - 46.6
+     - 36.9
+     - 41.7
+     - 46.8
      - mV
      - extracted
    * - Trip delay
      - vdd falling from 1.8 V at 1 V/us, threshold crossing to rst_n at vdd/2
-     - 78.8
-     - 83.0
-     - 88.4
+     - 78.9
+     - 82.4
+     - 88.2
      - ns
      - extracted
    * - Trip delay, whole macro
      - as above
      - 79.7
-     - 83.7
+     - 83.6
      - 90.2
      - ns
      - macro
@@ -150,9 +150,9 @@ run of 2026-12-25 on a clean clone, except the supply current at ss and ff, whic
      - extracted
    * - Bias settling
      - after a 1 us supply ramp, to 95 % of the final bias
-     - 0.74
-     - 0.94
-     - 1.46
+     - 0.76
+     - 0.98
+     - 1.52
      - us
      - extracted
    * - Ripple immunity
@@ -173,7 +173,7 @@ run of 2026-12-25 on a clean clone, except the supply current at ss and ff, whic
      - vref falling at 5 mV/us, the vref at which reset asserts
      - 0.372
      - 0.372
-     - 0.407
+     - 0.406
      - V
      - extracted
    * - vref loss to reset
@@ -187,8 +187,8 @@ run of 2026-12-25 on a clean clone, except the supply current at ss and ff, whic
      - vref at 0 V until 30 us after a 10 us power-up, then to 0.5 V in 5 us: highest rst_n
        until vref passes 0.30 V / release
      -
-     - 0.00001 / 35.3 us
-     - 0.0016 / 35.9 us
+     - 0.00001 / 35.4 us
+     - 0.0016 / 36.0 us
      - of vdd / us
      - extracted
    * - Reference loop, highest return ratio
@@ -207,9 +207,9 @@ run of 2026-12-25 on a clean clone, except the supply current at ss and ff, whic
      - extracted
    * - Model trip delay against the transistors
      - 1 V/us fall, as above
-     - 10.5
-     - 13.3
-     - 13.3
+     - 10.4
+     - 12.7
+     - 12.7
      - % (model faster)
      - model against extracted
 
@@ -225,7 +225,7 @@ move in proportion to vref: 3.24 V of falling threshold per volt of vref at code
 
 The macro checks that vref is present. It compares vref with 0.198 of vdd from the divider
 and holds reset, through the same path as on power-up, while vref is lower, whatever the supply
-does. Reset asserts at 0.372 to 0.407 V of vref over the corners (table above, 0.366 to
+does. Reset asserts at 0.372 to 0.406 V of vref over the corners (table above, 0.366 to
 0.408 V at the eight crossings of process, temperature and passives), and it is released again
 once vref is 34 to 45 mV above that level and the supply is above its rising threshold. A
 reference that starts late or collapses therefore keeps reset asserted, and the chip must
@@ -272,18 +272,20 @@ Typical curves
 .. figure:: datasheet_function.png
 
    Power-up in 10 us, hold, fall at 1 V/us to 1.0 V, hold and recovery, at tt, ss, -40 C and
-   ff, 125 C (function bench, five leaves extracted, ``make datasheet-plots`` of 2026-12-25).
+   ff, 125 C (function bench, five leaves extracted, ``make datasheet-plots`` of 2026-12-25,
+   made before the preamp's load-off switch was added).
 
 .. figure:: datasheet_thresholds.png
 
    Falling and rising thresholds at each trim code and corner, with the nominal
    1.54 V + 20 mV x code (trim bench, five leaves extracted, ``make datasheet-plots`` of
-   2026-12-25).
+   2026-12-25, made before the preamp's load-off switch was added).
 
 .. figure:: datasheet_hysteresis.png
 
    Hysteresis at each trim code and corner, with the 30 and 60 mV limits (trim bench, five
-   leaves extracted, ``make datasheet-plots`` of 2026-12-25).
+   leaves extracted, ``make datasheet-plots`` of 2026-12-25, made before the preamp's load-off
+   switch was added).
 
 .. figure:: datasheet_delay_rate.png
 
@@ -308,6 +310,166 @@ Typical curves
 
    Drawn divider, 57.0 x 78.6 um, from the GDS that ``make layout`` builds (``make
    layout-plots`` of 2026-12-25).
+
+Dual-domain variant
+-------------------
+
+``kaidet_dual`` holds the macro's core as it is and adds a second channel that watches the
+3.3 V supply ``vddio`` and drives ``io_rst_n`` in the core domain. A second string on vddio,
+of 0.35 um res_high_po, feeds a second preamp, stage2 and driver, which share the core's bias,
+vref and power-on hold. Only the string and its speed-up MIM sit on vddio, so the channel draws
+about 1 uA from vddio and no transistor sees more than vdd across any two terminals. The falling
+threshold of vddio at io code n is 2.54 V + n x 40 mV (2.70 V at the default 100), and
+``io_rst_n`` is asserted whenever vddio is below it or absent, and whenever vdd is too low or
+vref is missing.
+
+Min and max are over the variant's three corners, which give vddio 3.3 V at tt, 3.0 V at ss,
+-40 C and 3.6 V at ff, 125 C, with vdd as above. "Extracted" means the six leaves as Magic
+extracts them, joined by ``circuit/kaidet_dual.spice``, and "variant" the whole drawn cell
+extracted. The figures come from the CI run of 2026-12-25 on a clean clone, except the current
+from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - vddio falling threshold, untrimmed
+     - io code 100, mean ± 3 sigma of 20 mismatch samples
+     - 2.667
+     - 2.701
+     - 2.736
+     - V
+     - extracted
+   * - vddio falling threshold, trimmed
+     - io code 100 chosen at each corner
+     - 2.697
+     - 2.700
+     - 2.700
+     - V
+     - extracted
+   * - vddio hysteresis
+     - every io code
+     - 58.4
+     - 66.8
+     - 75.2
+     - mV
+     - extracted
+   * - io trip delay
+     - vddio falling from its level at 1 V/us, threshold crossing to io_rst_n at vdd/2
+     - 83.4
+     - 92.8
+     - 101.7
+     - ns
+     - extracted
+   * - io trip delay, whole variant
+     - as above
+     - 89.7
+     - 98.6
+     - 107.7
+     - ns
+     - variant
+   * - io_rst_n on power-up
+     - vdd and vddio from 0 V in 1 us and 100 us, either first or together, highest io_rst_n
+       from vdd = 1.0 V until vddio passes its rising threshold
+     -
+     -
+     - 0.0016
+     - of vdd
+     - extracted
+   * - io_rst_n with vddio absent
+     - vddio at 0 V, vdd at its level, highest io_rst_n from vdd = 1.0 V
+     -
+     -
+     - 0.0016
+     - of vdd
+     - extracted
+   * - Current from vddio
+     - both outputs released, vddio at the corner's level
+     - 0.94
+     - 1.11
+     - 1.29
+     - uA
+     - extracted
+   * - Current from vdd, whole variant
+     - both outputs released, vdd at the corner's level
+     - 25.5
+     - 33.4
+     - 58.9
+     - uA
+     - extracted
+   * - Largest voltage across an io-channel transistor
+     - vddio at 3.6 V, vdd at 0 V and at its level
+     -
+     -
+     - 1.95
+     - V
+     - extracted
+   * - Core trip delay in the variant
+     - as for the macro
+     - 77.9
+     - 82.1
+     - 88.4
+     - ns
+     - extracted
+   * - Core threshold, trimmed, in the variant
+     - code 100 chosen at each corner
+     - 1.618
+     - 1.620
+     - 1.621
+     - V
+     - extracted
+
+At ff, 125 C, a 1 us power-up of vdd while vddio is held between 2.0 V and its threshold
+gives a pulse of ``io_rst_n`` of 60 to 100 ns as the power-on hold ends (scratch runs on the
+schematic). It does not happen at tt or at ss, -40 C, or on a 10 us ramp. Logic fed by
+``io_rst_n`` should ignore a pulse that short in the first microseconds after power-up.
+
+.. figure:: layout_dual.png
+
+   The drawn variant, 230 x 242 um (``make layout-plots`` of 2026-12-25). The macro's core fills
+   the bottom 148 um, the io preamp, stage2 and driver sit 90 um above their core twins, and the
+   io divider is in the top right corner with its vddio end at the top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Position on the edge (um, from the lower-left corner)
+   * - vdd
+     - met5
+     - straps across the whole width at y = 7.0, 144.0 and 238.0
+   * - vss
+     - met5
+     - straps across the whole width at y = 3.5, 140.5 and 234.5, and the guard ring
+   * - vddio
+     - met3
+     - top edge, x = 220.2
+   * - vref
+     - met4
+     - top edge, x = 109.8
+   * - trim0, trim1, trim2
+     - met3
+     - right edge, y = 145.6, 146.6 and 147.6
+   * - io_trim0, io_trim1, io_trim2
+     - met3
+     - right edge, y = 148.6, 149.6 and 150.6
+   * - rst_n
+     - met3
+     - left edge, y = 78.0
+   * - io_rst_n
+     - met3
+     - left edge, y = 168.0
+
+``make layout`` writes ``build/layout/kaidet_dual.gds`` and ``build/layout/kaidet_dual.lef``,
+``model/kaidet_dual.v`` is the blackbox, and the SPICE netlist is ``circuit/kaidet_dual.spice``
+with the six blocks in ``circuit/``.
 
 Model
 -----

@@ -7,6 +7,12 @@ from the schematic or from the extracted reference and preamp (Magic's extractio
 blocks, device sizes and wiring capacitance, as the sign-off supplies it), at the corner named.
 "Scratch run" means a deck run once outside CI, which is not in the repository. Figures in
 the failure notes come from scratch runs unless a bench, a make target or the CI run is named.
+The preamp gained its load-off switch (XMloadoff) with the dual-domain variant. Figures of the
+current design that name the CI run of 2026-12-25 come from the CI run that includes it, while
+the records of earlier steps (Schematic against extracted, Crossings, Model records) keep the
+figures of their own runs, made before it. Against those, the trip delay moved by at most
+0.6 ns and the trimmed thresholds by at most 0.2 mV, while the untrimmed mean ± 3 sigma moved
+by up to 6 mV through the mismatch draws that a new device reorders.
 
 Low-voltage cascode bias
 ------------------------
@@ -121,7 +127,7 @@ the foot bypassed), through a pair of nfet switches driven by ``ready`` and ``re
 scratch runs on the schematic, vref swept down and back up at 5 mV/us, reset asserted at
 0.370, 0.370 and 0.403 V and was released at 0.404, 0.407 and 0.447 V (tt, ss_cold, ff_hot).
 
-The CI run of 2026-12-25 (five leaves extracted) reads:
+The CI run of 2026-12-25 (five leaves extracted, the preamp with its load-off switch) reads:
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +141,7 @@ The CI run of 2026-12-25 (five leaves extracted) reads:
      - 0.30 to 0.47 V
      - 0.372 V
      - 0.372 V
-     - 0.407 V
+     - 0.406 V
    * - vref_loss, start of a 1 us fall of vref to reset asserted
      - at most 5 us
      - 0.48 us
@@ -148,9 +154,9 @@ The CI run of 2026-12-25 (five leaves extracted) reads:
      - 0.0016
    * - vref_late_release, release after vref returns at 30 to 35 us
      - by 60 us
+     - 35.4 us
+     - 36.0 us
      - 35.3 us
-     - 35.9 us
-     - 35.2 us
 
 At the eight crossings (``make crossings`` with ``CROSSING_BENCHES=vref_ok_level``, five leaves
 extracted, run of 2026-12-25) vref_ok_level reads 0.366 to 0.373 V for every ss crossing and
@@ -305,9 +311,9 @@ under the preamp, both in met5. vdd and vss run in met5 straps along the top and
 at both ends, and every block's supply pads drop onto them in met4. A p-tap guard ring on vss
 surrounds the macro. Magic's ``lef write`` gives the LEF from the top cell's ports, and the
 macro's configuration checks it. The flat extraction (``signoff extract``) holds every block's
-devices, 296 of them counting fingers, units and dummies against 201 lines in the schematics,
+devices, 297 of them counting fingers, units and dummies against 202 lines in the schematics,
 and 1.30 pF of wiring, and it matches ``circuit/kaidet.spice`` with its blocks in LVS. The trip
-delay of the whole macro reads 83.7, 90.2 and 79.7 ns (tt, ss_cold, ff_hot, macro extracted,
+delay of the whole macro reads 83.6, 90.2 and 79.7 ns (tt, ss_cold, ff_hot, macro extracted,
 CI run of 2026-12-25).
 
 The divider's own capacitance moved the compensated divider. With the 7 x 7 um speed-up MIM
@@ -737,6 +743,88 @@ Against trim code at 1 V/us the model reads 68.9 to 69.8 ns at tt, 74.7 to 75.5 
 -40 C and 67.0 to 67.9 ns at ff, 125 C, and the transistors 79.0 ns at code 0, tt, so the
 model is 12.8 % short there, as at code 100.
 
+Dual-domain variant
+-------------------
+
+``kaidet_dual`` adds a second channel that watches the 3.3 V supply vddio and drives
+``io_rst_n`` in the core domain. It is the macro's five blocks plus a second divider
+(``kaidet_divider_io``), a second preamp, stage2 and driver, all wired in
+``circuit/kaidet_dual.spice``. The io channel shares the reference's four bias lines, vref and
+the core preamp's ``ready``, so a missing reference and the power-on hold act on both outputs.
+The io preamp reads the core string's ``ok_tap`` and ``ok_hold`` too, so both reference
+checks agree.
+
+The io divider comes from the same generator, ``circuit/kaidet_divider.tcl kaidet_divider_io``.
+Only its string and its speed-up MIM sit on vddio. The trim inverters run from a supply port of
+their own, tied to vdd, so ``io_trim0..2`` are CMOS levels on vdd. The tap select tree and the
+foot switch work at the string's low end, below 0.75 V even at vddio = 3.6 V. At code n the
+falling threshold is 2.54 V + n x 40 mV, so k(n) = 0.5 / (2.54 V + n x 40 mV), and the foot of
+0.67 unit gives 61 to 77 mV of hysteresis from the ratio alone.
+
+The string needs at least 1.8 Mohm to stay under 2 uA at 3.6 V with low resistors at 125 C.
+A 1 um string of that resistance would be 7 mm long with about 1 pF to substrate, and its own
+RC lag would be several hundred ns at the tap. We use 0.35 um res_high_po instead, 115.4 units
+of 25 um (2.98 Mohm at tt), which cuts the RC about tenfold for the same resistance. Heads and
+temperature coefficient cancel as in the core string, because base and top are identical
+units. The divider alone (bench divider_io_ratio, drawn block) gives 2.7000, 2.6999 and
+2.7014 V at code 100 and 70.4, 70.5 and 70.3 mV of hysteresis, and 1.11 uA from vddio at
+3.3 V (1.29 uA at 3.6 V, ff 125 C).
+
+Speed-up capacitor of the io string
+   The io tap sees about 0.48 Mohm, five times the core tap, so its compensation is five
+   times as sensitive. In scratch runs of the io delay bench on the schematic at tt, a 5 um
+   MIM left the tap 34 mV of vddio late at the crossing, 7 um put it 64 mV early and 9 um
+   175 mV early. 5.8 um gave +2.7 mV on the schematic, but the drawn string added enough tap
+   capacitance that the extracted block read 34 mV late (io_trip_delay 129 ns). The MIM is
+   6.5 um now, which gives +3.0 mV and 92.8 ns at tt with the io divider extracted (CI run),
+   and -11.5 and +21.4 mV at ff_hot and ss_cold.
+
+False release with vddio absent at ff, 125 C
+   The first io_power_orders run at ff_hot read 1.004 for vdd first on a 1 us ramp. With
+   vddio still at 0 V, ``io_rst_n`` went high for about 0.1 us as ``ready`` rose. The load
+   mirror's gates were still charging toward their off level when the clamp on ``out``
+   released, and the clamp had pulled ``fold_ref`` to 0 V, which starved the out-side sink, so
+   the loads pulled ``out`` up and stage2 tripped. The core channel never showed it because its
+   tap is above vref at that moment. The preamp now has XMloadoff, a pfet that holds the mirror
+   node at vdd while ``ready`` is low, so the loads start off and turn on only when the tap side
+   of the fold pulls the mirror down. The row then reads 0.0016 at ff_hot. In the drawn preamp
+   the switch sits in a small tab of the vdd well between the ``mirror`` and ``ready`` lines,
+   and an XOR against the previous GDS differs only there, with every pin in place.
+
+Leakage of the load-off switch
+   XMloadoff was first a pfet_01v8_lvt. Its leakage at ff 125 C into the mirror node moved the
+   core's falling threshold from 1.618 to 1.645 V (threshold bench, schematic, no mismatch),
+   and the trim search then picked code 011 there. It is a pfet_01v8 now, which leaves the
+   threshold at 1.618 V. It needs ``ready`` at least 1.1 V below vdd, and ``ready`` is at vss
+   whenever it is low.
+
+Fast power-up with vddio below its threshold, ff 125 C
+   This is an open limitation. With vddio held between 2.0 V and its threshold and vdd ramped
+   in 1 us at ff, 125 C, ``io_rst_n`` still goes high for 60 to 100 ns as ``ready`` rises
+   (scratch runs on the schematic: 3.41 to 3.51 us at vddio = 2.5 V, 3.47 to 3.53 us at
+   2.0 V). The bias is still settling and the pair, near its threshold in weak inversion, is
+   not fully steered, so the tap side of the fold pulls the mirror down and the loads turn on
+   before the starved out-side sink recovers. At tt and ss, -40 C there is no pulse (``out``
+   peaks below 0.11 V), and at ff 125 C on a 10 us ramp ``out`` peaks at 0.24 V, below stage2's
+   switching level. No row covers this case. A longer hold after ``ready`` rises would cure it,
+   and the reset logic fed by ``io_rst_n`` should not act on a pulse shorter than 0.2 us during
+   the first microseconds after power-up.
+
+Core channel in the variant
+   The core channel's rows on the variant read within 2 ns of the single macro's trip delay.
+   The shared vref node carries both preamps' input gates, which does not move the trimmed
+   threshold (dual_threshold_trimmed against threshold_trimmed in the same CI run).
+
+Largest voltage across a device
+   The io_device_voltage bench runs ngspice's ``show`` table of every MOSFET at the end of a
+   30 us run with vddio at 3.6 V and reads vgs, vds and vbs. It takes the largest of their
+   magnitudes and of their three differences for every device whose instance path begins with
+   the io channel's blocks, and fails unless the count equals the transistors that the
+   simulated netlists hold for those blocks (75 on the schematic, 153 extracted with the
+   dummies). In the CI run, with vdd at 0 V the worst is 0.77 to 1.00 V, in the io divider and
+   the io preamp. With vdd at its level it is the supply, 1.80 V at tt and ss and 1.9499 V at
+   ff (1.95 V less the drop across the 1 Ohm supply resistor).
+
 Failures and fixes
 ------------------
 
@@ -750,14 +838,14 @@ Cascode diode set the pfet mirrors too high
    put the pfet knee about 75 mV above the model's. The tail mirror then sat 134 to 246 mV
    above its knee, and at tt and ff 125 C the tail cascode left saturation before ``ready``
    fell. We now use the one definition above, and a 1/10 diode. ``ready`` falls with the tail
-   45 to 46 mV above saturation at tt, ss_cold and ff_hot (row headroom_ready_first, extracted
-   preamp, runs of 2026-12-25).
+   36 to 44 mV above saturation at tt, ss_cold and ff_hot (row headroom_ready_first, five
+   leaves extracted, CI run of 2026-12-25 with the preamp's load-off switch in place).
 
 Random offset of the first preamp
    With a 2 uA tail the input-referred offset was 3.9 mV (one sigma), because the unit-density
    folding sinks run near weak inversion, where their gm was three times the pair's. The tail
    and sinks now carry 4 uA each and the loads 2 uA, which gives 2.2 to 2.35 mV, and the
-   threshold bench reads 6.9 to 8.5 mV (one sigma) of threshold in the CI run.
+   threshold bench reads 5.6 to 7.3 mV (one sigma) of threshold in the CI run.
 
 Slow output swing
    The preamp's output slewed rail to rail and the delay to the stage2 trip was 150 to 230 ns.
@@ -931,6 +1019,13 @@ Foot switch gate strap
    The generator puts the gate contacts of the foot switch's neighbouring fingers on opposite
    sides, so the two gate bars need a strap, and the first strap sat 0.125 um from the last
    finger's via pad (m1.2). The strap moved 0.1 um to the right.
+
+Middle vss strap of the variant tied only through its blocks
+   In the first drawn variant the core's top vss strap, now in the middle of the cell, reached
+   the rest of vss only through the blocks' rings and the substrate, and the sign-off's LVS
+   check refused the stage2, driver and divider rings for it. The ring's met4 ties at both
+   ends now run down through every vss strap above the lowest, and the single macro comes out
+   unchanged (XOR of its GDS empty, LEF identical).
 
 tap beside ok_tap
    The divider's first ``tap`` and ``ok_tap`` tracks ran side by side to the edge, 3.2 fF apart.

@@ -147,10 +147,11 @@ run of 2026-12-25 before the blocks were drawn, unless another run is named.
        pfet 1.5 V of V_SG fighting its nfet, and a 0 V input drives the pass gates to 3.3 V.
      - high
      - The io divider's trim inverters get a supply port of their own, tied to vdd, so only
-       the string and its MIM sit on vddio. The variant is not built yet.
-     - Later, with the variant: its rows on the current from vddio and on the largest voltage
-       across any two terminals of the io channel's devices, and a planted fault with the
-       inverters on vddio.
+       the string and its MIM sit on vddio.
+     - Rows io_supply_current (0.94 to 1.29 uA) and io_device_voltage (at most 1.95 V, the
+       supply itself) at every corner in ``signoff/kaidet_dual.toml``, and the planted fault
+       io_trim_on_vddio, which fails io_supply_current (CI run of 2026-12-25, six leaves
+       extracted).
    * - 15
      - vref_loss timed from vref passing 0.30 V: a check that asserts near 0.45 V does so
        before that point, so the printed delay is negative and a lone maximum met only by
@@ -167,7 +168,7 @@ run of 2026-12-25 before the blocks were drawn, unless another run is named.
      - The check compares vref with a string tap near 0.2 of vdd, so the level is a resistor
        ratio. It rests in the hold with no bias, and reads a tap two units higher while reset
        is held, so it releases above its assert level.
-     - Rows vref_ok_level (0.372 to 0.407 V), vref_late_hold and vref_loss at every corner, and
+     - Rows vref_ok_level (0.372 to 0.406 V), vref_late_hold and vref_loss at every corner, and
        vref_ok_level at the eight crossings (0.366 to 0.408 V, ``make crossings``).
    * - 17
      - The new devices change which mismatch draw each device gets, which moves the 20-sample
@@ -177,7 +178,8 @@ run of 2026-12-25 before the blocks were drawn, unless another run is named.
      - The 0.5 mV criterion covers the trimmed threshold and the hysteresis at each code. The
        untrimmed threshold is judged by its row.
      - Trimmed thresholds and hysteresis before and after, within 0.02 mV at every code and
-       corner (design notes, Reference check); row threshold_untrimmed, 1.596 to 1.647 V.
+       corner (design notes, Reference check); row threshold_untrimmed, 1.598 to 1.642 V with
+       the preamp's load-off switch in place.
    * - 18
      - Model at 10 V/us: it asserts through its power-on hold as soon as vdd passes v_ready,
        while the transistors' ``ready`` falls only after ``sense`` has discharged 0.3 pF, about
