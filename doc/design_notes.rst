@@ -815,6 +815,17 @@ Core channel in the variant
    The shared vref node carries both preamps' input gates, which does not move the trimmed
    threshold (dual_threshold_trimmed against threshold_trimmed in the same CI run).
 
+Crossings of the variant
+   ``make crossings-dual`` runs the variant's shortest benches at the eight crossings of process,
+   temperature and passives, with vddio at 3.0 V on ss and 3.6 V on ff silicon (six leaves
+   extracted, run of 2026-12-25). Every row is met at every crossing: io_trip_delay 75.5 to
+   112.4 ns (ss, 125 C with low resistors the slowest), io_absent and io_power_orders at most
+   0.0017, io_power_release at least 0.99998, io_supply_current 0.86 to 1.41 uA (ff, -40 C with
+   low resistors the highest), io_device_voltage at most 1.95 V and dual_trip_delay 71.3 to
+   96.5 ns. dual_core_current is judged at tt only. At the crossings it reads 24.7 to 35.7 uA
+   cold and 35.2 to 58.9 uA hot, so the log prints it as missed at ss and ff, 125 C with low
+   resistors and at ff, 125 C with high ones.
+
 Largest voltage across a device
    The io_device_voltage bench runs ngspice's ``show`` table of every MOSFET at the end of a
    30 us run with vddio at 3.6 V and reads vgs, vds and vbs. It takes the largest of their
