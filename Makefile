@@ -5,7 +5,8 @@ CONFIG := signoff/kaidet.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := kaidet_reference kaidet_preamp kaidet_divider kaidet_stage2 kaidet_driver kaidet_divider_io
+CORE_LEAVES := kaidet_reference kaidet_preamp kaidet_divider kaidet_stage2 kaidet_driver
+LEAVES := $(CORE_LEAVES) kaidet_divider_io
 LAYOUTS := $(LEAVES) kaidet kaidet_dual
 
 .PHONY: all build layout model records datasheet-plots main bench test decks signoff pending validate clean lag ratio crossings crossings-dual cascode layout-plots
@@ -22,7 +23,8 @@ build: layout model
 # wiring, and also write their LEF
 layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/kaidet.lef build/layout/kaidet_dual.lef
 
-build/layout/kaidet.gds build/layout/kaidet_dual.gds: $(LEAVES:%=build/layout/%.gds) layout/kaidet_core.tcl
+build/layout/kaidet.gds: $(CORE_LEAVES:%=build/layout/%.gds) layout/kaidet_core.tcl
+build/layout/kaidet_dual.gds: $(LEAVES:%=build/layout/%.gds) layout/kaidet_core.tcl
 
 build/layout/%.lef: build/layout/%.gds
 	test -s build/layout/$*/$*.lef || { echo "layout/$*.tcl wrote no $*.lef"; exit 1; }

@@ -766,7 +766,7 @@ A 1 um string of that resistance would be 7 mm long with about 1 pF to substrate
 RC lag would be several hundred ns at the tap. We use 0.35 um res_high_po instead, 115.4 units
 of 25 um (2.98 Mohm at tt), which cuts the RC about tenfold for the same resistance. Heads and
 temperature coefficient cancel as in the core string, because base and top are identical
-units. The divider alone (bench divider_io_ratio, drawn block) gives 2.7000, 2.6999 and
+units. The divider alone (bench divider_io_ratio, drawn block, CI run) gives 2.7000, 2.6999 and
 2.7014 V at code 100 and 70.4, 70.5 and 70.3 mV of hysteresis, and 1.11 uA from vddio at
 3.3 V (1.29 uA at 3.6 V, ff 125 C).
 
@@ -775,19 +775,22 @@ Speed-up capacitor of the io string
    times as sensitive. In scratch runs of the io delay bench on the schematic at tt, a 5 um
    MIM left the tap 34 mV of vddio late at the crossing, 7 um put it 64 mV early and 9 um
    175 mV early. 5.8 um gave +2.7 mV on the schematic, but the drawn string added enough tap
-   capacitance that the extracted block read 34 mV late (io_trip_delay 129 ns). The MIM is
+   capacitance that the extracted block read 34 mV late (io_trip_delay 129 ns, ``signoff sim``
+   run at tt with the six leaves extracted). The MIM is
    6.5 um now, which gives +3.0 mV and 92.8 ns at tt with the io divider extracted (CI run),
    and -11.5 and +21.4 mV at ff_hot and ss_cold.
 
 False release with vddio absent at ff, 125 C
-   The first io_power_orders run at ff_hot read 1.004 for vdd first on a 1 us ramp. With
+   The first io_power_orders run at ff_hot (``signoff sim`` on the schematic) read 1.004 for
+   vdd first on a 1 us ramp. With
    vddio still at 0 V, ``io_rst_n`` went high for about 0.1 us as ``ready`` rose. The load
    mirror's gates were still charging toward their off level when the clamp on ``out``
    released, and the clamp had pulled ``fold_ref`` to 0 V, which starved the out-side sink, so
    the loads pulled ``out`` up and stage2 tripped. The core channel never showed it because its
    tap is above vref at that moment. The preamp now has XMloadoff, a pfet that holds the mirror
    node at vdd while ``ready`` is low, so the loads start off and turn on only when the tap side
-   of the fold pulls the mirror down. The row then reads 0.0016 at ff_hot. In the drawn preamp
+   of the fold pulls the mirror down. The row then reads 0.0016 at ff_hot (CI run, six leaves
+   extracted). In the drawn preamp
    the switch sits in a small tab of the vdd well between the ``mirror`` and ``ready`` lines,
    and an XOR against the previous GDS differs only there, with every pin in place.
 
@@ -1093,3 +1096,29 @@ Vectors of an operating point lost in an AC plot
 Save list cleared by reset
    ``reset`` clears the ``save`` list, so the AC runs of the stability bench saved every node,
    load bodies included. The bench calls ``save`` again after ``reset``.
+
+Power-order bench measured before vdd was up
+   The io_power_orders bench measures vddio's rising threshold in a first run of its own. At
+   first that run used the order under test, so with vddio first on a 100 us ramp vdd was still
+   at 0 V when the run ended, and the bench read a rising threshold of 0.19 V. The measuring run
+   now brings both supplies up in 5 us whatever the order.
+
+Truncated names in ngspice's device table
+   ``show`` cuts device names to 20 characters, so 21 io divider transistors all read
+   ``m.xdut.xio_divider.xm``, and the first io_device_voltage bench, which kept the table by
+   name, saw 21 devices fewer than the netlists hold and failed its own count. It reads the
+   table column by column now and counts every device.
+
+Stand-in released the io channel too early
+   The variant's stand-in first held ``io_rst_n`` only below vdd = 0.9 V, so with vddio first
+   it read 1.0 at vdd = 1.0 V and the io-power-orders test failed where the transistors hold
+   reset until ``ready`` rises near 1.3 V. The stand-in holds it below 1.3 V now, as the core's
+   ``ready`` does.
+
+Schematic ahead of the drawn block
+   The preamp's netlist gained XMloadoff a few minutes before its layout did, and runs in that
+   window failed LVS in the configurations that extract the preamp, and the rows that probe
+   ``tap`` and ``io_tap`` found no such vectors. Likewise the io divider's MIM grew
+   after the variant had been built. A change to a drawn block now goes into its script and its
+   netlist together, and the cells that place it are rebuilt before any run.
+

@@ -182,9 +182,9 @@ The rows are the project's own, in `signoff/kaidet_dual.toml`, on the six leaves
 | Core channel trip delay in the variant (dual_trip_delay) | at most 250 ns | 82.1 ns | 88.4 ns | 77.9 ns |
 | Core channel threshold, code chosen, in the variant (dual_threshold_trimmed) | 1.60 to 1.64 V | 1.6204 V | 1.6206 V | 1.6181 V |
 
-The io string is 115 units of 0.35 um res_high_po (2.98 Mohm at tt), narrow so that its own RC stays small at the current the vddio budget allows, and its 6.5 um MIM sets the tap's lead at the crossing to +3 mV of vddio at tt. The variant draws 33.4 uA from vdd at tt, 12.6 uA more than the macro, for the second preamp, stage2 and driver. At ff, 125 C the io channel has one known weakness outside its rows: with vddio held between 2.0 V and its threshold and vdd ramped up in 1 us, `io_rst_n` pulses high for 60 to 100 ns as `ready` rises. It does not at tt or ss, -40 C, or on a 10 us ramp. The design notes give the cause, and the logic that `io_rst_n` feeds should ignore a pulse that short just after power-up.
+The io string is 115 units of 0.35 um res_high_po (2.98 Mohm at tt), narrow so that its own RC stays small at the current the vddio budget allows, and its 6.5 um MIM sets the tap's lead at the crossing to +3 mV of vddio at tt (io_delay bench, same CI run, six leaves extracted). The variant draws 33.4 uA from vdd at tt, 12.6 uA more than the macro, for the second preamp, stage2 and driver. At ff, 125 C the io channel has one known weakness outside its rows: with vddio held between 2.0 V and its threshold and vdd ramped up in 1 us, `io_rst_n` pulses high for 60 to 100 ns as `ready` rises (scratch runs on the schematic). It does not at tt or ss, -40 C, or on a 10 us ramp. The design notes give the cause, and the logic that `io_rst_n` feeds should ignore a pulse that short just after power-up.
 
-The variant is 230 x 242 um. The macro's core fills the bottom 148 um as drawn in `kaidet`, and the io preamp, stage2 and driver repeat its row 90 um higher, so the bias lines and vref continue straight up. The io divider stands in the top right corner with its transistors at the bottom, and the vddio end of its string, with its MIM, at its top right, where vddio leaves through the top edge. Every thin-oxide gate is at least 64 um from vddio metal. `layout/kaidet_core.tcl` holds the core's placement and wiring for both top scripts.
+The variant is 230 x 242 um. The macro's core fills the bottom 148 um as drawn in `kaidet`, and the io preamp, stage2 and driver repeat its row 90 um higher, so the bias lines and vref continue straight up. The io divider stands in the top right corner with its transistors at the bottom, and the vddio end of its string, with its MIM, at its top right, where vddio leaves through the top edge. Every thin-oxide gate is at least 64 um from vddio metal, as measured on the built GDS. `layout/kaidet_core.tcl` holds the core's placement and wiring for both top scripts.
 
 ![Drawn dual-domain variant](doc/layout_dual.png)
 
