@@ -200,7 +200,7 @@ The tests build the layouts, the LEF and the model, run the measurement helpers'
 
     make test
 
-`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot, and `make layout-plots` draws the layouts. None of these runs in CI. A CI run takes about 21 minutes on 8 cores (clean clone, 2026-12-25, 1275 s in all, of which the variant's own configuration took about 9 minutes), and it ends SIGNOFF PASS on every configuration.
+`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot, and `make layout-plots` draws the layouts. None of these runs in CI. A CI run takes about 19 minutes on 8 cores (clean clone, 2026-12-25, 1159 s in all, of which the variant's own configuration took about 8 minutes), and it ends SIGNOFF PASS on every configuration.
 
 ## Tools
 
