@@ -30,7 +30,7 @@ build/layout/%.lef: build/layout/%.gds
 	test -s build/layout/$*/$*.lef || { echo "layout/$*.tcl wrote no $*.lef"; exit 1; }
 	cp build/layout/$*/$*.lef $@
 
-build/layout/%.gds: layout/%.tcl layout/paint.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/devices.tcl
 	rm -rf build/layout/$* $@
 	mkdir -p build/layout/$*
 	cd build/layout/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }

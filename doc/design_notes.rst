@@ -1045,6 +1045,13 @@ tap beside ok_tap
    The divider's first ``tap`` and ``ok_tap`` tracks ran side by side to the edge, 3.2 fF apart.
    ``ok_tap`` moved to the lowest track, which left 0.54 fF.
 
+Generated cells placed inside each other
+   The first shared ``generate`` of ``layout/devices.tcl`` reloaded the cell named by
+   ``cellname list self`` after each generator call. After a ``getcell`` that names the cell of
+   the instance just placed, so Magic refused every later placement as a circular structure.
+   ``generate`` now reloads ``cellname list window``, the cell being drawn, and every GDS is
+   XOR-identical to the one drawn with each script's own helpers.
+
 Bench mechanics
 ---------------
 

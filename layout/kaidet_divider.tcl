@@ -4,6 +4,7 @@ cellname create kaidet_divider
 load kaidet_divider
 drc off
 source [file join [file dirname [info script]] paint.tcl]
+source [file join [file dirname [info script]] devices.tcl]
 
 # Block outline (um)
 set width 57.0
@@ -19,90 +20,12 @@ set row_y {30.5 49.5 68.5}
 set per_row 35
 set unit_length 12.5
 
-# Cells from the kit's generators, made once for each parameter set
-set generated [dict create]
-
-proc generate {model args} {
-    global generated
-    set key "$model $args"
-    if {![dict exists $generated $key]} {
-        dict set generated $key [magic::gencell_makecell sky130::$model {*}$args]
-        load kaidet_divider
-    }
-    return [dict get $generated $key]
-}
-
-proc place {cell name x y} {
-    getcell $cell child 0 0 parent [internal $x] [internal $y]
-    identify $name
-}
-
 # Strips
 #
 # The kit has no generator for a 1 um res_high_po, only the fixed-width ones.
 # The 0.69 um generator draws any width, and a 1 um strip extracts as
 # sky130_fd_pr__res_high_po w=1, which is the schematic's device.
-proc strip_x {index} {
-    global first_x pitch
-    return [expr {$first_x + $pitch * $index}]
-}
-
-proc strip {name length index row} {
-    global row_y strips
-    set x [strip_x $index]
-    set y [lindex $row_y $row]
-    place [generate sky130_fd_pr__res_high_po_0p69 w 1 l $length guard 0] $name $x $y
-    dict set strips $name [dict create x $x y $y length $length]
-}
-
-# Outer edge of a strip's head metal, and a point well inside it
-proc head_edge {name end} {
-    global strips
-    set y [dict get $strips $name y]
-    set half [expr {[dict get $strips $name length] / 2.0 + 2.05}]
-    if {$end eq "top"} {return [expr {$y + $half}]}
-    return [expr {$y - $half}]
-}
-
-proc head_inner {name end} {
-    global strips
-    set y [dict get $strips $name y]
-    set half [expr {[dict get $strips $name length] / 2.0 + 1.0}]
-    if {$end eq "top"} {return [expr {$y + $half}]}
-    return [expr {$y - $half}]
-}
-
-# met1 bridge between the heads of two strips of a row, level with the outer
-# edge of the longer one. Returns the centre line of the bar.
-proc bridge {left right end} {
-    global strips
-    set x1 [expr {[dict get $strips $left x] - 0.45}]
-    set x2 [expr {[dict get $strips $right x] + 0.45}]
-    if {$end eq "top"} {
-        set outer [expr {max([head_edge $left top], [head_edge $right top])}]
-        set inner [expr {$outer - 0.6}]
-    } else {
-        set outer [expr {min([head_edge $left bottom], [head_edge $right bottom])}]
-        set inner [expr {$outer + 0.6}]
-    }
-    rect metal1 $x1 [expr {min($inner, $outer)}] $x2 [expr {max($inner, $outer)}]
-    foreach name [list $left $right] {
-        set x [dict get $strips $name x]
-        set y [head_inner $name $end]
-        rect metal1 [expr {$x - 0.45}] [expr {min($y, $outer)}] [expr {$x + 0.45}] [expr {max($y, $outer)}]
-    }
-    return [expr {($inner + $outer) / 2.0}]
-}
-
-# met1 link from the top head of one row to the bottom head of the next
-proc link {lower upper} {
-    global strips
-    set x [dict get $strips $lower x]
-    set y1 [head_inner $lower top]
-    set y2 [head_inner $upper bottom]
-    rect metal1 [expr {$x - 0.45}] $y1 [expr {$x + 0.45}] $y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
+strip_setup $first_x $pitch 0.45 sky130_fd_pr__res_high_po_0p69 w 1
 
 # The string in series order, vss to vdd, with the node above each piece
 set pieces [list [list XRF0 15.23 foot] [list XRB0 9.77 base0]]
@@ -124,14 +47,13 @@ lappend pieces [list XRT0 13.49 vdd]
 # The string snakes through three rows. The bottom row runs right to left from
 # vss, the middle one left to right and the top one right to left to vdd.
 # Index 0 and 36 of every row are dummies.
-set strips [dict create]
 set count [llength $pieces]
 for {set p 0} {$p < $count} {incr p} {
     lassign [lindex $pieces $p] name length
     set row [expr {$p / $per_row}]
     set k [expr {$p % $per_row}]
     set index [expr {$row % 2 == 0 ? $per_row - $k : 1 + $k}]
-    strip $name $length $index $row
+    strip $name $length $index [lindex $row_y $row]
 }
 
 # Series bridges, remembering where each node can take a via
@@ -161,7 +83,7 @@ for {set p 0} {$p < $count - 1} {incr p} {
 foreach row {0 1 2} {
     foreach index {0 36} side {left right} {
         set name dummy_${row}_$index
-        strip $name $unit_length $index $row
+        strip $name $unit_length $index [lindex $row_y $row]
         set x [dict get $strips $name x]
         foreach end {top bottom} {
             set outer [head_edge $name $end]
@@ -177,30 +99,6 @@ foreach row {0 1 2} {
 
 # vss end of the string joins the bottom right dummy
 bridge XRF0 dummy_0_36 bottom
-
-# Devices
-#
-# Single-finger devices have their gate contact on one side. The generator then
-# shifts the diffusion off the cell origin, which is undone here so that (x, y)
-# is the centre of the diffusion.
-proc mos {name model x y w l nf side} {
-    if {[string match *pfet* $model]} {set shift 0.18} else {set shift 0.155}
-    if {$side eq "top"} {
-        set origin [expr {$y + $shift}]
-        set contacts {topc 1 botc 0}
-    } else {
-        set origin [expr {$y - $shift}]
-        set contacts {topc 0 botc 1}
-    }
-    if {$nf > 1} {set origin $y}
-    place [generate sky130_fd_pr__$model w $w l $l nf $nf guard 0 {*}$contacts] $name $x $origin
-}
-
-# via1 and via2 stacked
-proc drop {x y} {
-    via1 $x $y
-    via2 $x $y
-}
 
 # met2 from a via1 at (x, y1) to a via2 on a met3 track at y2
 proc stub {x y1 y2} {
@@ -290,8 +188,10 @@ while {$k < [llength $columns]} {
 # puts the gate contacts of neighbouring fingers on opposite sides, so both
 # gate bars are joined at the right end. The odd columns (foot) are strapped in
 # met2 below the middle of the row and the even ones (vss) in met3 above it.
+# With contacts on both sides the diffusion stays on the cell origin, so XMF is
+# placed directly rather than with mos.
 set switch_x 48.0
-mos XMF nfet_01v8 $switch_x $device_y 2 0.15 10 bottom
+place [generate sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 10 guard 0 topc 0 botc 1] XMF $switch_x $device_y
 foreach side {-1 1} {
     set y [expr {$device_y + $side * 1.275}]
     hwire metal1 $y [expr {$switch_x - 2.305}] [expr {$switch_x + 3.015}] 0.23

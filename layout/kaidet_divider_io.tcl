@@ -4,6 +4,7 @@ cellname create kaidet_divider_io
 load kaidet_divider_io
 drc off
 source [file join [file dirname [info script]] paint.tcl]
+source [file join [file dirname [info script]] devices.tcl]
 
 # Block outline (um)
 set width 54.5
@@ -21,86 +22,8 @@ set unit_length 25
 # Speed-up capacitor side, kept in step with circuit/kaidet_divider.tcl
 set cap_side 6.5
 
-# Cells from the kit's generators, made once for each parameter set
-set generated [dict create]
-
-proc generate {model args} {
-    global generated
-    set key "$model $args"
-    if {![dict exists $generated $key]} {
-        dict set generated $key [magic::gencell_makecell sky130::$model {*}$args]
-        load kaidet_divider_io
-    }
-    return [dict get $generated $key]
-}
-
-proc place {cell name x y} {
-    getcell $cell child 0 0 parent [internal $x] [internal $y]
-    identify $name
-}
-
 # Strips
-proc strip_x {index} {
-    global first_x pitch
-    return [expr {$first_x + $pitch * $index}]
-}
-
-proc strip {name length index row} {
-    global row_y strips
-    set x [strip_x $index]
-    set y [lindex $row_y $row]
-    place [generate sky130_fd_pr__res_high_po_0p35 l $length guard 0] $name $x $y
-    dict set strips $name [dict create x $x y $y length $length]
-}
-
-# Outer edge of a strip's head metal, and a point well inside it
-proc head_edge {name end} {
-    global strips
-    set y [dict get $strips $name y]
-    set half [expr {[dict get $strips $name length] / 2.0 + 2.05}]
-    if {$end eq "top"} {return [expr {$y + $half}]}
-    return [expr {$y - $half}]
-}
-
-proc head_inner {name end} {
-    global strips
-    set y [dict get $strips $name y]
-    set half [expr {[dict get $strips $name length] / 2.0 + 1.0}]
-    if {$end eq "top"} {return [expr {$y + $half}]}
-    return [expr {$y - $half}]
-}
-
-# met1 bridge between the heads of two neighbouring strips, level with the
-# outer edge of the longer one. Returns the centre line of the bar.
-proc bridge {left right end} {
-    global strips
-    set x1 [expr {[dict get $strips $left x] - 0.16}]
-    set x2 [expr {[dict get $strips $right x] + 0.16}]
-    if {$end eq "top"} {
-        set outer [expr {max([head_edge $left top], [head_edge $right top])}]
-        set inner [expr {$outer - 0.6}]
-    } else {
-        set outer [expr {min([head_edge $left bottom], [head_edge $right bottom])}]
-        set inner [expr {$outer + 0.6}]
-    }
-    rect metal1 $x1 [expr {min($inner, $outer)}] $x2 [expr {max($inner, $outer)}]
-    foreach name [list $left $right] {
-        set x [dict get $strips $name x]
-        set y [head_inner $name $end]
-        rect metal1 [expr {$x - 0.16}] [expr {min($y, $outer)}] [expr {$x + 0.16}] [expr {max($y, $outer)}]
-    }
-    return [expr {($inner + $outer) / 2.0}]
-}
-
-# met1 link from the top head of the bottom row to the bottom head of the top row
-proc link {lower upper} {
-    global strips
-    set x [dict get $strips $lower x]
-    set y1 [head_inner $lower top]
-    set y2 [head_inner $upper bottom]
-    rect metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
+strip_setup $first_x $pitch 0.16 sky130_fd_pr__res_high_po_0p35
 
 # The string in series order, vss to vddio, with the node above each piece
 set pieces [list [list XRF0 16.34 foot] [list XRB0 19.81 base0]]
@@ -122,14 +45,13 @@ lappend pieces [list XRT0 17.43 vddio]
 # foot's vss end is its top, so the bottom row ends on a free top head for the
 # link and the top row ends on a free top head for vddio.
 set bottom_count 60
-set strips [dict create]
 set count [llength $pieces]
 for {set p 0} {$p < $count} {incr p} {
     lassign [lindex $pieces $p] name length
     if {$p < $bottom_count} {
-        strip $name $length [expr {$bottom_count - $p}] 0
+        strip $name $length [expr {$bottom_count - $p}] [lindex $row_y 0]
     } else {
-        strip $name $length [expr {1 + $p - $bottom_count}] 1
+        strip $name $length [expr {1 + $p - $bottom_count}] [lindex $row_y 1]
     }
 }
 
@@ -162,7 +84,7 @@ set dummies {0 {0 61 62} 1 {0 62}}
 dict for {row indices} $dummies {
     foreach index $indices {
         set name dummy_${row}_$index
-        strip $name $unit_length $index $row
+        strip $name $unit_length $index [lindex $row_y $row]
         set x [dict get $strips $name x]
         foreach end {top bottom} {
             set outer [head_edge $name $end]
@@ -178,30 +100,6 @@ dict for {row indices} $dummies {
 
 # vss end of the string joins the dummy beside the foot
 bridge XRF0 dummy_0_61 top
-
-# Devices
-#
-# Single-finger devices have their gate contact on one side. The generator then
-# shifts the diffusion off the cell origin, which is undone here so that (x, y)
-# is the centre of the diffusion.
-proc mos {name model x y w l nf side} {
-    if {[string match *pfet* $model]} {set shift 0.18} else {set shift 0.155}
-    if {$side eq "top"} {
-        set origin [expr {$y + $shift}]
-        set contacts {topc 1 botc 0}
-    } else {
-        set origin [expr {$y - $shift}]
-        set contacts {topc 0 botc 1}
-    }
-    if {$nf > 1} {set origin $y}
-    place [generate sky130_fd_pr__$model w $w l $l nf $nf guard 0 {*}$contacts] $name $x $origin
-}
-
-# via1 and via2 stacked
-proc drop {x y} {
-    via1 $x $y
-    via2 $x $y
-}
 
 # met2 from a via1 at (x, y1) to a via2 on a met3 track at y2
 proc stub {x y1 y2} {
@@ -287,10 +185,11 @@ while {$k < [llength $columns]} {
 # Foot switch XMF, four fingers under the foot. Gate contacts alternate sides,
 # so both gate bars are joined at the right end. The odd columns (foot) are
 # strapped in met2 below the middle of the row and the even ones (vss) in met3
-# above it.
+# above it. With contacts on both sides the diffusion stays on the cell origin,
+# so XMF is placed directly rather than with mos.
 set switch_x 49.5
 set switch_half 0.96
-mos XMF nfet_01v8 $switch_x $device_y 2 0.15 4 bottom
+place [generate sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 4 guard 0 topc 0 botc 1] XMF $switch_x $device_y
 foreach side {-1 1} {
     set y [expr {$device_y + $side * 1.275}]
     hwire metal1 $y [expr {$switch_x - $switch_half + 0.095}] [expr {$switch_x + $switch_half + 0.615}] 0.23

@@ -4,6 +4,7 @@ cellname create kaidet_driver
 load kaidet_driver
 drc off
 source [file join [file dirname [info script]] paint.tcl]
+source [file join [file dirname [info script]] devices.tcl]
 
 # Outline, with the guard ring's implant on its edge
 set width 16.5
@@ -19,76 +20,14 @@ set column_x {3.0 5.0 7.0 9.0 11.0 13.5}
 set nfet_top 6.6
 set pfet_bottom 10.7
 
-# Device placement
-#
-# nfet gates face up and pfet gates face down, into the channel. The generator
-# puts the diffusion off the cell origin by half the gate contact overhang,
-# which is undone here.
-set generated [dict create]
-set devices [dict create]
-
-proc fet {name model x w l} {
-    global generated devices nfet_top pfet_bottom
-    if {[string match *pfet* $model]} {
-        set centre [expr {$pfet_bottom + $w / 2.0}]
-        set origin [expr {$centre - 0.18}]
-        set bar [expr {$pfet_bottom - 0.32}]
-        set params [list w $w l $l nf 1 guard 0 topc 0 botc 1]
-    } else {
-        set centre [expr {$nfet_top - $w / 2.0}]
-        set origin [expr {$centre + 0.155}]
-        set bar [expr {$nfet_top + 0.275}]
-        set params [list w $w l $l nf 1 guard 0 topc 1 botc 0]
-    }
-    set key "$model $params"
-    if {![dict exists $generated $key]} {
-        dict set generated $key [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$params]
-        load kaidet_driver
-    }
-    getcell [dict get $generated $key] child 0 0 parent [internal $x] [internal $origin]
-    identify $name
-    dict set devices $name [dict create x $x w $w l $l centre $centre bar $bar]
-}
-
-proc dev {name key} {
-    global devices
-    return [dict get $devices $name $key]
-}
-
-# x of the left (0) or right (1) source/drain column
-proc column {name side} {
-    set offset [expr {([dev $name l] + 0.29) / 2.0}]
-    if {$side == 0} {
-        return [expr {[dev $name x] - $offset}]
-    }
-    return [expr {[dev $name x] + $offset}]
-}
-
-# Column run in met1 away from the gate, to height y
-proc extend {name side y} {
-    set x [column $name $side]
-    set half [expr {[dev $name w] / 2.0}]
-    if {$y > [dev $name centre]} {
-        vwire metal1 $x [expr {[dev $name centre] - $half}] $y 0.23
-    } else {
-        vwire metal1 $x $y [expr {[dev $name centre] + $half}] 0.23
-    }
-}
-
 # Column run to a met2 track at height y
 proc stub {name side y} {
-    if {$y > [dev $name centre]} {
+    if {$y > [dev $name y]} {
         extend $name $side [expr {$y + 0.16}]
     } else {
         extend $name $side [expr {$y - 0.16}]
     }
-    via1 [column $name $side] $y
-}
-
-# via1 and via2 stacked
-proc drop {x y} {
-    via1 $x $y
-    via2 $x $y
+    via1 [col $name $side] $y
 }
 
 # Vias over an area, for the rst_n run
@@ -106,19 +45,13 @@ proc via2_area {x1 y1 x2 y2} {
 
 lassign $column_x c0 c1 c2 c3 c4 c5
 
-fet XMpf pfet_01v8_lvt $c0 0.42 0.35
-fet XMp1 pfet_01v8_lvt $c1 1 0.35
-fet XMp2 pfet_01v8_lvt $c2 1 0.35
-fet XMgpa pfet_01v8_lvt $c3 1 0.35
-fet XMgpb pfet_01v8_lvt $c4 1 0.35
-fet XMop pfet_01v8_lvt $c5 3 0.35
-
-fet XMnf nfet_01v8 $c0 0.42 0.15
-fet XMn1 nfet_01v8 $c1 0.5 0.15
-fet XMn2 nfet_01v8 $c2 0.5 0.15
-fet XMgna nfet_01v8 $c3 1 0.15
-fet XMgnb nfet_01v8 $c4 1 0.15
-fet XMon nfet_01v8 $c5 2 0.15
+# Rows, pfet gates facing down and nfet gates up into the channel
+foreach name {XMpf XMp1 XMp2 XMgpa XMgpb XMop} x $column_x w {0.42 1 1 1 1 3} {
+    mos $name pfet_01v8_lvt $x [expr {$pfet_bottom + $w / 2.0}] $w 0.35 1 bottom
+}
+foreach name {XMnf XMn1 XMn2 XMgna XMgnb XMon} x $column_x w {0.42 0.5 0.5 1 1 2} {
+    mos $name nfet_01v8 $x [expr {$nfet_top - $w / 2.0}] $w 0.15 1 top
+}
 
 # Gate straps across the channel
 foreach pfet {XMpf XMp1 XMp2 XMgpa XMgpb XMop} nfet {XMnf XMn1 XMn2 XMgna XMgnb XMon} {
@@ -153,25 +86,25 @@ foreach {name side} {XMn1 1 XMgnb 1 XMon 0} {
 foreach {name side} {XMpf 1 XMp1 1 XMp2 0} {
     stub $name $side $top_sp
 }
-hwire metal2 $top_sp [expr {[column XMpf 1] - 0.16}] [expr {[column XMp2 0] + 0.16}] 0.4
+hwire metal2 $top_sp [expr {[col XMpf 1] - 0.16}] [expr {[col XMp2 0] + 0.16}] 0.4
 stub XMpf 0 $top_vss
-hwire metal2 $top_vss [expr {$ring - 0.16}] [expr {[column XMpf 0] + 0.16}] 0.4
+hwire metal2 $top_vss [expr {$ring - 0.16}] [expr {[col XMpf 0] + 0.16}] 0.4
 via1 $ring $top_vss
 
 # sn, and the feedback nfet's vdd from the vdd riser
 foreach {name side} {XMnf 1 XMn1 0 XMn2 0} {
     stub $name $side $bottom_sn
 }
-hwire metal2 $bottom_sn [expr {[column XMnf 1] - 0.16}] [expr {[column XMn2 0] + 0.16}] 0.4
+hwire metal2 $bottom_sn [expr {[col XMnf 1] - 0.16}] [expr {[col XMn2 0] + 0.16}] 0.4
 stub XMnf 0 $bottom_vdd
-hwire metal2 $bottom_vdd [expr {[column XMnf 0] - 0.16}] [expr {$c0 + 0.185}] 0.4
+hwire metal2 $bottom_vdd [expr {[col XMnf 0] - 0.16}] [expr {$c0 + 0.185}] 0.4
 via2 $c0 $bottom_vdd
 
 # sch: Schmitt drains, feedback gates and the ready gate's inputs
 stub XMp2 1 $top_sch
 stub XMn2 1 $bottom_sch
-hwire metal2 $top_sch [expr {[column XMp2 1] - 0.16}] [expr {$c3 + 0.185}] 0.4
-hwire metal2 $bottom_sch [expr {[column XMn2 1] - 0.16}] [expr {$c3 + 0.185}] 0.4
+hwire metal2 $top_sch [expr {[col XMp2 1] - 0.16}] [expr {$c3 + 0.185}] 0.4
+hwire metal2 $bottom_sch [expr {[col XMn2 1] - 0.16}] [expr {$c3 + 0.185}] 0.4
 via2 $c3 $top_sch
 via2 $c3 $bottom_sch
 vwire metal3 $c3 $bottom_sch $top_sch 0.4
@@ -183,8 +116,8 @@ drop $c3 $channel_sch
 stub XMgpa 1 $top_gate
 stub XMgpb 0 $top_gate
 stub XMgna 0 $bottom_gate
-hwire metal2 $top_gate [expr {[column XMgpa 1] - 0.16}] [expr {$c5 + 0.185}] 0.4
-hwire metal2 $bottom_gate [expr {[column XMgna 0] - 0.16}] [expr {$c5 + 0.185}] 0.4
+hwire metal2 $top_gate [expr {[col XMgpa 1] - 0.16}] [expr {$c5 + 0.185}] 0.4
+hwire metal2 $bottom_gate [expr {[col XMgna 0] - 0.16}] [expr {$c5 + 0.185}] 0.4
 via2 $c5 $top_gate
 via2 $c5 $bottom_gate
 vwire metal3 $c5 $bottom_gate $top_gate 0.4
@@ -194,7 +127,7 @@ drop $c5 $channel_sch
 set gmid_y [expr {$nfet_top - 1.3}]
 extend XMgna 1 [expr {$gmid_y - 0.115}]
 extend XMgnb 0 [expr {$gmid_y - 0.115}]
-hwire metal1 $gmid_y [expr {[column XMgna 1] - 0.115}] [expr {[column XMgnb 0] + 0.115}] 0.23
+hwire metal1 $gmid_y [expr {[col XMgna 1] - 0.115}] [expr {[col XMgnb 0] + 0.115}] 0.23
 
 # cmp to both Schmitt gates
 hwire metal1 $channel_cmp $c1 $c2 0.23
@@ -205,14 +138,14 @@ via1 $c4 $channel_ready
 
 # rst_n, 0.6 um wide from both drains to the right edge
 set rst_x 15.0
-set x [column XMop 1]
+set x [col XMop 1]
 rect metal1 [expr {$x - 0.115}] [expr {$pfet_bottom + 3.0}] [expr {$x + 0.48}] [expr {$top_rst + 0.3}]
 via1_area [expr {$x - 0.07}] [expr {$top_rst - 0.13}] [expr {$x + 0.53}] [expr {$top_rst + 0.13}]
-set x [column XMon 1]
+set x [col XMon 1]
 rect metal1 [expr {$x - 0.115}] [expr {$bottom_rst - 0.3}] [expr {$x + 0.48}] [expr {$nfet_top - 2.0}]
 via1_area [expr {$x - 0.07}] [expr {$bottom_rst - 0.13}] [expr {$x + 0.53}] [expr {$bottom_rst + 0.13}]
-hwire metal2 $top_rst [expr {[column XMop 1] - 0.115}] [expr {$rst_x + 0.3}] 0.6
-hwire metal2 $bottom_rst [expr {[column XMon 1] - 0.115}] [expr {$rst_x + 0.3}] 0.6
+hwire metal2 $top_rst [expr {[col XMop 1] - 0.115}] [expr {$rst_x + 0.3}] 0.6
+hwire metal2 $bottom_rst [expr {[col XMon 1] - 0.115}] [expr {$rst_x + 0.3}] 0.6
 vwire metal2 $rst_x [expr {$bottom_rst - 0.3}] [expr {$top_rst + 0.3}] 0.6
 
 # n-well with its tap bar on vdd

@@ -4,98 +4,7 @@ cellname create kaidet_preamp
 load kaidet_preamp
 drc off
 source [file join [file dirname [info script]] paint.tcl]
-
-# Device placement
-#
-# Every MOSFET gets its gate contacts on one side only (top or bottom), so its
-# source and drain columns can be run out on the other side. The generator then
-# shifts the diffusion off the cell origin by half the contact overhang, which
-# is undone here so that (x, y) is the centre of the diffusion.
-set generated [dict create]
-set devices [dict create]
-
-proc mos {name model x y w l nf side} {
-    global generated devices
-    if {[string match *pfet* $model]} {
-        set shift 0.18
-        set gate_gap 0.32
-    } else {
-        set shift 0.155
-        set gate_gap 0.275
-    }
-    if {$side eq "top"} {
-        set params [list w $w l $l nf $nf guard 0 topc 1 botc 0]
-        set origin [expr {$y + $shift}]
-        set bar [expr {$y + $w / 2.0 + $gate_gap}]
-    } else {
-        set params [list w $w l $l nf $nf guard 0 topc 0 botc 1]
-        set origin [expr {$y - $shift}]
-        set bar [expr {$y - $w / 2.0 - $gate_gap}]
-    }
-    set key "$model $params"
-    if {![dict exists $generated $key]} {
-        dict set generated $key [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$params]
-        load kaidet_preamp
-    }
-    getcell [dict get $generated $key] child 0 0 parent [internal $x] [internal $origin]
-    identify $name
-    dict set devices $name [dict create x $x y $y w $w l $l nf $nf bar $bar]
-}
-
-proc dev {name key} {
-    global devices
-    return [dict get $devices $name $key]
-}
-
-# x of source/drain column k (0 to nf) of a device
-proc col {name k} {
-    set pitch [expr {[dev $name l] + 0.29}]
-    return [expr {[dev $name x] - [dev $name nf] * $pitch / 2.0 + $k * $pitch}]
-}
-
-proc top_edge {name} {
-    return [expr {[dev $name y] + [dev $name w] / 2.0}]
-}
-
-proc bottom_edge {name} {
-    return [expr {[dev $name y] - [dev $name w] / 2.0}]
-}
-
-# met1 over all gate contacts of a device
-proc gatebar {name} {
-    set pitch [expr {[dev $name l] + 0.29}]
-    set half [expr {[dev $name nf] * $pitch / 2.0 - 0.145 - 0.02}]
-    hwire metal1 [dev $name bar] [expr {[dev $name x] - $half}] [expr {[dev $name x] + $half}] 0.23
-}
-
-# dummy with gate, source and drain joined in met1
-proc tie {name} {
-    set nf [dev $name nf]
-    set x1 [expr {[col $name 0] - 0.115}]
-    set x2 [expr {[col $name $nf] + 0.115}]
-    set bar [dev $name bar]
-    if {$bar > [dev $name y]} {
-        rect metal1 $x1 [expr {[top_edge $name] - 0.1}] $x2 [expr {$bar + 0.115}]
-    } else {
-        rect metal1 $x1 [expr {$bar - 0.115}] $x2 [expr {[bottom_edge $name] + 0.1}]
-    }
-}
-
-# Column k of a device run in met1 to height y
-proc extend {name k y} {
-    set x [col $name $k]
-    if {$y > [dev $name y]} {
-        vwire metal1 $x [bottom_edge $name] $y 0.23
-    } else {
-        vwire metal1 $x $y [top_edge $name] 0.23
-    }
-}
-
-# via1 and via2 stacked
-proc drop {x y} {
-    via1 $x $y
-    via2 $x $y
-}
+source [file join [file dirname [info script]] devices.tcl]
 
 # 8/4 unit over 8/4 unit, gates facing out, the left columns joined in met1
 proc stack {upper lower model x y_upper y_lower} {
@@ -207,10 +116,9 @@ set vref_y 36.35
 set track_upper {common 39.3 tap 42.4 ref 45.5}
 set track_lower {common 26.5 tap 29.6 ref 32.7}
 
+mos_row {QU0 QU1 QU2 QU3 QU4 QU5} pfet_01v8_lvt 12.0 $pitch_pair $pair_upper 10 0.63 4 bottom
+mos_row {QL0 QL1 QL2 QL3 QL4 QL5} pfet_01v8_lvt 12.0 $pitch_pair $pair_lower 10 0.63 4 top
 for {set u 0} {$u < 6} {incr u} {
-    set x [expr {12.0 + $pitch_pair * $u}]
-    mos QU$u pfet_01v8_lvt $x $pair_upper 10 0.63 4 bottom
-    mos QL$u pfet_01v8_lvt $x $pair_lower 10 0.63 4 top
     gatebar QU$u
     gatebar QL$u
 }
@@ -392,10 +300,7 @@ via2 $ready_b_x $clamp_gate_y
 
 # Delay capacitor, top plate on sense
 set sense_x 47.6
-set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 12 l 12]
-load kaidet_preamp
-getcell $cap child 0 0 parent [internal 57.5] [internal 9.0]
-identify XCdelay
+place [generate sky130_fd_pr__cap_mim_m3_1 w 12 l 12] XCdelay 57.5 9.0
 rect metal3 64.3 6.9 66.1 8.1
 via2 65.3 $vss_y
 rect metal4 47.41 8.5 51.6 9.5

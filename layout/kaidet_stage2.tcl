@@ -4,75 +4,17 @@ cellname create kaidet_stage2
 load kaidet_stage2
 drc off
 source [file join [file dirname [info script]] paint.tcl]
+source [file join [file dirname [info script]] devices.tcl]
 
 # Block outline (um), the outer edge of the guard ring
 set width 33.4
 set height 20.8
 
-# Device placement
+# Device wiring
 #
 # Every gate contact faces the channel between the rows: PMOS gates below,
 # NMOS gates above. Sources run away from the channel in met1, drains reach it
-# through via1 and met2. (x, y) is the centre of the diffusion.
-set generated [dict create]
-set devices [dict create]
-
-proc mos {name model x y w l side} {
-    global generated devices
-    if {[string match *pfet* $model]} {
-        set shift 0.18
-        set gate_gap 0.32
-    } else {
-        set shift 0.155
-        set gate_gap 0.275
-    }
-    if {$side eq "top"} {
-        set params [list w $w l $l nf 1 guard 0 topc 1 botc 0]
-        set origin [expr {$y + $shift}]
-        set bar [expr {$y + $w / 2.0 + $gate_gap}]
-    } else {
-        set params [list w $w l $l nf 1 guard 0 topc 0 botc 1]
-        set origin [expr {$y - $shift}]
-        set bar [expr {$y - $w / 2.0 - $gate_gap}]
-    }
-    set key "$model $params"
-    if {![dict exists $generated $key]} {
-        dict set generated $key [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$params]
-        load kaidet_stage2
-    }
-    getcell [dict get $generated $key] child 0 0 parent [internal $x] [internal $origin]
-    identify $name
-    dict set devices $name [dict create x $x y $y w $w l $l bar $bar]
-}
-
-proc dev {name key} {
-    global devices
-    return [dict get $devices $name $key]
-}
-
-# x of the left (0) or right (1) source/drain column
-proc col {name k} {
-    set offset [expr {([dev $name l] + 0.29) / 2.0}]
-    return [expr {[dev $name x] + ($k == 0 ? -$offset : $offset)}]
-}
-
-proc top_edge {name} {
-    return [expr {[dev $name y] + [dev $name w] / 2.0}]
-}
-
-proc bottom_edge {name} {
-    return [expr {[dev $name y] - [dev $name w] / 2.0}]
-}
-
-# Column k run in met1 to height y, away from the gate side
-proc extend {name k y} {
-    set x [col $name $k]
-    if {$y > [dev $name y]} {
-        vwire metal1 $x [bottom_edge $name] $y 0.23
-    } else {
-        vwire metal1 $x $y [top_edge $name] 0.23
-    }
-}
+# through via1 and met2.
 
 # Gate contact run along in met1 to a via1 at x
 #
@@ -83,18 +25,6 @@ proc gate_tap {name x} {
     set centre [dev $name x]
     hwire metal1 $bar [expr {min($x, $centre) - 0.16}] [expr {max($x, $centre) + 0.16}] 0.23
     via1 $x $bar
-}
-
-# Dummy with gate, source and drain joined in met1
-proc tie {name} {
-    set x1 [expr {[col $name 0] - 0.115}]
-    set x2 [expr {[col $name 1] + 0.115}]
-    set bar [dev $name bar]
-    if {$bar > [dev $name y]} {
-        rect metal1 $x1 [expr {[top_edge $name] - 0.1}] $x2 [expr {$bar + 0.115}]
-    } else {
-        rect metal1 $x1 [expr {$bar - 0.115}] $x2 [expr {[bottom_edge $name] + 0.1}]
-    }
 }
 
 # met2 from a via1 at (x, y1) to a via2 at (x, y2)
@@ -124,12 +54,7 @@ set vss_y 0.285
 #
 # The two load units sit side by side with their drains facing, so cmp leaves
 # the row between their gate bars.
-set pitch 5.25
-set load_x 4.6
-foreach name {dummy_left XMload1 XMload2 dummy_right} {
-    mos $name pfet_01v8_lvt $load_x $load_y 8 4 bottom
-    set load_x [expr {$load_x + $pitch}]
-}
+mos_row {dummy_left XMload1 XMload2 dummy_right} pfet_01v8_lvt 4.6 5.25 $load_y 8 4 1 bottom
 foreach name {dummy_left dummy_right} {
     tie $name
     extend $name 0 $vdd_y
@@ -151,20 +76,20 @@ foreach name {XMload1 XMload2} {
 }
 
 # Hold and logic PMOS beside the loads, gate bars in line with the loads'
-mos XMhold pfet_01v8_lvt 24.2 $small_p_y 1 0.35 bottom
-mos XMinvp pfet_01v8_lvt 26.2 $small_p_y 1 0.35 bottom
-mos XMnandpa pfet_01v8_lvt 28.2 $small_p_y 1 0.35 bottom
-mos XMnandpb pfet_01v8_lvt 29.6 $small_p_y 1 0.35 bottom
+mos XMhold pfet_01v8_lvt 24.2 $small_p_y 1 0.35 1 bottom
+mos XMinvp pfet_01v8_lvt 26.2 $small_p_y 1 0.35 1 bottom
+mos XMnandpa pfet_01v8_lvt 28.2 $small_p_y 1 0.35 1 bottom
+mos XMnandpb pfet_01v8_lvt 29.6 $small_p_y 1 0.35 1 bottom
 foreach name {XMhold XMinvp XMnandpa} {
     extend $name 0 $vdd_y
 }
 extend XMnandpb 1 $vdd_y
 
 # NMOS row, all diffusions ending at the same height below the channel
-mos XMcs nfet_01v8 12.08 2.5 2 0.5 top
-mos XMinvn nfet_01v8 26.125 3.29 0.42 0.5 top
-mos XMnandna nfet_01v8 29.12 3.0 1 0.15 top
-mos XMnandnb nfet_01v8 30.3 3.0 1 0.15 top
+mos XMcs nfet_01v8 12.08 2.5 2 0.5 1 top
+mos XMinvn nfet_01v8 26.125 3.29 0.42 0.5 1 top
+mos XMnandna nfet_01v8 29.12 3.0 1 0.15 1 top
+mos XMnandnb nfet_01v8 30.3 3.0 1 0.15 1 top
 foreach name {XMcs XMinvn} {
     extend $name 0 $vss_y
 }

@@ -91,7 +91,7 @@ The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical a
 
 ## Layout
 
-Every cell is a Magic script in `layout/` that places the kit's device generators and draws the wires, with the painting primitives of `layout/paint.tcl`. `make layout` runs them in batch and writes the GDS and the macro's LEF to `build/layout`. Each leaf has its own configuration of kind analog, `signoff/kaidet_BLOCK.toml`, with a row on that block alone, and the macro and the dual-domain variant have `signoff/kaidet_macro.toml` and `signoff/kaidet_dual_macro.toml`. Every cell has no DRC error in the kit's KLayout deck or in Magic and matches its schematic in LVS, the two top cells flat against `circuit/kaidet.spice` and `circuit/kaidet_dual.spice` with their blocks (CI run of 2026-12-25).
+Every cell is a Magic script in `layout/` that places the kit's device generators and draws the wires, with the painting primitives of `layout/paint.tcl` and the device placement helpers of `layout/devices.tcl`. `make layout` runs them in batch and writes the GDS and the macro's LEF to `build/layout`. Each leaf has its own configuration of kind analog, `signoff/kaidet_BLOCK.toml`, with a row on that block alone, and the macro and the dual-domain variant have `signoff/kaidet_macro.toml` and `signoff/kaidet_dual_macro.toml`. Every cell has no DRC error in the kit's KLayout deck or in Magic and matches its schematic in LVS, the two top cells flat against `circuit/kaidet.spice` and `circuit/kaidet_dual.spice` with their blocks (CI run of 2026-12-25).
 
 | Cell | Size | Matching | Own row, extracted (tt / ss, -40 C / ff, 125 C) |
 |---|---|---|---|
