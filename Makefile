@@ -9,7 +9,7 @@ CORE_LEAVES := kaidet_reference kaidet_preamp kaidet_divider kaidet_stage2 kaide
 LEAVES := $(CORE_LEAVES) kaidet_divider_io
 LAYOUTS := $(LEAVES) kaidet kaidet_dual
 
-.PHONY: all build layout model records datasheet-plots main bench test decks signoff pending validate clean lag ratio crossings crossings-dual cascode layout-plots
+.PHONY: all build layout model records datasheet-plots main bench test decks signoff pending validate clean lag ratio crossings crossings-dual cascode layout-plots xor
 
 all: build validate
 
@@ -81,6 +81,11 @@ lag:
 ratio:
 	tclsh tests/ratio.tcl
 
+# every drawn cell against the GDS in BEFORE (a folder of an earlier build/layout), outside CI
+PYTHON_EXE ?= python3
+xor: layout
+	$(PYTHON_EXE) layout/xor.py $(BEFORE) build/layout $(LAYOUTS)
+
 # pictures of the drawn blocks, outside CI
 layout-plots: layout
 	klayout -zz -r doc/layouts.py
@@ -104,7 +109,8 @@ datasheet-plots:
 CROSSINGS := ss_cold_rc_high ss_hot_rc_high ff_cold_rc_low ff_hot_rc_low \
 	ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high
 CROSSING_BENCHES ?= startup stability headroom threshold delay por function vref_ok_level
-DUAL_CROSSING_BENCHES ?= io_delay io_absent io_current io_device_voltage io_power_orders dual_delay
+DUAL_CROSSING_BENCHES ?= io_delay io_absent io_current io_device_voltage io_power_orders io_brown_powerup \
+	io_follows_core dual_delay
 
 crossings: crossings-dual
 	mkdir -p build/crossings

@@ -68,6 +68,9 @@ proc device_table {path} {
 set io_cells {kaidet_divider_io kaidet_preamp kaidet_stage2 kaidet_driver}
 set expected [transistor_count $env(SIGNOFF_NETLIST) $io_cells]
 
+# With vdd on, the worst device sees the supply itself, 1.95 V less the drop across the
+# fixture's 1 Ohm at ff. The default reltol lets the device table stray 0.2 mV from the node
+# voltages, which is more than that drop, so the decks solve to 1e-5.
 set worst 0
 foreach {case core} {off 0 on 1} {
     set deck io_device_voltage_$case.sp
@@ -77,6 +80,7 @@ foreach {case core} {off 0 on 1} {
 .include $env(SIGNOFF_NETLIST)
 .include [file join $root circuit kaidet_dual.spice]
 .include [file join $root benches fixture_dual.spice]
+.options reltol=1e-5 vntol=1e-7
 vsupply supply 0 pwl(0 0 5u {$core*vdd})
 vio io_supply 0 pwl(0 0 5u 3.6)
 .control
@@ -115,7 +119,7 @@ show m : vgs vds vbs > devices_$case.txt
     if {$seen != $expected} {
         error "vdd $case: $seen io channel transistors in the show table, the netlists hold $expected"
     }
-    puts "vdd $case: $seen transistors, largest [format %.4f $case_worst] V on $case_device"
+    puts "vdd $case: $seen transistors, largest [format %.5f $case_worst] V on $case_device"
     set worst [expr {max($worst, $case_worst)}]
 }
-puts "io_device_voltage = [format %.4f $worst]"
+puts "io_device_voltage = [format %.5f $worst]"

@@ -1,8 +1,10 @@
 * Kaidet dual-domain variant, top cell: the macro's five blocks on vdd, and a
 * second channel that watches vddio and drives io_rst_n in the core domain.
-* The io channel shares the reference, vref and the power-on hold (`ready`),
-* so a missing reference holds both outputs. Its preamp reads the core
-* string's ok_tap and ok_hold as well, so both reference checks agree.
+* The io channel shares the reference and vref. Its preamp's reference check reads
+* the core's hyst in place of a string tap, so the io channel's power-on hold
+* (io_ready) ends only once the core channel has released, and begins again
+* whenever the core channel asserts or loses vref. Its driver is gated by rst_n,
+* so io_rst_n is asserted whenever rst_n is.
 .subckt kaidet_dual vdd vss vddio vref trim0 trim1 trim2 io_trim0 io_trim1 io_trim2 rst_n io_rst_n
 xdivider vdd vss trim0 trim1 trim2 hyst tap ok_tap ok_hold kaidet_divider
 xreference vdd vss vbp vbpc vbn vbnc vbn kaidet_reference
@@ -11,7 +13,7 @@ xstage2 vdd vss out ready vbp cmp hyst kaidet_stage2
 xdriver vdd vss cmp ready rst_n kaidet_driver
 * io channel: only the io divider's string and its MIM sit on vddio
 xio_divider vdd vss vddio io_trim0 io_trim1 io_trim2 io_hyst io_tap kaidet_divider_io
-xio_preamp vdd vss io_tap vref ok_tap ok_hold vbp vbpc vbn vbnc io_out io_ready kaidet_preamp
-xio_stage2 vdd vss io_out ready vbp io_cmp io_hyst kaidet_stage2
-xio_driver vdd vss io_cmp ready io_rst_n kaidet_driver
+xio_preamp vdd vss io_tap vref hyst hyst vbp vbpc vbn vbnc io_out io_ready kaidet_preamp
+xio_stage2 vdd vss io_out io_ready vbp io_cmp io_hyst kaidet_stage2
+xio_driver vdd vss io_cmp rst_n io_rst_n kaidet_driver
 .ends kaidet_dual

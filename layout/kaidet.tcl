@@ -26,7 +26,10 @@ foreach bit {0 1 2} {
 pin vdd metal5 1.0 $vdd_top
 pin vss metal5 1.0 $vss_bottom
 
+# Boundary at the outline, and an abstract LEF: pins at the edge and one
+# obstruction a layer
+property FIXED_BBOX "0 0 [internal $width] [internal $height]"
 select top cell
 gds write kaidet.gds
-lef write kaidet.lef
+lef write kaidet.lef -hide
 quit -noprompt

@@ -94,12 +94,16 @@ proc frame {width height vss_straps vdd_straps} {
             via4 $x $y
         }
     }
+    # The lift to met4 stands 0.3 um inside the ring, so that its met3 pad
+    # stays within the outline.
     foreach x [list 3.0 [expr {$width - 2.5}]] {
-        foreach y_ring [list $ring [expr {$height - $ring}]] straps [list [lrange $vss_straps 0 0] [lrange $vss_straps 1 end]] {
+        foreach y_ring [list $ring [expr {$height - $ring}]] inward {0.3 -0.3} straps [list [lrange $vss_straps 0 0] [lrange $vss_straps 1 end]] {
+            set y_lift [expr {$y_ring + $inward}]
             pad metal1 $x $y_ring 0.16
             via1 $x $y_ring
-            lift2 $x $y_ring
-            set ends [concat $y_ring $straps]
+            vwire metal2 $x [expr {min($y_ring, $y_lift)}] [expr {max($y_ring, $y_lift)}] 0.32
+            lift2 $x $y_lift
+            set ends [concat $y_lift $straps]
             vwire metal4 $x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.6
             foreach y $straps {
                 via4 $x $y

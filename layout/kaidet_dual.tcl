@@ -83,16 +83,19 @@ lassign [at io_preamp 43.8 45.0] x y
 via3 $x $y
 vwire metal4 $x $core_top $height 0.4
 
-# ok_tap and ok_hold, the core's met3 risers carried on up the gap
-foreach {local_y preamp_x preamp_y offset} {
-    10.4 86.6 50.0 5.1
-    7.0 89.6 51.4 3.6
+# The io preamp's check inputs, both from the core's hyst line, in met3 up
+# the gap where the core's ok_tap and ok_hold risers stop
+lassign [at kaidet_divider 56.4 0] pad_x y
+via4 [expr {$pad_x - 5.1}] $hyst_y
+hwire metal4 $hyst_y [expr {$pad_x - 5.1}] [expr {$pad_x - 3.6}] 0.4
+foreach {preamp_x preamp_y offset} {
+    86.6 50.0 5.1
+    89.6 51.4 3.6
 } {
-    lassign [at kaidet_divider 56.4 $local_y] pad_x y
-    lassign [at kaidet_preamp $preamp_x $preamp_y] x y1
     lassign [at io_preamp $preamp_x $preamp_y] x2 y2
     set hop [expr {$pad_x - $offset}]
-    vwire metal3 $hop $y1 $y2 0.4
+    via3 $hop $hyst_y
+    vwire metal3 $hop $hyst_y $y2 0.4
     via3 $hop $y2
     hwire metal4 $y2 $x2 $hop 0.4
     via3 $x2 $y2
@@ -124,18 +127,24 @@ set drop [expr {$pad_x - 2.2}]
 hwire metal5 $io_hyst_y $drop $hyst_riser 1.6
 from_met5 $drop $io_hyst_y $pad_x $y2
 
-# io_out, io_cmp and ready as in the core, with ready brought up the left side
-# from the core's met5 line
+# io_out and io_cmp as in the core. On the met5 line below them, io_ready runs
+# from the io preamp to the io stage2 only, and rst_n comes up the left side
+# from the core's port run to the io driver's ready input.
 set io_ready_y [expr {$ready_y + $shift}]
 channel io_preamp io_stage2 io_driver $io_ready_y
-set ready_riser 8.0
-lassign [at kaidet_driver 0.5 9.6] driver_x driver_y
+lassign [at io_preamp 66.5 26.0] source_x source_y
 lassign [at io_stage2 0.6 6.2] stage2_x stage2_y
-via4 $ready_riser $ready_y
-hwire metal5 $ready_y [expr {$ready_riser - 0.8}] $driver_x 1.6
-vwire metal4 $ready_riser $ready_y $io_ready_y 0.6
-via4 $ready_riser $io_ready_y
-hwire metal5 $io_ready_y [expr {$ready_riser - 0.8}] [expr {$stage2_x + 4.0}] 1.6
+via3 $source_x $source_y
+vwire metal4 $source_x $io_ready_y $source_y 0.6
+via4 $source_x $io_ready_y
+hwire metal5 $io_ready_y [expr {$stage2_x + 2.4}] [expr {$source_x + 0.8}] 1.6
+
+set rst_n_riser 8.0
+lassign [at io_driver 0.5 9.6] driver_x driver_y
+via3 $rst_n_riser $rst_n_y
+vwire metal4 $rst_n_riser $rst_n_y $io_ready_y 0.6
+via4 $rst_n_riser $io_ready_y
+hwire metal5 $io_ready_y [expr {$rst_n_riser - 0.8}] [expr {$driver_x + 0.8}] 1.6
 
 # vbp to io stage2, from the core stage2's branch along the left side, in
 # under the io stage2 as in the core
@@ -193,7 +202,10 @@ port use power
 pin vdd metal5 1.0 $io_vdd_top
 pin vss metal5 1.0 $vss_bottom
 
+# Boundary at the outline, and an abstract LEF: pins at the edge and one
+# obstruction a layer
+property FIXED_BBOX "0 0 [internal $width] [internal $height]"
 select top cell
 gds write kaidet_dual.gds
-lef write kaidet_dual.lef
+lef write kaidet_dual.lef -hide
 quit -noprompt

@@ -91,6 +91,46 @@ test io-absent-floating "an io tap that floats 1 V high releases and reads one" 
     near [dict get $figures io_absent_level] 1.0 0.01
 } -result 1
 
+test io-brown-held "vddio held below its threshold keeps io_rst_n asserted, and its rise releases it" -body {
+    set misses {}
+    foreach hold {2.0 2.5 2.65} {
+        foreach ramp {1e-6 1e-5} {
+            set figures [deck::run io_brown_powerup tt [list {*}$supplies hold $hold ramp $ramp]]
+            if {[dict get $figures io_brown_level] > 0.01 || [dict get $figures io_brown_release_level] < 0.99} {
+                lappend misses "$hold $ramp: [dict get $figures io_brown_level] [dict get $figures io_brown_release_level]"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test io-brown-floating "an io tap that floats 1 V high releases during the hold and reads one" -body {
+    set figures [deck::run io_brown_powerup tt [list {*}$supplies hold 2.5 ramp 1e-6 standin_io_float 1.0]]
+    near [dict get $figures io_brown_level] 1.0 0.01
+} -result 1
+
+test io-follows-core "io_rst_n asserted through both dips and released after them" -body {
+    set misses {}
+    foreach dip {1.5 1.0} {
+        set figures [deck::run io_follows_core tt [list {*}$supplies dip $dip]]
+        if {[dict get $figures io_follow_level] > 0.01 || [dict get $figures io_follow_release_level] < 0.99} {
+            lappend misses "$dip: [dict get $figures io_follow_level] [dict get $figures io_follow_release_level]"
+        }
+    }
+    set misses
+} -result {}
+
+# With vddio good and the io channel blind to rst_n, io_rst_n stays high through the 1.5 V dip
+test io-follows-own "an io channel that ignores rst_n reads one in the 1.5 V dip" -body {
+    set figures [deck::run io_follows_core tt [list {*}$supplies dip 1.5 standin_io_own 1]]
+    near [dict get $figures io_follow_level] 1.0 0.01
+} -result 1
+
+test io-follows-stuck "an io reset that never releases shows in the release level" -body {
+    set figures [deck::run io_follows_core tt [list {*}$supplies dip 1.5 standin_io_stuck 1]]
+    expr {[dict get $figures io_follow_release_level] < 0.01}
+} -result 1
+
 test io-current-known "27 uA from vdd at 1.8 V and 1 uA from vddio at 3.3 V" -body {
     set figures [deck::run io_current tt $supplies]
     list [near [dict get $figures dual_core_current] 27.0 0.3] [near [dict get $figures io_supply_current] 1.0 0.02]
