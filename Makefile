@@ -98,9 +98,9 @@ cascode:
 records: model
 	tclsh tests/records.tcl
 
-# curves of the datasheet, outside CI
+# curves of the datasheet, outside CI; RUNS=build/signoff/kaidet takes them from that sign-off run
 datasheet-plots:
-	tclsh doc/datasheet_plots.tcl
+	tclsh doc/datasheet_plots.tcl $(if $(RUNS),-runs $(RUNS))
 
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI, and

@@ -316,12 +316,16 @@ Dual-domain variant
 
 ``kaidet_dual`` holds the macro's core as it is and adds a second channel that watches the
 3.3 V supply ``vddio`` and drives ``io_rst_n`` in the core domain. A second string on vddio,
-of 0.35 um res_high_po, feeds a second preamp, stage2 and driver, which share the core's bias,
-vref and power-on hold. Only the string and its speed-up MIM sit on vddio, so the channel draws
-about 1 uA from vddio and no transistor sees more than vdd across any two terminals. The falling
-threshold of vddio at io code n is 2.54 V + n x 40 mV (2.70 V at the default 100), and
-``io_rst_n`` is asserted whenever vddio is below it or absent, and whenever vdd is too low or
-vref is missing.
+of 0.35 um res_high_po, feeds a second preamp, stage2 and driver, which share the core's bias
+and vref. Only the string and its speed-up MIM sit on vddio, so the channel draws about 1 uA
+from vddio and no transistor sees more than vdd across any two terminals. The falling
+threshold of vddio at io code n is 2.54 V + n x 40 mV (2.70 V at the default 100).
+
+``io_rst_n`` means that vddio and vdd are both good. It is asserted whenever vddio is below
+its threshold or absent and whenever ``rst_n`` is asserted, so it is valid over the same vdd
+range as ``rst_n``. After ``rst_n`` is released the io channel stays held for the io preamp's
+own power-on delay (0.4 us at ff, 125 C on a 1 us power-up) before it compares vddio, and
+``io_rst_n`` never pulses while vddio is below its threshold.
 
 Min and max are over the variant's three corners, which give vddio 3.3 V at tt, 3.0 V at ss,
 -40 C and 3.6 V at ff, 125 C, with vdd as above. "Extracted" means the six leaves as Magic
@@ -410,6 +414,22 @@ from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day.
      - 1.95
      - V
      - extracted
+   * - io_rst_n during a power-up with vddio browned out
+     - vddio held at 2.0, 2.5 or 2.65 V, vdd up in 1 or 10 us, highest io_rst_n/vdd from
+       vdd = 1.0 V to the end of a 30 us hold
+     -
+     -
+     - 0.0016
+     - of vdd
+     - extracted
+   * - io_rst_n while vdd dips
+     - vddio steady, vdd at 1 V/us to 1.5 or 1.0 V for 3 us, highest io_rst_n/vdd over the
+       last 2 us
+     -
+     -
+     - 0.0016
+     - of vdd
+     - extracted
    * - Core trip delay in the variant
      - as for the macro
      - 77.9
@@ -424,11 +444,6 @@ from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day.
      - 1.621
      - V
      - extracted
-
-At ff, 125 C, a 1 us power-up of vdd while vddio is held between 2.0 V and its threshold
-gives a pulse of ``io_rst_n`` of 60 to 100 ns as the power-on hold ends (scratch runs on the
-schematic). It does not happen at tt or at ss, -40 C, or on a 10 us ramp. Logic fed by
-``io_rst_n`` should ignore a pulse that short in the first microseconds after power-up.
 
 .. figure:: layout_dual.png
 

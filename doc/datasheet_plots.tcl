@@ -1,9 +1,19 @@
-# Typical curves of the datasheet from sign-off runs, with an optional records folder as argument
+# Typical curves of the datasheet: tclsh doc/datasheet_plots.tcl ?-runs FOLDER? ?RECORDS?
+#
+# With -runs, the curves come from the run folders of an earlier signoff run of
+# signoff/kaidet.toml (for example a CI clone's build/signoff/kaidet), and otherwise
+# from signoff sim runs made here.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set records build/records
-if {$argc > 0} {
-    set records [lindex $argv 0]
+set runs ""
+set arguments $argv
+if {[lindex $arguments 0] eq "-runs"} {
+    set runs [file normalize [lindex $arguments 1]]
+    set arguments [lrange $arguments 2 end]
+}
+if {[llength $arguments] > 0} {
+    set records [lindex $arguments 0]
 }
 set recordsPath [file normalize $records]
 cd $root
@@ -13,6 +23,7 @@ set corners {tt ss_cold ff_hot}
 set cornerList [join $corners ", "]
 set today [clock format [clock seconds] -format %Y-%m-%d]
 set source "five leaves extracted"
+set origin [expr {$runs eq "" ? "runs of $today" : "sign-off run of [clock format [file mtime $runs] -format %Y-%m-%d]"}]
 set done {}
 
 proc fail {message} {
@@ -36,6 +47,14 @@ proc writeFile {path text} {
 # One bench at one corner. Each call empties the bench's build folder,
 # so the caller copies what it needs before the next corner.
 proc simulate {bench corner} {
+    global runs
+    if {$runs ne ""} {
+        set folder $runs/spec/$bench/$corner
+        if {![file isdirectory $folder]} {
+            fail "$folder is missing: -runs must name the folder of a signoff run of signoff/kaidet.toml"
+        }
+        return $folder
+    }
     if {[catch {exec signoff sim signoff/kaidet.toml $bench --corner $corner 2>@1} output]} {
         regsub {\nchild process exited abnormally$} $output {} output
         fail "signoff sim $bench --corner $corner failed:\n$output"
@@ -105,7 +124,7 @@ foreach corner $corners {
 gnuplot "$style
 set output \"doc/datasheet_function.png\"
 set size 1,1
-set multiplot title \"Power-up, dip to 1.0 V at 1 V/us and recovery\\n$cornerList, $source, runs of $today\"
+set multiplot title \"Power-up, dip to 1.0 V at 1 V/us and recovery\\n$cornerList, $source, $origin\"
 set lmargin at screen 0.09
 set rmargin at screen 0.84
 set xrange \[0:65\]
@@ -116,7 +135,7 @@ set key at screen 0.99,0.85 top right
 $panels
 unset multiplot
 " doc/datasheet_function.png
-lappend done "doc/datasheet_function.png from signoff sim function at $cornerList"
+lappend done "doc/datasheet_function.png from the function runs at $cornerList"
 
 # thresholds and hysteresis at every code
 set thresholds "# code, then falling and rising thresholds (V) at $cornerList\n"
@@ -154,7 +173,7 @@ lappend hysteresisCurves "30 with lines lc rgb \"black\" lw 1 dt 3 title \"limit
 
 gnuplot "$style
 set output \"doc/datasheet_thresholds.png\"
-set title \"Falling and rising thresholds at each trim code\\n$cornerList, runs of $today\\n$source\"
+set title \"Falling and rising thresholds at each trim code\\n$cornerList, $origin\\n$source\"
 set xlabel \"trim code\"
 set ylabel \"threshold (V)\"
 set xrange \[-0.3:7.3\]
@@ -162,11 +181,11 @@ set xtics 1
 set key inside bottom right
 plot [join $curves {, }]
 " doc/datasheet_thresholds.png
-lappend done "doc/datasheet_thresholds.png from signoff sim trim at $cornerList"
+lappend done "doc/datasheet_thresholds.png from the trim runs at $cornerList"
 
 gnuplot "$style
 set output \"doc/datasheet_hysteresis.png\"
-set title \"Hysteresis at each trim code\\n$cornerList, runs of $today\\n$source\"
+set title \"Hysteresis at each trim code\\n$cornerList, $origin\\n$source\"
 set xlabel \"trim code\"
 set ylabel \"hysteresis (mV)\"
 set xrange \[-0.3:7.3\]
@@ -175,7 +194,7 @@ set xtics 1
 set key inside left top at graph 0.02,0.84
 plot [join $hysteresisCurves {, }]
 " doc/datasheet_hysteresis.png
-lappend done "doc/datasheet_hysteresis.png from signoff sim trim at $cornerList"
+lappend done "doc/datasheet_hysteresis.png from the trim runs at $cornerList"
 
 # trip delay against fall rate, from the records
 set missing {}

@@ -210,9 +210,15 @@ Every cell is drawn by a Magic script in ``layout/`` that places the kit's devic
 and draws the wires, with the painting primitives of ``layout/paint.tcl`` (rectangles, pads,
 vias, wires, labels and tap strips on a 5 nm grid). When the two first scripts moved onto it,
 an XOR of their GDS before and after showed the preamp unchanged and the reference changed
-only in its pin and label markers, whose labels became points. ``make layout`` runs every
-script in batch and writes the GDS, and the macro's LEF, to ``build/layout``. Every
-whole-circuit bench simulates the five extracted leaves.
+only in its pin and label markers, whose labels became points. The device-placement helpers
+that the leaf scripts repeated (a kit generator called at a point, a row of them, each
+device's columns, edges and gate bar, and the divider strips with their bridges and links)
+now sit in ``layout/devices.tcl``. Every GDS, the eight cells and both top cells, came out
+XOR-identical before and after that move, with equal labels (KLayout boolean XOR of the
+flattened cells, layer by layer, the script now kept as ``layout/xor.py`` behind ``make xor``,
+run of 2026-12-25). ``make layout`` runs every script in batch and writes the GDS, and both
+top cells' LEF, to ``build/layout``. Every whole-circuit bench simulates the five extracted
+leaves.
 
 The reference (56.6 x 44.6 um) has three device rows over three routing channels, one met3 track
 a net. The 4:1 nfet pair is one row, D B B A B B D, with the diode XMn1 in the middle. The
@@ -309,8 +315,12 @@ preamp's left side. Stage2 and the driver, both turned, sit left of the preamp b
 ``out``, ``cmp`` and ``rst_n`` stay on that side. ``hyst`` crosses over the top and ``ready``
 under the preamp, both in met5. vdd and vss run in met5 straps along the top and bottom, joined
 at both ends, and every block's supply pads drop onto them in met4. A p-tap guard ring on vss
-surrounds the macro. Magic's ``lef write`` gives the LEF from the top cell's ports, and the
-macro's configuration checks it. The flat extraction (``signoff extract``) holds every block's
+surrounds the macro. Magic's ``lef write -hide`` gives an abstract LEF from the top cell's
+ports: each pin's shape at the edge and one obstruction a layer. The cell's boundary is set
+at the outline, 0 to 230 um by 0 to 148 um, so the LEF's ORIGIN is 0 0 and its SIZE the
+drawn size. Before that the four met3 pads that lift the guard ring's vss ties stood 15 nm
+past the outline and the LEF read ORIGIN 0 0.015 and SIZE 230 BY 148.03. Those lifts now
+stand 0.3 um inside the ring. The macro's configuration checks the LEF. The flat extraction (``signoff extract``) holds every block's
 devices, 297 of them counting fingers, units and dummies against 202 lines in the schematics,
 and 1.30 pF of wiring, and it matches ``circuit/kaidet.spice`` with its blocks in LVS. The trip
 delay of the whole macro reads 83.6, 90.2 and 79.7 ns (tt, ss_cold, ff_hot, macro extracted,
@@ -749,10 +759,13 @@ Dual-domain variant
 ``kaidet_dual`` adds a second channel that watches the 3.3 V supply vddio and drives
 ``io_rst_n`` in the core domain. It is the macro's five blocks plus a second divider
 (``kaidet_divider_io``), a second preamp, stage2 and driver, all wired in
-``circuit/kaidet_dual.spice``. The io channel shares the reference's four bias lines, vref and
-the core preamp's ``ready``, so a missing reference and the power-on hold act on both outputs.
-The io preamp reads the core string's ``ok_tap`` and ``ok_hold`` too, so both reference
-checks agree.
+``circuit/kaidet_dual.spice``. The io channel shares the reference's four bias lines and vref.
+Its preamp's reference check reads the core's ``hyst`` in place of a string tap, so the io
+preamp's own power-on hold (``io_ready``) holds the io channel whenever the core channel is
+asserted, for any reason, and ends after the core channel releases (0.4 us later on a 1 us
+power-up at ff, 125 C, scratch run on the schematic). The io stage2
+is held by ``io_ready``, and the io driver is gated by ``rst_n``, so ``io_rst_n`` is asserted
+whenever ``rst_n`` is. A missing reference asserts the core channel and so both outputs.
 
 The io divider comes from the same generator, ``circuit/kaidet_divider.tcl kaidet_divider_io``.
 Only its string and its speed-up MIM sit on vddio. The trim inverters run from a supply port of
@@ -802,16 +815,87 @@ Leakage of the load-off switch
    whenever it is low.
 
 Fast power-up with vddio below its threshold, ff 125 C
-   This is an open limitation. With vddio held between 2.0 V and its threshold and vdd ramped
-   in 1 us at ff, 125 C, ``io_rst_n`` still goes high for 60 to 100 ns as ``ready`` rises
-   (scratch runs on the schematic: 3.41 to 3.51 us at vddio = 2.5 V, 3.47 to 3.53 us at
-   2.0 V). The bias is still settling and the pair, near its threshold in weak inversion, is
-   not fully steered, so the tap side of the fold pulls the mirror down and the loads turn on
-   before the starved out-side sink recovers. At tt and ss, -40 C there is no pulse (``out``
-   peaks below 0.11 V), and at ff 125 C on a 10 us ramp ``out`` peaks at 0.24 V, below stage2's
-   switching level. No row covers this case. A longer hold after ``ready`` rises would cure it,
-   and the reset logic fed by ``io_rst_n`` should not act on a pulse shorter than 0.2 us during
-   the first microseconds after power-up.
+   With vddio held between 2.0 V and its threshold and vdd ramped in 1 us at ff, 125 C,
+   ``io_rst_n`` went fully high for about 0.1 us as ``ready`` rose (io_brown_powerup 1.003 to
+   1.005 at hold levels of 2.0, 2.5 and 2.65 V, ``signoff sim`` on the schematic at ff_hot). At
+   that moment the bias is still settling: ``vbnc`` sits 0.3 V above its final 0.91 V and
+   ``vbpc`` 0.2 V below it. When ``ready`` rises, the core's ``out`` swings from its clamp to
+   1.5 V, because the core tap is above vref, and through the channel charge of its folding
+   cascode it lifts the shared ``vbnc`` by another 0.4 V. In the io preamp this lifts both
+   folding nodes toward ``common``, the input pair leaves saturation, and its currents split by
+   the drain voltages rather than by the 9 to 130 mV of underdrive at its gates. The out side,
+   whose folding node the clamp had held at 0 V, gets the larger share, so ``io_out`` rose to
+   1.6 V and stage2 tripped. Two scratch runs showed the cause. With the core preamp's tap tied
+   to 0.45 V, so that the core's ``out`` stays down, the io channel held at 0.0016. Returning
+   the clamp to the vref-side folding node instead of vss (first attempt below) cured the
+   2.0 V hold but not 2.5 or 2.65 V (1.004), because the kick on ``vbnc`` was still there.
+
+   The fix orders the two releases. The io preamp's reference check reads the core's
+   ``hyst``, which is high while the core channel is asserted or ``ready`` is low, so the io
+   preamp holds its own ``sense`` down and its ``io_ready`` low until the core has released.
+   Its ``io_ready`` then rises after the io replica charges the 0.3 pF delay, 0.4 us after
+   ``rst_n`` at ff_hot, when the core's ``out`` has settled. The io stage2 is held by ``io_ready`` in
+   place of the core's ``ready``. After that release ``io_out`` peaks at 0.03, 0.10 and 0.16 V
+   for holds at 2.0, 2.5 and 2.65 V (scratch runs on the schematic, ff_hot), far below stage2's
+   switching level. Rows io_brown_powerup and io_brown_release (hold at 2.0, 2.5 and 2.65 V,
+   1 us and 10 us ramps of vdd, then vddio up to the corner's level) read at most 0.0016 and
+   at least 0.99999 at every corner in the run of ``signoff run signoff/kaidet_dual.toml``
+   of 2026-12-25 (six leaves extracted). The planted fault io_check_on_string wires the io
+   check back to the core string's taps, and fails io_brown_powerup at ff_hot.
+
+First attempt: clamp returned to the folding node
+   The clamp on ``out`` returned to ``fold_ref`` instead of vss, so that the out-side sink
+   stays in its operating region while ``ready`` is low and the out side is not starved when
+   the clamp lets go. On the schematic at ff_hot it cured the 2.0 V hold (0.0016) but left
+   2.5 and 2.65 V at 1.004, and it would have changed the shared preamp, so it was dropped.
+
+io_rst_n while vdd dips
+   At ss, -40 C, a 2 us dip of vdd to 1.0 V left ``io_rst_n`` high while ``rst_n`` was
+   asserted, because the core's ``ready`` had not fallen and the io channel was held only by
+   ``ready``. Below about 1.34 V the io comparator has no headroom, so ``io_rst_n`` said nothing
+   about vddio there. On a 3 us dip to 1.5 V the io comparator works, vddio is good, and
+   ``io_rst_n`` stayed high at every corner while ``rst_n`` was asserted (row io_follows_core
+   1.0 at tt, ss_cold and ff_hot, schematic, ``signoff sim`` with the netlist before the fix).
+   The io driver's gate input now takes ``rst_n`` in place of ``ready``, so
+   ``io_rst_n = rst_n AND (vddio good)`` through one NAND and the output inverter, and
+   ``io_rst_n`` is valid over the same vdd range as ``rst_n``. The io hold above asserts the
+   io channel too, a little after the core: a scratch copy with the io driver back on
+   ``ready`` still read at most 0.0015 in io_follows_core (schematic, every corner), so the
+   row cannot tell the two repairs apart, and the planted fault is on the hold.
+   Rows io_follows_core and io_follows_core_release (dips to 1.5 and 1.0 V at 1 V/us, 3 us
+   long) read at most 0.0016 over the last 2 us of each dip and at least 0.99999 30 us after
+   it, at every corner (same run).
+
+Both repairs and the core
+   The core channel's figures in the variant moved by at most 0.25 ns and 0.1 mV. Before and
+   after, in ``signoff sim signoff/kaidet_dual.toml dual_delay dual_trim`` runs of
+   2026-12-25 with the six leaves extracted, dual_trip_delay read 82.06, 88.38 and 77.88 ns
+   before and 82.31, 88.47 and 77.90 ns after (tt, ss_cold, ff_hot), and
+   dual_threshold_trimmed 1.6204, 1.6206 and 1.6181 V before and 1.6204, 1.62055 and
+   1.61808 V after. The core's ``hyst`` now also drives the io check's two tap switches, and
+   ``rst_n`` the io driver's NAND, a few fF each. In the same run io_trip_delay read 103.0 ns
+   at ff_hot against 101.7 ns in the CI run before the change (tt and ss_cold unchanged at
+   92.8 and 83.4 ns). We have not traced that 1.3 ns.
+
+Drawn repairs
+   In ``layout/kaidet_dual.tcl`` the io preamp's two check inputs now rise in met3 from the
+   core's met5 ``hyst`` line, in the gap right of the core preamp where the core's ``ok_tap``
+   and ``ok_hold`` risers stop. ``io_ready`` runs on the met5 line under the io row from the
+   io preamp's ``ready`` pin to the io stage2 only, and ``rst_n`` climbs the left side in met4
+   from the core's port run to the io driver's gate input, where ``ready`` used to climb. No
+   block changed. ``signoff run signoff/kaidet_dual_macro.toml --only drc,lvs,lef`` passes
+   with the variant flat against ``circuit/kaidet_dual.spice``. On the whole drawn variant
+   extracted, through a scratch configuration that adds both benches to
+   ``signoff/kaidet_dual_macro.toml`` (``signoff sim`` of 2026-12-25, 1 us ramps only),
+   io_brown_powerup reads at most 0.0016 and io_follows_core at most 0.0017 at tt, ss_cold
+   and ff_hot, and every release level is 1.00.
+
+Crossings of the repairs
+   ``make crossings-dual DUAL_CROSSING_BENCHES="io_brown_powerup io_follows_core"`` (six leaves
+   extracted, run of 2026-12-25) meets both benches' rows at all eight crossings:
+   io_brown_powerup 0.00012 to 0.0016 (ff, 125 C the highest, both passive corners),
+   io_brown_release at least 0.99999, io_follows_core 0.000005 to 0.0017 and
+   io_follows_core_release at least 0.9997.
 
 Core channel in the variant
    The core channel's rows on the variant read within 2 ns of the single macro's trip delay.
@@ -838,6 +922,15 @@ Largest voltage across a device
    dummies). In the CI run, with vdd at 0 V the worst is 0.77 to 1.00 V, in the io divider and
    the io preamp. With vdd at its level it is the supply, 1.80 V at tt and ss and 1.9499 V at
    ff (1.95 V less the drop across the 1 Ohm supply resistor).
+
+   After the repairs below, the first run at ff_hot read 1.9502 V, on the io preamp's XMkeep
+   between ``io_ready`` and vss, while the node voltages at the same point were 1.94996 and
+   0 V. The ``show`` table gives each device's own terminal voltages from the last solution,
+   which the default reltol of 1e-3 lets stray 0.2 mV from the node voltages, more than the
+   60 uV drop across the supply resistor. The bench's decks now solve to reltol 1e-5 and
+   vntol 0.1 uV, and the bench prints five decimals. The same deck then reads 1.94995 V
+   (``signoff sim ... io_device_voltage``, ff_hot, six leaves extracted), the supply less its
+   drop, as before.
 
 Failures and fixes
 ------------------
@@ -1044,6 +1137,12 @@ Middle vss strap of the variant tied only through its blocks
 tap beside ok_tap
    The divider's first ``tap`` and ``ok_tap`` tracks ran side by side to the edge, 3.2 fF apart.
    ``ok_tap`` moved to the lowest track, which left 0.54 fF.
+
+Two via4 drops too close
+   The io preamp's two check inputs first dropped onto the core's ``hyst`` line each through
+   its own via4, 1.5 um apart, against the 0.8 um spacing between via4 cuts (via4.2, both
+   decks, ``signoff run signoff/kaidet_dual_macro.toml --only drc,lvs,lef``). One via4 now
+   takes both, with a met4 bar to the second riser.
 
 Generated cells placed inside each other
    The first shared ``generate`` of ``layout/devices.tcl`` reloaded the cell named by

@@ -8,7 +8,8 @@ stability sections went to a third review with the landed netlists, which showed
 faults (rows 11 to 13). With the specification signed off, the plan's work beyond it (a check
 for a missing reference, the drawn macro, a dual-domain variant and a closer model) went to a
 fourth review with the landed netlists and design notes, which showed five faults by reading
-(rows 14 to 18). Each case was then checked with the shortest simulation or
+(rows 14 to 18). Two faults of the drawn variant, found in runs of the extracted variant
+outside CI, are rows 19 and 20. Each case was then checked with the shortest simulation or
 reading that would show it. Figures are from the schematic, at the corner named, in the CI
 run of 2026-12-25 before the blocks were drawn, unless another run is named.
 
@@ -189,3 +190,30 @@ run of 2026-12-25 before the blocks were drawn, unless another run is named.
        preamp's block run. Not built yet.
      - Later, with the model's next cut: the records at 0.1, 1 and 10 V/us with transistor
        points, and a tighter agreement row.
+   * - 19
+     - Dual-domain variant at ff, 125 C: vddio held at 2.5 V, below its threshold, and vdd
+       ramped from 0 V in 1 us. ``io_rst_n`` went fully high for 60 to 100 ns as ``ready``
+       rose, because the core's ``out`` swings up at that moment and kicks the shared ``vbnc``
+       while the bias is still settling, and the io pair leaves saturation. A reset output must
+       never need filtering.
+     - high
+     - The io preamp's reference check reads the core's ``hyst``, so its own power-on hold
+       ``io_ready`` ends only after the core channel has released, and the io stage2 is held by
+       ``io_ready``. The io comparator starts deciding once the core's ``out`` and the bias have
+       settled.
+     - Rows io_brown_powerup (vddio held at 2.0, 2.5 and 2.65 V, vdd up in 1 and 10 us, at most
+       0.0016) and io_brown_release at every corner, and the planted fault io_check_on_string,
+       which fails io_brown_powerup (``signoff run signoff/kaidet_dual.toml`` of 2026-12-25, six
+       leaves extracted); both benches at the eight crossings (design notes, Crossings of the
+       variant).
+   * - 20
+     - Dual-domain variant at ss, -40 C: vdd dips to 1.0 V for 2 us with vddio steady.
+       ``rst_n`` is asserted but ``io_rst_n`` stays high (0.999 of vdd), because ``ready`` has
+       not fallen, and below about 1.34 V the io comparator has no headroom. On a dip to 1.5 V
+       ``io_rst_n`` stays high at every corner.
+     - high
+     - The io driver is gated by ``rst_n`` in place of ``ready``, so ``io_rst_n`` is asserted
+       whenever ``rst_n`` is and means that vddio and vdd are both good.
+     - Rows io_follows_core (dips to 1.5 and 1.0 V at 1 V/us, 3 us long, at most 0.0016 over
+       the last 2 us) and io_follows_core_release at every corner (same run); both at the
+       eight crossings.

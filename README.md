@@ -134,24 +134,26 @@ Coordinates are from the macro's lower-left corner. The macro draws 20.8 uA at 1
 |---|---|---|
 | SPICE netlist | `circuit/kaidet.spice` and the five blocks in `circuit/`; `circuit/kaidet_dual.spice` with `circuit/kaidet_divider_io.spice` for the variant | committed; `tclsh circuit/kaidet_divider.tcl kaidet_divider` (or `kaidet_divider_io`) rewrites a divider |
 | GDS | `build/layout/kaidet.gds`, `build/layout/kaidet_dual.gds` | `make layout` |
-| LEF | `build/layout/kaidet.lef`, `build/layout/kaidet_dual.lef` | `make layout` (Magic's `lef write`) |
+| LEF | `build/layout/kaidet.lef`, `build/layout/kaidet_dual.lef`, abstracts with the pins at the edge and one obstruction a layer, origin at the cell's lower left corner (SIZE 230 BY 148 and 230 BY 242) | `make layout` (Magic's `lef write -hide`) |
 | Blackbox for a digital flow | `model/kaidet.v`, `model/kaidet_dual.v` | committed |
 | Verilog-A model | `build/model/kaidet.osdi` from `model/kaidet.va` | `make model` |
 | Datasheet | `doc/datasheet.rst` | committed; curves by `make datasheet-plots`, layouts by `make layout-plots` |
 
 ## Dual-domain variant
 
-`kaidet_dual` is a second top cell for chips whose 3.3 V analog and IO supply must be watched too. It holds the macro's five blocks as they are and adds a channel that compares a tap of a second string on `vddio` with the same vref, and drives `io_rst_n` in the core domain. The io channel shares the reference's bias, vref and the core's power-on hold (`ready`), so while vdd is too low or vref is missing both outputs stay asserted. Only the io string and its speed-up MIM sit on vddio: the io divider's trim inverters run from vdd, its tap select tree and foot switch work below 0.75 V, and no transistor sees more than vdd across any two terminals. `io_rst_n` is asserted whenever vddio is below its threshold or absent, and released at its rising threshold once `ready` is high.
+`kaidet_dual` is a second top cell for chips whose 3.3 V analog and IO supply must be watched too. It holds the macro's five blocks as they are and adds a channel that compares a tap of a second string on `vddio` with the same vref, and drives `io_rst_n` in the core domain. The io channel shares the reference's bias and vref. Only the io string and its speed-up MIM sit on vddio: the io divider's trim inverters run from vdd, its tap select tree and foot switch work below 0.75 V, and no transistor sees more than vdd across any two terminals.
+
+`io_rst_n` means that vddio and vdd are both good. It is asserted whenever vddio is below its threshold or absent and whenever `rst_n` is asserted, over the same vdd range as `rst_n`, and it is released at vddio's rising threshold once `rst_n` has been released. Two connections make it so. The io driver is gated by `rst_n` in place of `ready`. The io preamp's reference check reads the core's `hyst`, which is high while the core channel is asserted, so the io preamp's own power-on hold (`io_ready`) holds the io stage2 until the core channel has released and then for the io preamp's 0.3 pF delay (0.4 us at ff, 125 C in a scratch run on the schematic). The io comparator therefore starts deciding only after the core's `out` has swung up and the shared cascode bias has settled, which a fast power-up at ff, 125 C with vddio just below its threshold needs (design notes, Dual-domain variant). A missing reference asserts the core channel, and so both outputs.
 
 ```
-                 io_trim[2:0]            vref, bias, ok_tap, ok_hold from the core
-                      │                          │
-  vddio ──► ┌─────────┴────┐ io_tap  ┌───────────┴┐ io_out ┌───────────┐ io_cmp ┌───────────┐
-            │ io divider   ├────────►│ io preamp  ├───────►│ io stage2 ├───────►│ io driver ├──► io_rst_n
-            └──────▲───────┘         └────────────┘        └──┬─────▲──┘        └─────▲─────┘
-                   └──────────────── io_hyst ─────────────────┘     │ ready           │ ready
-                                                                    └── core preamp ──┘
-  vdd   ──► core macro: divider, reference, preamp, stage2, driver ──────────────────────────► rst_n
+                io_trim[2:0]        vref, bias    hyst from the core
+                     │                   │            │
+  vddio ──► ┌────────┴─────┐ io_tap ┌────┴────────────┴┐ io_out ┌───────────┐ io_cmp ┌───────────┐
+            │ io divider   ├───────►│ io preamp        ├───────►│ io stage2 ├───────►│ io driver ├──► io_rst_n
+            └──────▲───────┘        └────────┬─────────┘        └──┬─────▲──┘        └─────▲─────┘
+                   └──────── io_hyst ────────┼─────────────────────┘     │ io_ready        │ rst_n
+                                             └───────────────────────────┘                 │
+  vdd   ──► core macro: divider, reference, preamp, stage2, driver ────────────────────────┴──► rst_n
 ```
 
 | Port | Direction | Pin, on the cell's edge | Description |
@@ -181,8 +183,12 @@ The rows are the project's own, in `signoff/kaidet_dual.toml`, on the six leaves
 | Largest voltage across two terminals of an io-channel transistor, vddio at 3.6 V (io_device_voltage) | at most 1.95 V | 1.80 V | 1.80 V | 1.95 V |
 | Core channel trip delay in the variant (dual_trip_delay) | at most 250 ns | 82.1 ns | 88.4 ns | 77.9 ns |
 | Core channel threshold, code chosen, in the variant (dual_threshold_trimmed) | 1.60 to 1.64 V | 1.6204 V | 1.6206 V | 1.6181 V |
+| Highest io_rst_n/vdd from vdd = 1.0 V to the end of a 30 us hold of vddio at 2.0, 2.5 or 2.65 V, vdd up in 1 us or 10 us (io_brown_powerup) | at most 0.1 | 0.00002 | 0.0003 | 0.0016 |
+| io_rst_n/vdd at the end of those runs, vddio then up to the corner's level (io_brown_release) | at least 0.9 | 1.00 | 1.00 | 1.00 |
+| Highest io_rst_n/vdd over the last 2 us of a 3 us dip of vdd to 1.5 V or 1.0 V at 1 V/us, vddio steady (io_follows_core) | at most 0.1 | 0.00003 | 0.000005 | 0.0016 |
+| io_rst_n/vdd 30 us after each dip (io_follows_core_release) | at least 0.9 | 1.00 | 1.00 | 1.00 |
 
-The io string is 115 units of 0.35 um res_high_po (2.98 Mohm at tt), narrow so that its own RC stays small at the current the vddio budget allows, and its 6.5 um MIM sets the tap's lead at the crossing to +3 mV of vddio at tt (io_delay bench, same CI run, six leaves extracted). The variant draws 33.4 uA from vdd at tt, 12.6 uA more than the macro, for the second preamp, stage2 and driver. At ff, 125 C the io channel has one known weakness outside its rows: with vddio held between 2.0 V and its threshold and vdd ramped up in 1 us, `io_rst_n` pulses high for 60 to 100 ns as `ready` rises (scratch runs on the schematic). It does not at tt or ss, -40 C, or on a 10 us ramp. The design notes give the cause, and the logic that `io_rst_n` feeds should ignore a pulse that short just after power-up.
+The io string is 115 units of 0.35 um res_high_po (2.98 Mohm at tt), narrow so that its own RC stays small at the current the vddio budget allows, and its 6.5 um MIM sets the tap's lead at the crossing to +3 mV of vddio at tt (io_delay bench, same CI run, six leaves extracted). The variant draws 33.4 uA from vdd at tt, 12.6 uA more than the macro, for the second preamp, stage2 and driver.
 
 The variant is 230 x 242 um. The macro's core fills the bottom 148 um as drawn in `kaidet`, and the io preamp, stage2 and driver repeat its row 90 um higher, so the bias lines and vref continue straight up. The io divider stands in the top right corner with its transistors at the bottom, and the vddio end of its string, with its MIM, at its top right, where vddio leaves through the top edge. Every thin-oxide gate is at least 64 um from vddio metal, as measured on the built GDS. `layout/kaidet_core.tcl` holds the core's placement and wiring for both top scripts.
 
@@ -220,6 +226,6 @@ The tests build the layouts, the LEF and the model, run the measurement helpers'
 
 ## What is still open
 
-`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification and every row of the project's own is met at every corner, and the five planted faults (three in the core's circuits, one in the preamp's layout, and the io divider's trim inverters put on vddio in the variant) are caught. The model's delay on slow falls is a recorded miss outside the specification's rows (design notes, Model records). In the dual-domain variant, a 1 us power-up of vdd at ff, 125 C with vddio held below its threshold gives a pulse of `io_rst_n` of 60 to 100 ns, outside its rows (design notes, Dual-domain variant).
+`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification and every row of the project's own is met at every corner, and the six planted faults (three in the core's circuits, one in the preamp's layout, and two in the variant: the io divider's trim inverters put on vddio, and the io preamp's check wired to the core string as in the core) are caught. The model's delay on slow falls is a recorded miss outside the specification's rows (design notes, Model records).
 
 The design's failures so far and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
