@@ -84,6 +84,7 @@ ratio:
 # every drawn cell against the GDS in BEFORE (a folder of an earlier build/layout), outside CI
 PYTHON_EXE ?= python3
 xor: layout
+	test -n "$(BEFORE)" || { echo "name the earlier build: make xor BEFORE=folder"; exit 1; }
 	$(PYTHON_EXE) layout/xor.py $(BEFORE) build/layout $(LAYOUTS)
 
 # pictures of the drawn blocks, outside CI

@@ -19,7 +19,7 @@ rmark_stop mark_stop 0 1meg
 
 .control
 set num_threads=1
-save vdd vddio io_rst_n rst_n xdut.ready xdut.io_out xdut.out
+save vdd vddio io_rst_n
 tran 10n $&@vmark_stop[dc]
 let hold_end = @vmark_hold[dc]
 let stop = @vmark_stop[dc]

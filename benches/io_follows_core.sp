@@ -12,10 +12,8 @@
 vio io_supply 0 pwl(0 0 5u {vddio})
 vsupply supply 0 pwl(0 0 10u {vdd} {t_fall} {vdd} {t_low} {dip} {t_hold_end} {dip} {t_back} {vdd})
 
-vmark_low mark_low 0 {t_low}
 vmark_hold mark_hold 0 {t_hold_end}
 vmark_stop mark_stop 0 {t_stop}
-rmark_low mark_low 0 1meg
 rmark_hold mark_hold 0 1meg
 rmark_stop mark_stop 0 1meg
 

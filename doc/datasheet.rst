@@ -272,20 +272,18 @@ Typical curves
 .. figure:: datasheet_function.png
 
    Power-up in 10 us, hold, fall at 1 V/us to 1.0 V, hold and recovery, at tt, ss, -40 C and
-   ff, 125 C (function bench, five leaves extracted, ``make datasheet-plots`` of 2026-12-25,
-   made before the preamp's load-off switch was added).
+   ff, 125 C (function bench, five leaves extracted, CI run of 2026-12-25 on a clean clone,
+   drawn by ``make datasheet-plots RUNS=`` from that run's folders).
 
 .. figure:: datasheet_thresholds.png
 
    Falling and rising thresholds at each trim code and corner, with the nominal
-   1.54 V + 20 mV x code (trim bench, five leaves extracted, ``make datasheet-plots`` of
-   2026-12-25, made before the preamp's load-off switch was added).
+   1.54 V + 20 mV x code (trim bench, five leaves extracted, same CI run).
 
 .. figure:: datasheet_hysteresis.png
 
    Hysteresis at each trim code and corner, with the 30 and 60 mV limits (trim bench, five
-   leaves extracted, ``make datasheet-plots`` of 2026-12-25, made before the preamp's load-off
-   switch was added).
+   leaves extracted, same CI run).
 
 .. figure:: datasheet_delay_rate.png
 
@@ -368,13 +366,13 @@ from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day.
      - vddio falling from its level at 1 V/us, threshold crossing to io_rst_n at vdd/2
      - 83.4
      - 92.8
-     - 101.7
+     - 103.0
      - ns
      - extracted
    * - io trip delay, whole variant
      - as above
-     - 89.7
-     - 98.6
+     - 88.4
+     - 98.7
      - 107.7
      - ns
      - variant
@@ -433,8 +431,8 @@ from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day.
    * - Core trip delay in the variant
      - as for the macro
      - 77.9
-     - 82.1
-     - 88.4
+     - 82.3
+     - 88.5
      - ns
      - extracted
    * - Core threshold, trimmed, in the variant

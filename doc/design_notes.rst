@@ -820,10 +820,10 @@ Fast power-up with vddio below its threshold, ff 125 C
    1.005 at hold levels of 2.0, 2.5 and 2.65 V, ``signoff sim`` on the schematic at ff_hot). At
    that moment the bias is still settling: ``vbnc`` sits 0.3 V above its final 0.91 V and
    ``vbpc`` 0.2 V below it. When ``ready`` rises, the core's ``out`` swings from its clamp to
-   1.5 V, because the core tap is above vref, and through the channel charge of its folding
-   cascode it lifts the shared ``vbnc`` by another 0.4 V. In the io preamp this lifts both
+   1.5 V, because the core tap is above vref, and the shared ``vbnc``, which carries the gates
+   of its folding cascodes, rises with it by another 0.4 V. In the io preamp this lifts both
    folding nodes toward ``common``, the input pair leaves saturation, and its currents split by
-   the drain voltages rather than by the 9 to 130 mV of underdrive at its gates. The out side,
+   the drain voltages rather than by the 10 to 130 mV by which ``io_tap`` lies below vref. The out side,
    whose folding node the clamp had held at 0 V, gets the larger share, so ``io_out`` rose to
    1.6 V and stage2 tripped. Two scratch runs showed the cause. With the core preamp's tap tied
    to 0.45 V, so that the core's ``out`` stays down, the io channel held at 0.0016. Returning
@@ -860,7 +860,7 @@ io_rst_n while vdd dips
    ``io_rst_n = rst_n AND (vddio good)`` through one NAND and the output inverter, and
    ``io_rst_n`` is valid over the same vdd range as ``rst_n``. The io hold above asserts the
    io channel too, a little after the core: a scratch copy with the io driver back on
-   ``ready`` still read at most 0.0015 in io_follows_core (schematic, every corner), so the
+   ``ready`` still read at most 0.0017 in io_follows_core (schematic, every corner), so the
    row cannot tell the two repairs apart, and the planted fault is on the hold.
    Rows io_follows_core and io_follows_core_release (dips to 1.5 and 1.0 V at 1 V/us, 3 us
    long) read at most 0.0016 over the last 2 us of each dip and at least 0.99999 30 us after

@@ -164,7 +164,7 @@ Coordinates are from the macro's lower-left corner. The macro draws 20.8 uA at 1
 | trim0, trim1, trim2 | input | met3, right edge, y = 145.6, 146.6 and 147.6 um | Core threshold code, as in the macro |
 | io_trim0, io_trim1, io_trim2 | input | met3, right edge, y = 148.6, 149.6 and 150.6 um | vddio threshold code, CMOS levels on vdd. Code n sets 2.54 V + n x 40 mV, and the default 100 sets 2.70 V |
 | rst_n | output | met3, left edge, y = 78.0 um | Core reset, as in the macro |
-| io_rst_n | output | met3, left edge, y = 168.0 um | vddio reset, asserted low, in the core domain |
+| io_rst_n | output | met3, left edge, y = 168.0 um | vddio reset, asserted low, in the core domain, and asserted whenever rst_n is |
 
 The rows are the project's own, in `signoff/kaidet_dual.toml`, on the six leaves extracted, and the drawn variant is judged whole in `signoff/kaidet_dual_macro.toml`. The corners give vddio 3.3, 3.0 and 3.6 V at tt, ss -40 C and ff 125 C. Every deck drives vddio through 1 Ohm and loads `io_rst_n` with the same buffer tree as `rst_n`. The figures come from the CI run of 2026-12-25 on a clean clone, except the whole variant's current at ss and ff, which comes from `signoff sim signoff/kaidet_dual.toml io_current --corner C` runs of the same day (the row is judged at tt only).
 
@@ -173,15 +173,15 @@ The rows are the project's own, in `signoff/kaidet_dual.toml`, on the six leaves
 | Falling threshold of vddio, io code 100, mean ± 3 sigma of 20 samples (io_threshold_untrimmed) | 2.60 to 2.80 V | 2.670 to 2.733 V | 2.667 to 2.736 V | 2.669 to 2.727 V |
 | Falling threshold of vddio, io code chosen (io_threshold_trimmed) | 2.675 to 2.725 V | 2.7004 V (100) | 2.7004 V (100) | 2.6974 V (100) |
 | Hysteresis of vddio, every io code (io_hysteresis) | 50 to 100 mV | 58.8 to 75.2 mV | 58.8 to 75.1 mV | 58.4 to 74.6 mV |
-| io trip delay, vddio falling at 1 V/us (io_trip_delay) | at most 250 ns | 92.8 ns | 83.4 ns | 101.7 ns |
-| io trip delay, whole variant extracted (dual_io_trip_delay) | at most 250 ns | 98.6 ns | 89.7 ns | 107.7 ns |
-| Highest io_rst_n/vdd from vdd = 1.0 V until vddio passes its rising threshold, three power-up orders, 1 us and 100 us ramps (io_power_orders) | at most 0.1 | 0.00003 | 0.00004 | 0.0016 |
+| io trip delay, vddio falling at 1 V/us (io_trip_delay) | at most 250 ns | 92.8 ns | 83.4 ns | 103.0 ns |
+| io trip delay, whole variant extracted (dual_io_trip_delay) | at most 250 ns | 98.7 ns | 88.4 ns | 107.7 ns |
+| Highest io_rst_n/vdd from vdd = 1.0 V until vddio passes its rising threshold, three power-up orders, 1 us and 100 us ramps (io_power_orders) | at most 0.1 | 0.00004 | 0.0003 | 0.0016 |
 | io_rst_n/vdd at the end of those runs (io_power_release) | at least 0.9 | 1.00 | 1.00 | 1.00 |
 | Highest io_rst_n/vdd with vddio held at 0 V (io_absent) | at most 0.1 | 0.00001 | 0.000002 | 0.0016 |
 | Current from vddio (io_supply_current) | at most 2 uA | 1.11 uA | 0.94 uA | 1.29 uA |
 | Current from vdd, whole variant (dual_core_current, tt only) | at most 36 uA | 33.4 uA | 25.5 uA | 58.9 uA |
 | Largest voltage across two terminals of an io-channel transistor, vddio at 3.6 V (io_device_voltage) | at most 1.95 V | 1.80 V | 1.80 V | 1.95 V |
-| Core channel trip delay in the variant (dual_trip_delay) | at most 250 ns | 82.1 ns | 88.4 ns | 77.9 ns |
+| Core channel trip delay in the variant (dual_trip_delay) | at most 250 ns | 82.3 ns | 88.5 ns | 77.9 ns |
 | Core channel threshold, code chosen, in the variant (dual_threshold_trimmed) | 1.60 to 1.64 V | 1.6204 V | 1.6206 V | 1.6181 V |
 | Highest io_rst_n/vdd from vdd = 1.0 V to the end of a 30 us hold of vddio at 2.0, 2.5 or 2.65 V, vdd up in 1 us or 10 us (io_brown_powerup) | at most 0.1 | 0.00002 | 0.0003 | 0.0016 |
 | io_rst_n/vdd at the end of those runs, vddio then up to the corner's level (io_brown_release) | at least 0.9 | 1.00 | 1.00 | 1.00 |
@@ -206,7 +206,7 @@ The tests build the layouts, the LEF and the model, run the measurement helpers'
 
     make test
 
-`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot, and `make layout-plots` draws the layouts. None of these runs in CI. A CI run takes about 19 minutes on 8 cores (clean clone, 2026-12-25, 1159 s in all, of which the variant's own configuration took about 8 minutes), and it ends SIGNOFF PASS on every configuration.
+`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot (with `RUNS=` a sign-off run's folder, such as a CI clone's `build/signoff/kaidet`, it takes them from that run), `make layout-plots` draws the layouts, and `make xor BEFORE=folder` compares every drawn cell, layer by layer, with the GDS of an earlier build. None of these runs in CI. A CI run takes about 23 minutes on 8 cores (clean clone, 2026-12-25, 1366 s in all), and it ends SIGNOFF PASS on every configuration.
 
 ## Tools
 
