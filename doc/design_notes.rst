@@ -12,7 +12,10 @@ current design that name the CI run of 2026-12-25 come from the CI run that incl
 the records of earlier steps (Schematic against extracted, Crossings, Model records) keep the
 figures of their own runs, made before it. Against those, the trip delay moved by at most
 0.6 ns and the trimmed thresholds by at most 0.2 mV, while the untrimmed mean ± 3 sigma moved
-by up to 6 mV through the mismatch draws that a new device reorders.
+by up to 6 mV through the mismatch draws that a new device reorders. The variant's repairs
+(Dual-domain variant) changed no block, and a second CI run of 2026-12-25 with them gave every
+figure of the README's results table unchanged, so "the CI run of 2026-12-25" names either
+for the macro. Figures of the variant that name it come from the run with the repairs.
 
 Low-voltage cascode bias
 ------------------------
