@@ -866,8 +866,8 @@ io_rst_n while vdd dips
    ``ready`` still read at most 0.0017 in io_follows_core (schematic, every corner), so the
    row cannot tell the two repairs apart, and the planted fault is on the hold.
    Rows io_follows_core and io_follows_core_release (dips to 1.5 and 1.0 V at 1 V/us, 3 us
-   long) read at most 0.0016 over the last 2 us of each dip and at least 0.99999 30 us after
-   it, at every corner (same run).
+   long) read at most 0.0016 over the last 2 us of each dip and at least 0.99998 30 us after
+   it, at every corner (CI run of 2026-12-25 with the repairs).
 
 Both repairs and the core
    The core channel's figures in the variant moved by at most 0.25 ns and 0.1 mV. Before and
@@ -895,7 +895,9 @@ Drawn repairs
 
 Crossings of the repairs
    ``make crossings-dual DUAL_CROSSING_BENCHES="io_brown_powerup io_follows_core"`` (six leaves
-   extracted, run of 2026-12-25) meets both benches' rows at all eight crossings:
+   extracted, run of 2026-12-25, made before an unused marker source was dropped from the
+   io_follows_core deck, which moves its figures by about 1e-4 of vdd) meets both benches'
+   rows at all eight crossings:
    io_brown_powerup 0.00012 to 0.0016 (ff, 125 C the highest, both passive corners),
    io_brown_release at least 0.99999, io_follows_core 0.000005 to 0.0017 and
    io_follows_core_release at least 0.9997.

@@ -185,7 +185,7 @@ The rows are the project's own, in `signoff/kaidet_dual.toml`, on the six leaves
 | Core channel threshold, code chosen, in the variant (dual_threshold_trimmed) | 1.60 to 1.64 V | 1.6204 V | 1.6206 V | 1.6181 V |
 | Highest io_rst_n/vdd from vdd = 1.0 V to the end of a 30 us hold of vddio at 2.0, 2.5 or 2.65 V, vdd up in 1 us or 10 us (io_brown_powerup) | at most 0.1 | 0.00002 | 0.0003 | 0.0016 |
 | io_rst_n/vdd at the end of those runs, vddio then up to the corner's level (io_brown_release) | at least 0.9 | 1.00 | 1.00 | 1.00 |
-| Highest io_rst_n/vdd over the last 2 us of a 3 us dip of vdd to 1.5 V or 1.0 V at 1 V/us, vddio steady (io_follows_core) | at most 0.1 | 0.00003 | 0.000005 | 0.0016 |
+| Highest io_rst_n/vdd over the last 2 us of a 3 us dip of vdd to 1.5 V or 1.0 V at 1 V/us, vddio steady (io_follows_core) | at most 0.1 | 0.00005 | 0.0001 | 0.0016 |
 | io_rst_n/vdd 30 us after each dip (io_follows_core_release) | at least 0.9 | 1.00 | 1.00 | 1.00 |
 
 The io string is 115 units of 0.35 um res_high_po (2.98 Mohm at tt), narrow so that its own RC stays small at the current the vddio budget allows, and its 6.5 um MIM sets the tap's lead at the crossing to +3 mV of vddio at tt (io_delay bench, same CI run, six leaves extracted). The variant draws 33.4 uA from vdd at tt, 12.6 uA more than the macro, for the second preamp, stage2 and driver.
