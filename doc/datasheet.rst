@@ -321,9 +321,10 @@ threshold of vddio at io code n is 2.54 V + n x 40 mV (2.70 V at the default 100
 
 ``io_rst_n`` means that vddio and vdd are both good. It is asserted whenever vddio is below
 its threshold or absent and whenever ``rst_n`` is asserted, so it is valid over the same vdd
-range as ``rst_n``. After ``rst_n`` is released the io channel stays held for the io preamp's
-own power-on delay (0.4 us at ff, 125 C on a 1 us power-up) before it compares vddio, and
-``io_rst_n`` never pulses while vddio is below its threshold.
+range as ``rst_n``. After ``rst_n`` is released the io channel stays held for the io
+preamp's own power-on delay (0.4 us at ff, 125 C on a 1 us power-up, scratch run on the
+schematic) before it compares vddio, so a fast power-up with vddio held below its threshold
+leaves ``io_rst_n`` asserted (the power-up rows below).
 
 Min and max are over the variant's three corners, which give vddio 3.3 V at tt, 3.0 V at ss,
 -40 C and 3.6 V at ff, 125 C, with vdd as above. "Extracted" means the six leaves as Magic

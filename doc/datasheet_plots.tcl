@@ -44,8 +44,9 @@ proc writeFile {path text} {
     close $channel
 }
 
-# One bench at one corner. Each call empties the bench's build folder,
-# so the caller copies what it needs before the next corner.
+# Run folder of one bench at one corner: the earlier run's with -runs, or a new
+# signoff sim, which empties the bench's build folder on each call, so the caller
+# copies what it needs before the next corner.
 proc simulate {bench corner} {
     global runs
     if {$runs ne ""} {

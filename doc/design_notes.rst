@@ -924,18 +924,18 @@ Largest voltage across a device
    magnitudes and of their three differences for every device whose instance path begins with
    the io channel's blocks, and fails unless the count equals the transistors that the
    simulated netlists hold for those blocks (75 on the schematic, 153 extracted with the
-   dummies). In the CI run, with vdd at 0 V the worst is 0.77 to 1.00 V, in the io divider and
-   the io preamp. With vdd at its level it is the supply, 1.80 V at tt and ss and 1.9499 V at
+   dummies). In the CI run before the repairs, with vdd at 0 V the worst is 0.77 to 1.00 V,
+   in the io divider and the io preamp. With vdd at its level it is the supply, 1.80 V at tt and ss and 1.9499 V at
    ff (1.95 V less the drop across the 1 Ohm supply resistor).
 
-   After the repairs below, the first run at ff_hot read 1.9502 V, on the io preamp's XMkeep
+   After the repairs above, the first run at ff_hot read 1.9502 V, on the io preamp's XMkeep
    between ``io_ready`` and vss, while the node voltages at the same point were 1.94996 and
    0 V. The ``show`` table gives each device's own terminal voltages from the last solution,
    which the default reltol of 1e-3 lets stray 0.2 mV from the node voltages, more than the
    60 uV drop across the supply resistor. The bench's decks now solve to reltol 1e-5 and
    vntol 0.1 uV, and the bench prints five decimals. The same deck then reads 1.94995 V
    (``signoff sim ... io_device_voltage``, ff_hot, six leaves extracted), the supply less its
-   drop, as before.
+   drop, as before, and so does the CI run with the repairs.
 
 Failures and fixes
 ------------------

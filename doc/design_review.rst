@@ -205,7 +205,7 @@ run of 2026-12-25 before the blocks were drawn, unless another run is named.
        0.0016) and io_brown_release at every corner, and the planted fault io_check_on_string,
        which fails io_brown_powerup (``signoff run signoff/kaidet_dual.toml`` of 2026-12-25, six
        leaves extracted); both benches at the eight crossings (design notes, Crossings of the
-       variant).
+       repairs).
    * - 20
      - Dual-domain variant at ss, -40 C: vdd dips to 1.0 V for 2 us with vddio steady.
        ``rst_n`` is asserted but ``io_rst_n`` stays high (0.999 of vdd), because ``ready`` has

@@ -91,7 +91,7 @@ The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical a
 
 ## Layout
 
-Every cell is a Magic script in `layout/` that places the kit's device generators and draws the wires, with the painting primitives of `layout/paint.tcl` and the device placement helpers of `layout/devices.tcl`. `make layout` runs them in batch and writes the GDS and the macro's LEF to `build/layout`. Each leaf has its own configuration of kind analog, `signoff/kaidet_BLOCK.toml`, with a row on that block alone, and the macro and the dual-domain variant have `signoff/kaidet_macro.toml` and `signoff/kaidet_dual_macro.toml`. Every cell has no DRC error in the kit's KLayout deck or in Magic and matches its schematic in LVS, the two top cells flat against `circuit/kaidet.spice` and `circuit/kaidet_dual.spice` with their blocks (CI run of 2026-12-25).
+Every cell is a Magic script in `layout/` that places the kit's device generators and draws the wires, with the painting primitives of `layout/paint.tcl` and the device placement helpers of `layout/devices.tcl`. `make layout` runs them in batch and writes the GDS, and both top cells' abstract LEFs, to `build/layout`. Each leaf has its own configuration of kind analog, `signoff/kaidet_BLOCK.toml`, with a row on that block alone, and the macro and the dual-domain variant have `signoff/kaidet_macro.toml` and `signoff/kaidet_dual_macro.toml`. Every cell has no DRC error in the kit's KLayout deck or in Magic and matches its schematic in LVS, the two top cells flat against `circuit/kaidet.spice` and `circuit/kaidet_dual.spice` with their blocks (CI run of 2026-12-25).
 
 | Cell | Size | Matching | Own row, extracted (tt / ss, -40 C / ff, 125 C) |
 |---|---|---|---|
@@ -102,7 +102,7 @@ Every cell is a Magic script in `layout/` that places the kit's device generator
 | `kaidet_driver` | 16.5 x 18.0 um | nfet row under pfet row, the Schmitt stack side by side, the output buffer by the `rst_n` edge; guard ring | `rst_n` fall into the buffer tree, 0.058 / 0.054 / 0.063 ns (at most 1 ns) |
 | `kaidet` | 230 x 148 um | the five blocks as placed below, vdd and vss straps in met5 at the top and bottom, a vss guard ring | trip delay of the whole macro, 83.6 / 90.2 / 79.7 ns (at most 250 ns) |
 | `kaidet_divider_io` | 54.5 x 81.0 um | 121 res_high_po strips of w = 0.35 um at 0.83 um pitch in two rows, one orientation, dummies at the row ends; tap-select tree, trim inverters and foot switch in the bottom band, the vddio end and its 6.5 x 6.5 um MIM at the top right, about 60 um away; guard ring | vddio threshold from the ratio at code 100, 2.7000 / 2.6999 / 2.7014 V (2.692 to 2.708 V) |
-| `kaidet_dual` | 230 x 242 um | the macro's core as drawn in `kaidet`, the io preamp, stage2 and driver 90 um above their core twins, the io divider upright in the top right corner; met5 straps at the bottom, middle and top, a vss guard ring | io trip delay of the whole variant, 98.6 / 89.7 / 107.7 ns (at most 250 ns) |
+| `kaidet_dual` | 230 x 242 um | the macro's core as drawn in `kaidet`, the io preamp, stage2 and driver 90 um above their core twins, the io divider upright in the top right corner; met5 straps at the bottom, middle and top, a vss guard ring | io trip delay of the whole variant, 98.7 / 88.4 / 107.7 ns (at most 250 ns) |
 
 In the macro the preamp sits in the middle with the reference under it, so the four bias lines climb straight up. The divider is turned by 180 degrees to the right of the preamp, so that `tap`, `ok_tap` and `ok_hold` enter the preamp from its right side, away from `out`. Stage2 and the driver sit to the left, by `out`, and `cmp` and `rst_n` stay on that side. `hyst` runs over the top in met5 and `ready` under the preamp in met5. The reference's mirror pair XMp1 and XMp2 sits side by side rather than interdigitated, for the reason given in the design notes.
 
