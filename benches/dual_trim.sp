@@ -6,5 +6,9 @@
 * vddio steady at the corner's level
 vio io_supply 0 pwl(0 0 5u {vddio})
 
+* fast mode only
+vlp_reads lp_reads_mark 0 0
+rlp_reads lp_reads_mark 0 1meg
+
 .include trim.control
 .end

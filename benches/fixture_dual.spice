@@ -1,5 +1,5 @@
 * Kaidet dual bench fixture: the variant, vref, both sets of trim pins and both reset loads
-.param code=4 io_code=4
+.param code=4 io_code=4 lp=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 .param io_bit0={io_code-2*floor(io_code/2)} io_bit1={floor(io_code/2)-2*floor(io_code/4)} io_bit2={floor(io_code/4)}
 
@@ -9,7 +9,7 @@ rsupply supply vdd 1
 vpin vdd vdd_macro 0
 rio_supply io_supply vddio 1
 vio_pin vddio vddio_macro 0
-xdut vdd_macro 0 vddio_macro vref trim0 trim1 trim2 io_trim0 io_trim1 io_trim2 rst_n io_rst_n kaidet_dual
+xdut vdd_macro 0 vddio_macro vref trim0 trim1 trim2 io_trim0 io_trim1 io_trim2 lp rst_n io_rst_n kaidet_dual
 
 * vref through its source impedance
 .param vref_start=0.5 vref_end=0.5 vref_t1=1 vref_t2=2
@@ -29,6 +29,10 @@ eio_trim2 io_trim2_drive 0 vdd 0 {io_bit2}
 rio_trim0 io_trim0_drive io_trim0 1k
 rio_trim1 io_trim1_drive io_trim1 1k
 rio_trim2 io_trim2_drive io_trim2 1k
+
+* mode pin, low for fast mode
+elp lp_drive 0 vdd 0 {lp}
+rlp lp_drive lp 1k
 
 * reset buffer trees, one for each output
 xroot rst_n 0 0 vdd vdd branch sky130_fd_sc_hd__buf_4

@@ -58,7 +58,8 @@ vref_source vref_ideal 0 0.5
 rvref vref_ideal vref 10k
 vtap tap_ideal 0 pwl(0 {vstart} {tstep} {vstart} {tstep+fall} {vend})
 rtap tap_ideal tap 1k
-xreference vdd 0 vbp vbpc vbn vbnc vbn kaidet_reference
+xreference vdd 0 lp vbp vbpc vbn vbnc vbn kaidet_reference
+rlp lp 0 1k
 xpreamp vdd 0 tap vref ok_tap ok_hold vbp vbpc vbn vbnc out ready kaidet_preamp
 * reference check taps, 0.2 and 0.22 of vdd as the divider gives them
 eok ok_tap 0 vdd 0 0.2
@@ -146,7 +147,8 @@ vsupply vdd 0 pwl(0 0 160u 1.6)
 vref_source vref_ideal 0 0.5
 rvref vref_ideal vref 10k
 vtap tap 0 0.55
-xreference vdd 0 vbp vbpc vbn vbnc vbn kaidet_reference
+xreference vdd 0 lp vbp vbpc vbn vbnc vbn kaidet_reference
+rlp lp 0 1k
 xpreamp vdd 0 tap vref ok_tap ok_hold vbp vbpc vbn vbnc out ready kaidet_preamp
 * reference check taps, 0.2 and 0.22 of vdd as the divider gives them
 eok ok_tap 0 vdd 0 0.2

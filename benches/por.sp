@@ -9,7 +9,10 @@ rramp ramp_mark 0 1meg
 * A kicked copy of the reference on a steady 1.8 V gives the running bias of this corner,
 * so a macro whose reference never starts is not judged against its own leakage.
 vcalibration calibration_supply 0 1.8
-xcalibration calibration_supply 0 calibration_vbp calibration_vbpc calibration_vbn calibration_vbnc calibration_vbn kaidet_reference
+xcalibration calibration_supply 0 calibration_lp calibration_vbp calibration_vbpc calibration_vbn calibration_vbnc calibration_vbn kaidet_reference
+* in the same mode as the macro
+ecalibration_lp calibration_lp_drive 0 calibration_supply 0 {lp}
+rcalibration_lp calibration_lp_drive calibration_lp 1k
 ikick calibration_vbp 0 pulse(0 5u 1u 100n 100n 2u 1)
 
 .control

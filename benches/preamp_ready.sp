@@ -2,7 +2,12 @@
 .include ../circuit/kaidet_reference.spice
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
-xreference vdd 0 vbp vbpc vbn vbnc vbn kaidet_reference
+xreference vdd 0 lp vbp vbpc vbn vbnc vbn kaidet_reference
+* mode pin, low for fast mode, through 1 kOhm like a trim pin
+.param lp=0
+elp lp_drive 0 vdd 0 {lp}
+rlp lp_drive lp 1k
+
 
 vrefsrc refsrc 0 0.5
 rref refsrc vref 10k

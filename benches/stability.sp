@@ -8,7 +8,12 @@
 vsup sup 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsup sup vdd 1
 
-xref vdd 0 vbp vbpc vbn vbnc vbn_return kaidet_reference
+xref vdd 0 lp vbp vbpc vbn vbnc vbn_return kaidet_reference
+* mode pin, low for fast mode, through 1 kOhm like a trim pin
+.param lp=0
+elp lp_drive 0 vdd 0 {lp}
+rlp lp_drive lp 1k
+
 
 * loop break, nothing at dc
 vinj vbn vbn_return dc 0 ac 1

@@ -6,7 +6,11 @@ vsup sup 0 pwl(0 0 {ramp} {vdd})
 rsup sup vdd 1
 vramp nramp 0 {ramp}
 
-xref vdd 0 vbp vbpc vbn vbnc vbn kaidet_reference
+xref vdd 0 lp vbp vbpc vbn vbnc vbn kaidet_reference
+* mode pin, low for fast mode, through 1 kOhm like a trim pin
+.param lp=0
+elp lp_drive 0 vdd 0 {lp}
+rlp lp_drive lp 1k
 
 * bench-only kick pulling vbp down, used by the calibration run alone
 .param kick=5u
@@ -16,7 +20,7 @@ ikick vbp 0 pulse(0 {kick} {ramp+2e-6} 100n 100n 2u 1)
 
 .control
 set num_threads=1
-save v(xref.ndeg) v(nramp)
+save v(xref.ndeg) v(xref.nstart) v(nramp)
 op
 set tramp = $&v(nramp)
 let stop_time = v(nramp) + 40e-6
@@ -36,6 +40,8 @@ tran 20n $tstop 0 50n
 let vres = v(xref.ndeg)
 let late = time gt ($tstop - 5e-6)
 let final = mean(vres*late)/mean(late)
+let start_gate = v(xref.nstart)
+let nstart_final = mean(start_gate*late)/mean(late)
 let outside = (vres lt 0.95*$running) + (vres gt 1.05*$running)
 let last_outside = vecmax(time*(outside gt 0))
 let settle_time = (last_outside - $tramp)*1e6
@@ -52,5 +58,7 @@ if abs(final - $running) gt 0.05*$running
   echo "start-up failed: the real run ended more than 5 percent away from the running current"
 end
 echo "settle = $&settle_time"
+echo "start-up gate over the last 5 us"
+echo "nstart = $&nstart_final"
 .endc
 .end

@@ -2,6 +2,8 @@
 .param vtop=1.8 tup=5u hold=10u
 .param va=1.74 vb=1.5 vd=1.5 vc=1.5 rate=10e3 fast=1e6
 .param ripple=0
+* the delay benches' last fall, and a factor on their threshold ramps
+.param fall_rate=1e6 ramp_pace=1
 .param tstart={tup+hold}
 .param ta={tstart+abs(vtop-va)/fast+10n}
 .param tb={ta+1u+abs(va-vb)/rate+10n}
@@ -23,3 +25,7 @@ rmark_a mark_a 0 1meg
 rmark_d mark_d 0 1meg
 rmark_f mark_f 0 1meg
 rmark_start mark_start 0 1meg
+vmark_fall mark_fall 0 {fall_rate}
+vmark_pace mark_pace 0 {ramp_pace}
+rmark_fall mark_fall 0 1meg
+rmark_pace mark_pace 0 1meg

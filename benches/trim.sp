@@ -3,5 +3,9 @@
 .include fixture.spice
 .include sweep.spice
 
+* every code is read again with lp high
+vlp_reads lp_reads_mark 0 1
+rlp_reads lp_reads_mark 0 1meg
+
 .include trim.control
 .end

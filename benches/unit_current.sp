@@ -4,7 +4,8 @@
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 1
 
-xref vdd 0 vbp vbpc vbn vbnc vbn kaidet_reference
+xref vdd 0 lp vbp vbpc vbn vbnc vbn kaidet_reference
+rlp lp 0 1k
 
 * unit pfet on vbp, drain held at half the supply
 xunit nunit vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -8,41 +8,43 @@ set cell [expr {$argc > 0 ? [lindex $argv 0] : "kaidet_divider"}]
 
 switch -- $cell {
     kaidet_divider {
-        set header "* Base and top are identical 12.5 um units, so their heads and body
-* temperature coefficient cancel in every ratio. The foot, one base piece,
-* the seven tap steps and one top fraction have their own lengths, one head
-* each, which moves a threshold by under 0.5 mV over corners."
+        set header "* The string is 0.35 um res_high_po for about 1.5 uA at 1.8 V. Base and top
+* are identical 11 um units, so their heads and body temperature coefficient
+* cancel in every ratio. The foot, one base piece, the seven tap steps and one
+* top fraction have their own lengths, one head each."
         set ports "vdd vss trim0 trim1 trim2 hyst tap ok_tap ok_hold"
         # node at the string's top, and the trim inverters' supply
         set string_top vdd
         set logic_supply vdd
         # String geometry (um)
-        set resistor_model sky130_fd_pr__res_high_po
-        set width 1.0
-        set unit_length 12.5
+        set resistor_model sky130_fd_pr__res_high_po_0p35
+        set width 0.35
+        set unit_length 11
         set base_units 28
         set top_units 67
+        # At tt one piece is 717.6 ohm of heads + 996.5 ohm/um x (l + 0.247), so a unit
+        # is 11.93 kohm and the string 100.8 units, 1.20 Mohm.
         # Foot of 1.2 units, 1.19 % of the string, and a 0.8-unit base piece, so the
-        # taps see the same 30 units below tap7. R(l) at tt gives both lengths.
-        set foot_length 15.23
+        # taps see the same 30 units below tap7.
+        set foot_length 13.39
         set foot_reason "1.2 units, 1.19 % of string"
-        set base_piece_length 9.77
+        set base_piece_length 8.61
         set base_piece_reason "0.8 unit, keeps 30 units below tap7"
-        set top_fraction_length 13.49
+        set top_fraction_length 11.87
         set top_fraction_reason "1.07 units, sets top"
         # Units above the base piece for the reference check's taps, near 0.2 of vdd,
         # the second one read while reset is held
         set ok_units 18
         set ok_hold_units 20
-        # Steps from tap n+1 up to tap n, n = 6 down to 0. At tt one resistor is
-        # 380 ohm + 324.8 ohm/um x l, and k(n) = 0.5 / (1.62 V + (n - 4) x 20 mV).
-        set step_lengths {3.77 3.89 4.02 4.15 4.28 4.42 4.57}
+        # Steps from tap n+1 up to tap n, n = 6 down to 0, with
+        # k(n) = 0.5 / (1.62 V + (n - 4) x 20 mV).
+        set step_lengths {3.36 3.46 3.58 3.69 3.80 3.93 4.06}
         set step_reason "20 mV of threshold each"
         # Devices (um)
-        set foot_switch_width 20
-        set foot_switch_reason "on-resistance 1.5 % of foot"
+        set foot_switch_width 8
+        set foot_switch_reason "on-resistance 1.4 % of foot"
         set pass_width 2
-        set speed_up_side 7.7
+        set speed_up_side 6.2
         set speed_up_reason "sized with the drawn string, tap lead within 3 mV of vdd"
     }
     kaidet_divider_io {

@@ -5,9 +5,9 @@
 * (io_ready) ends only once the core channel has released, and begins again
 * whenever the core channel asserts or loses vref. Its driver is gated by rst_n,
 * so io_rst_n is asserted whenever rst_n is.
-.subckt kaidet_dual vdd vss vddio vref trim0 trim1 trim2 io_trim0 io_trim1 io_trim2 rst_n io_rst_n
+.subckt kaidet_dual vdd vss vddio vref trim0 trim1 trim2 io_trim0 io_trim1 io_trim2 lp rst_n io_rst_n
 xdivider vdd vss trim0 trim1 trim2 hyst tap ok_tap ok_hold kaidet_divider
-xreference vdd vss vbp vbpc vbn vbnc vbn kaidet_reference
+xreference vdd vss lp vbp vbpc vbn vbnc vbn kaidet_reference
 xpreamp vdd vss tap vref ok_tap ok_hold vbp vbpc vbn vbnc out ready kaidet_preamp
 xstage2 vdd vss out ready vbp cmp hyst kaidet_stage2
 xdriver vdd vss cmp ready rst_n kaidet_driver

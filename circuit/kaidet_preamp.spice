@@ -88,12 +88,15 @@ XMokheld ok_in ready_b ok_hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=
 * units higher, so by the string's ratios alone it releases about 19 mV of vref
 * above the level at which it asserted instead of 17 mV below.
 
-* weak pull-down, longest usable bin
-XMkeep sense sense ready vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* weak pull-down, two of the longest usable bin in series
+XMkeep sense sense keep_mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMkeep2 keep_mid sense ready vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * A diode to ready rather than to vss. While ready is low it holds sense near or
 * below V_T with a few nA, with the reference off too. Once ready is high it is
 * reverse biased, so sense rises close to vdd and the first inverter draws no
 * static current. W = 0.42 um at this length fails the model check at ss.
+* In low-power mode the replica's spare current is 11 nA at ff -40 C with high
+* resistors, and a single device held sense there at 0.60 V, below the trip.
 
 * ready rise delay, about 0.3 pF
 XCdelay sense vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -103,11 +106,12 @@ XCdelay sense vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * they have settled.
 
 * first inverter, low trip point
-XMinv1n ready_b sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMinv1p ready_b sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* It must trip below the level at which XMkeep holds sense while ready is low,
-* 0.78 V at ff -40 C, or ready never rises after a dip at 1.95 V. The wide nfet
-* and long pfet put the trip at 0.56 to 0.69 V over the corners.
+XMinv1n ready_b sense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMinv1p ready_b sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* It must trip at least 50 mV below the level at which XMkeep holds sense while
+* ready is low, in both modes, or ready never rises. The lvt nfet and the long
+* pfet put the trip at 0.47 to 0.56 V over the corners, and the hold in
+* low-power mode is 0.63 V at ff -40 C with high resistors, 72 mV above it.
 
 * second inverter, leans low
 XMinv2n ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -7,6 +7,7 @@ module kaidet (
     input  wire trim0,
     input  wire trim1,
     input  wire trim2,
+    input  wire lp,
     output wire rst_n
 );
 endmodule

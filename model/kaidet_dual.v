@@ -11,6 +11,7 @@ module kaidet_dual (
     input  wire io_trim0,
     input  wire io_trim1,
     input  wire io_trim2,
+    input  wire lp,
     output wire rst_n,
     output wire io_rst_n
 );

@@ -8,8 +8,8 @@
 * standin_io_own = 1 ignores rst_n and holds io_rst_n only while vdd is below 1.3 V or vref is below
 * standin_ok of vdd.
 .param standin_io_offset=0 standin_io_stuck=0 standin_io_float=0 standin_io_own=0
-.subckt kaidet_dual vdd vss vddio vref trim0 trim1 trim2 io_trim0 io_trim1 io_trim2 rst_n io_rst_n
-xcore vdd vss vref trim0 trim1 trim2 rst_n kaidet
+.subckt kaidet_dual vdd vss vddio vref trim0 trim1 trim2 io_trim0 io_trim1 io_trim2 lp rst_n io_rst_n
+xcore vdd vss vref trim0 trim1 trim2 lp rst_n kaidet
 bio_code io_code 0 v = (v(io_trim0) > 0.5*v(vdd) ? 1 : 0) + (v(io_trim1) > 0.5*v(vdd) ? 2 : 0) + (v(io_trim2) > 0.5*v(vdd) ? 4 : 0)
 bio_ratio io_ratio 0 v = 0.5/(2.54 + 0.04*v(io_code) + standin_io_offset)
 bio_tap io_tap 0 v = standin_io_float + v(vddio)*(v(io_state) > 0.5 ? (v(io_ratio) - 0.005)/0.995 : v(io_ratio))

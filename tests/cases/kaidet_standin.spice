@@ -2,9 +2,9 @@
 * Falling threshold 0.5/k(code) + offset, foot of 0.99 % bypassed while asserted,
 * decision delayed by a 50 ns RC, bias (v(xreference.ndeg)) rising to 0.25 V with a 1 us time constant once vdd passes 1 V.
 * Reset is also asserted while vref is below 0.2 of vdd.
-* A 100 kOhm load draws 18 uA at 1.8 V. stuck = 1 holds reset asserted for ever; dead = 1 leaves the bias off.
+* A 100 kOhm load draws 18 uA at 1.8 V, and 500 kOhm (3.6 uA) while lp is high. stuck = 1 holds reset asserted for ever; dead = 1 leaves the bias off.
 .param standin_offset=0 standin_stuck=0 standin_dead=0 standin_ok=0.2
-.subckt kaidet vdd vss vref trim0 trim1 trim2 rst_n
+.subckt kaidet vdd vss vref trim0 trim1 trim2 lp rst_n
 bcode code 0 v = (v(trim0) > 0.5*v(vdd) ? 1 : 0) + (v(trim1) > 0.5*v(vdd) ? 2 : 0) + (v(trim2) > 0.5*v(vdd) ? 4 : 0)
 bratio ratio 0 v = 0.5/(1.54 + 0.02*v(code) + standin_offset)
 bdecide decide 0 v = (standin_stuck > 0.5 || v(vdd) < 0.9 || v(vref) < standin_ok*v(vdd)) ? 1 : (v(vdd)*(v(state) > 0.5 ? (v(ratio) - 0.0099)/0.9901 : v(ratio)) < v(vref) ? 1 : 0)
@@ -12,12 +12,12 @@ rstate decide state 1k
 cstate state 0 50p
 bout drive 0 v = v(vdd)*(v(state) > 0.5 ? 0 : 1)
 rout drive rst_n 100
-xreference vdd vss vbp vbpc vbn vbnc vbn kaidet_reference
-rload vdd vss 100k
+xreference vdd vss lp vbp vbpc vbn vbnc vbn kaidet_reference
+bload vdd vss i = v(vdd)/(v(lp) > 0.5*v(vdd) ? 500k : 100k)
 .ends kaidet
 
 * The reference holds itself on once running, and a dead one runs only after a kick on vbp.
-.subckt kaidet_reference vdd vss vbp vbpc vbn vbnc vbn_return
+.subckt kaidet_reference vdd vss lp vbp vbpc vbn vbnc vbn_return
 rpull vdd vbp 100k
 bbias target 0 v = (v(vdd) > 1.0 && (standin_dead < 0.5 || v(ndeg) > 0.1 || v(vbp) < v(vdd) - 0.3)) ? 0.25 : 0
 rbias target ndeg 1k
