@@ -14,35 +14,36 @@ set height 78.6
 set ring_inset 0.41
 
 # String geometry
-set pitch 1.48
-set first_x 2.0
+#
+# The first column puts strip 1, the vdd end of the string, under the vdd pad.
+set pitch 0.83
+set first_x 2.65
 set row_y {30.5 49.5 68.5}
 set per_row 35
-set unit_length 12.5
+set unit_length 11
+
+# Speed-up capacitor side
+set cap_side 6.2
 
 # Strips
-#
-# The kit has no generator for a 1 um res_high_po, only the fixed-width ones.
-# The 0.69 um generator draws any width, and a 1 um strip extracts as
-# sky130_fd_pr__res_high_po w=1, which is the schematic's device.
-strip_setup $first_x $pitch 0.45 sky130_fd_pr__res_high_po_0p69 w 1
+strip_setup $first_x $pitch 0.16 sky130_fd_pr__res_high_po_0p35
 
 # The string in series order, vss to vdd, with the node above each piece
-set pieces [list [list XRF0 15.23 foot] [list XRB0 9.77 base0]]
+set pieces [list [list XRF0 13.39 foot] [list XRB0 8.61 base0]]
 set named {18 ok_tap 20 ok_hold 28 tap7}
 for {set i 1} {$i <= 28} {incr i} {
     set node [expr {[dict exists $named $i] ? [dict get $named $i] : "base$i"}]
     lappend pieces [list XRB$i $unit_length $node]
 }
 set n 6
-foreach length {3.77 3.89 4.02 4.15 4.28 4.42 4.57} {
+foreach length {3.36 3.46 3.58 3.69 3.80 3.93 4.06} {
     lappend pieces [list XRS$n $length tap$n]
     incr n -1
 }
 for {set i 1} {$i <= 67} {incr i} {
     lappend pieces [list XRT$i $unit_length top$i]
 }
-lappend pieces [list XRT0 13.49 vdd]
+lappend pieces [list XRT0 11.87 vdd]
 
 # The string snakes through three rows. The bottom row runs right to left from
 # vss, the middle one left to right and the top one right to left to vdd.
@@ -89,9 +90,9 @@ foreach row {0 1 2} {
             set outer [head_edge $name $end]
             set inner [expr {$end eq "top" ? $outer - 2.0 : $outer + 2.0}]
             if {$side eq "left"} {
-                rect metal1 0.3 [expr {min($inner, $outer)}] [expr {$x + 0.45}] [expr {max($inner, $outer)}]
+                rect metal1 0.3 [expr {min($inner, $outer)}] [expr {$x + 0.16}] [expr {max($inner, $outer)}]
             } else {
-                rect metal1 [expr {$x - 0.45}] [expr {min($inner, $outer)}] [expr {$width - 0.3}] [expr {max($inner, $outer)}]
+                rect metal1 [expr {$x - 0.16}] [expr {min($inner, $outer)}] [expr {$width - 0.3}] [expr {max($inner, $outer)}]
             }
         }
     }
@@ -184,36 +185,37 @@ while {$k < [llength $columns]} {
     incr k
 }
 
-# XMF, ten fingers, at the right end of the row below the foot. The generator
-# puts the gate contacts of neighbouring fingers on opposite sides, so both
-# gate bars are joined at the right end. The odd columns (foot) are strapped in
-# met2 below the middle of the row and the even ones (vss) in met3 above it.
-# With contacts on both sides the diffusion stays on the cell origin, so XMF is
+# XMF, four fingers, at the right end of the row. The generator puts the gate
+# contacts of neighbouring fingers on opposite sides, so both gate bars are
+# joined at the right end. The odd columns (foot) are strapped in met2 below
+# the middle of the row and the even ones (vss) in met3 above it. With
+# contacts on both sides the diffusion stays on the cell origin, so XMF is
 # placed directly rather than with mos.
 set switch_x 48.0
-place [generate sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 10 guard 0 topc 0 botc 1] XMF $switch_x $device_y
+set switch_half 0.96
+place [generate sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 4 guard 0 topc 0 botc 1] XMF $switch_x $device_y
 foreach side {-1 1} {
     set y [expr {$device_y + $side * 1.275}]
-    hwire metal1 $y [expr {$switch_x - 2.305}] [expr {$switch_x + 3.015}] 0.23
+    hwire metal1 $y [expr {$switch_x - $switch_half + 0.095}] [expr {$switch_x + $switch_half + 0.615}] 0.23
 }
-vwire metal1 [expr {$switch_x + 2.9}] [expr {$device_y - 1.39}] [expr {$device_y + 1.39}] 0.23
+vwire metal1 [expr {$switch_x + $switch_half + 0.5}] [expr {$device_y - 1.39}] [expr {$device_y + 1.39}] 0.23
 rect metal1 [expr {$switch_x - 0.16}] [expr {$gate_via_y - 0.16}] [expr {$switch_x + 0.16}] [expr {$device_y - 1.16}]
 to_track hyst $switch_x $gate_via_y
 set foot_y [expr {$device_y - 0.45}]
 set source_y [expr {$device_y + 0.45}]
-for {set c 0} {$c <= 10} {incr c} {
-    set x [expr {$switch_x + ($c - 5) * 0.48}]
+for {set c 0} {$c <= 4} {incr c} {
+    set x [expr {$switch_x + ($c - 2) * 0.48}]
     if {$c % 2} {
         via1 $x $foot_y
     } else {
         drop $x $source_y
     }
 }
-hwire metal2 $foot_y [expr {$switch_x - 2.08}] [expr {$switch_x + 2.08}] 0.32
+hwire metal2 $foot_y [expr {$switch_x - 0.64}] [expr {$switch_x + 0.64}] 0.32
 
 # sources to the ring at the right edge
 set source_drop_x 54.9
-hwire metal3 $source_y [expr {$switch_x - 2.585}] [expr {$source_drop_x + 0.2}] 0.4
+hwire metal3 $source_y [expr {$switch_x - $switch_half - 0.185}] [expr {$source_drop_x + 0.2}] 0.4
 drop $source_drop_x $source_y
 rect metal1 [expr {$source_drop_x - 0.16}] [expr {$source_y - 0.16}] [expr {$width - 0.3}] [expr {$source_y + 0.16}]
 
@@ -257,18 +259,27 @@ foreach {net index level} $tap_columns {
     vwire metal2 $target $device_y [expr {$level + 0.1}] 0.2
 }
 
-# foot down the right side to the switch, ok_tap and ok_hold down to their tracks
-set foot_x [dict get $node_x foot]
-via1 $foot_x [dict get $node_at foot]
-vwire metal2 $foot_x $foot_y [dict get $node_at foot] 0.2
-hwire metal2 $foot_y [expr {$switch_x + 2.0}] [expr {$foot_x + 0.1}] 0.2
-foreach net {ok_tap ok_hold} {
+# foot, ok_tap and ok_hold
+#
+# Each drops in met2 to a level of its own above the tap levels and runs right
+# to a riser. The ok_tap and ok_hold risers stand in the gap between the two
+# halves of the tree, and the foot riser just right of the switch.
+set jog [dict create ok_hold {20.6 22.0} ok_tap {21.2 25.0} foot [list 21.8 [expr {$switch_x + 1.5}]]]
+dict for {net route} $jog {
+    lassign $route level riser_x
     set x [dict get $node_x $net]
     set y [dict get $node_at $net]
     via1 $x $y
-    vwire metal2 $x [dict get $track_y $net] $y 0.2
-    via2 $x [dict get $track_y $net]
-    land $net $x
+    vwire metal2 $x [expr {$level - 0.1}] $y 0.2
+    hwire metal2 $level [expr {$x - 0.1}] [expr {$riser_x + 0.1}] 0.2
+    if {$net eq "foot"} {
+        vwire metal2 $riser_x $foot_y [expr {$level + 0.1}] 0.2
+        hwire metal2 $foot_y [expr {$switch_x + 0.48}] [expr {$riser_x + 0.1}] 0.2
+    } else {
+        vwire metal2 $riser_x [dict get $track_y $net] [expr {$level + 0.1}] 0.2
+        via2 $riser_x [dict get $track_y $net]
+        land $net $riser_x
+    }
 }
 
 # Speed-up capacitor over the top of the string, bottom plate on vdd
@@ -276,7 +287,6 @@ foreach net {ok_tap ok_hold} {
 # Unrelated met3 must keep 1.2 um from the bottom plate and 1.34 um from capm
 # (capm.2b, capm.11), so tap reaches the top plate in met4 from a via3 1.3 um
 # below the plate, and the vdd rail runs at the very edge.
-set cap_side 7.7
 set cap_half [expr {$cap_side / 2.0}]
 set cap_x 7.0
 set cap_y [expr {66.8 + $cap_half}]
