@@ -313,57 +313,71 @@ via2 $sense_x 5.0
 vwire metal3 $sense_x 5.0 45.0 0.5
 
 # Weak pull-down from sense to ready
+#
+# Two devices, one above the other with their gates facing out. keep_mid is
+# their right columns joined in met1, and ready leaves from the lower one's
+# left column.
 mos XMkeep nfet_01v8 56.69 24.8 0.5 20 1 top
+mos XMkeep2 nfet_01v8 56.69 22.6 0.5 20 1 bottom
 gatebar XMkeep
+gatebar XMkeep2
 rect metal1 [expr {[col XMkeep 0] - 0.115}] [expr {[top_edge XMkeep] - 0.1}] [expr {[col XMkeep 0] + 0.355}] [expr {[dev XMkeep bar] + 0.115}]
 via1 [col XMkeep 0] 24.8
 hwire metal2 24.8 [expr {[col XMkeep 0] - 0.16}] [expr {$sense_x + 0.185}] 0.32
 via2 $sense_x 24.8
-via1 [col XMkeep 1] 24.8
+vwire metal1 [col XMkeep 1] [expr {[top_edge XMkeep2] - 0.1}] [expr {[bottom_edge XMkeep] + 0.1}] 0.23
+drop $sense_x [dev XMkeep2 bar]
 
 # Ready inverters
-mos XMinv1n nfet_01v8 50.0 28.5 2 0.5 1 top
-mos XMinv1p pfet_01v8_lvt 50.0 35.0 0.42 4 1 bottom
+#
+# The first inverter's long pfet sits right of the second inverter's.
+mos XMinv1n nfet_01v8_lvt 50.0 28.5 2 1 1 top
+mos XMinv1p pfet_01v8_lvt 60.0 35.0 0.42 8 1 bottom
 mos XMinv2n nfet_01v8 54.0 28.0 1 0.5 1 top
 mos XMinv2p pfet_01v8_lvt 54.0 35.0 1 1 1 bottom
-foreach pair {{XMinv1n XMinv1p} {XMinv2n XMinv2p}} {
-    lassign $pair lower upper
-    vwire metal1 [dev $lower x] [dev $lower bar] [dev $upper bar] 0.23
-}
+vwire metal1 [dev XMinv2n x] [dev XMinv2n bar] [dev XMinv2p bar] 0.23
 
 # sense into the first inverter
-hwire metal3 31.5 [expr {$sense_x - 0.25}] [expr {[dev XMinv1n x] + 0.185}] 0.5
-drop [dev XMinv1n x] 31.5
+hwire metal3 31.5 [expr {$sense_x - 0.25}] [expr {[dev XMinv1p x] + 0.185}] 0.5
+foreach name {XMinv1n XMinv1p} {
+    drop [dev $name x] 31.5
+    vwire metal1 [dev $name x] [dev $name bar] 31.5 0.23
+}
 
 # ready_b: first inverter out, second inverter in, clamp gate
 via1 [col XMinv1n 0] 28.0
-via1 [col XMinv1p 0] 35.0
 vwire metal2 48.6 27.84 35.16 0.4
 hwire metal2 28.0 48.4 [col XMinv1n 0] 0.32
-hwire metal2 35.0 48.4 [col XMinv1p 0] 0.32
 hwire metal2 30.6 48.4 52.16 0.4
 via1 52.0 30.6
 hwire metal1 30.6 51.84 [expr {[dev XMinv2n x] + 0.115}] 0.23
 via2 $ready_b_x 30.6
 vwire metal3 $ready_b_x $clamp_gate_y 30.6 0.4
 
+# pfet drain up to the ready_b line in met3 above the well
+via1 [col XMinv1p 1] 35.0
+vwire metal2 [col XMinv1p 1] 34.84 38.5 0.32
+via2 [col XMinv1p 1] 38.5
+
 # ready: second inverter out, keep source
 via1 [col XMinv2n 0] 28.0
 via1 [col XMinv2p 0] 35.0
-vwire metal2 53.1 24.64 35.16 0.4
+vwire metal2 53.1 22.44 35.16 0.4
 hwire metal2 28.0 52.9 [col XMinv2n 0] 0.32
 hwire metal2 35.0 52.9 [col XMinv2p 0] 0.32
-hwire metal2 24.8 52.9 [expr {[col XMkeep 1] + 0.16}] 0.4
+hwire metal2 24.8 52.9 66.685 0.4
+via1 [col XMkeep2 0] 22.6
+hwire metal2 22.6 [expr {[col XMkeep2 0] - 0.16}] 53.3 0.32
 label_on ready metal2 60.0 24.8
 
 # inverter sources, on a substrate tap strip
 extend XMinv1n 1 26.485
 extend XMinv2n 1 26.485
 tapbar psd [expr {[col XMinv1n 1] - 0.06}] 26.515 93.08 26.685
-extend XMinv1p 1 37.3
+extend XMinv1p 0 37.3
 extend XMinv2p 1 50.8
-rect nwell 48.4 34.0 55.3 38.0
-tapbar nsd 49.0 37.2 54.8 37.37
+rect nwell 48.4 34.0 64.8 38.0
+tapbar nsd 49.0 37.2 62.0 37.37
 
 # Replica input in its own well on rcommon
 mos XMrin pfet_01v8_lvt 61.0 45.0 0.6 1.25 1 bottom
