@@ -20,6 +20,7 @@ frame $width $height [list $vss_bottom $vss_top] [list $vdd_bottom $vdd_top]
 # Ports at the edges
 pin rst_n metal3 0.5 $rst_n_y output
 pin vref metal4 $vref_x [expr {$height - 0.3}] input
+pin lp metal4 $lp_x [expr {$height - 0.3}] input
 foreach bit {0 1 2} {
     pin trim$bit metal4 $trim_x($bit) [expr {$height - 0.3}] input
 }

@@ -11,7 +11,7 @@ set core_top 148.0
 # right side, where tap enters without passing out. Stage2 and the driver are
 # turned by 180 degrees to the left, by out, so that out, cmp and rst_n never
 # come near tap or vref.
-set size(kaidet_reference) {56.6 44.6}
+set size(kaidet_reference) {79.0 44.6}
 set size(kaidet_preamp) {93.4 73.8}
 set size(kaidet_divider) {57.0 78.6}
 set size(kaidet_stage2) {33.4 20.8}
@@ -254,6 +254,15 @@ hwire metal3 $rst_n_y 0 $x 0.6
 lassign [at kaidet_preamp 43.8 45.0] vref_x vref_y
 via3 $vref_x $vref_y
 vwire metal4 $vref_x $vref_y $core_top 0.4
+
+# lp, from the reference's top edge across the gap below the preamp, then up
+# left of vref, clear of the preamp's hold capacitor
+lassign [at kaidet_reference 64.4 44.0] lp_pin_x lp_pin_y
+lassign [at kaidet_preamp 42.0 -2.7] lp_x lp_turn_y
+via3 $lp_pin_x $lp_pin_y
+vwire metal4 $lp_pin_x $lp_pin_y $lp_turn_y 0.4
+hwire metal4 $lp_turn_y [expr {$lp_x - 0.2}] [expr {$lp_pin_x + 0.2}] 0.4
+vwire metal4 $lp_x $lp_turn_y $core_top 0.4
 
 foreach bit {0 1 2} local_x {7.2 4.9 2.6} {
     lassign [at kaidet_divider $local_x 0.6] x y

@@ -83,6 +83,9 @@ lassign [at io_preamp 43.8 45.0] x y
 via3 $x $y
 vwire metal4 $x $core_top $height 0.4
 
+# lp on up to the top edge, beside vref
+vwire metal4 $lp_x $core_top $height 0.4
+
 # The io preamp's check inputs, both from the core's hyst line, in met3 up
 # the gap where the core's ok_tap and ok_hold risers stop
 lassign [at kaidet_divider 56.4 0] pad_x y
@@ -191,6 +194,7 @@ vwire metal3 $vddio_x $y $height 1.0
 pin rst_n metal3 0.5 $rst_n_y output
 pin io_rst_n metal3 0.5 $io_rst_n_y output
 pin vref metal4 $vref_x [expr {$height - 0.3}] input
+pin lp metal4 $lp_x [expr {$height - 0.3}] input
 foreach bit {0 1 2} {
     pin trim$bit metal3 [expr {$width - 0.5}] $trim_y($bit) input
 }
