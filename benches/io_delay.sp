@@ -1,4 +1,4 @@
-* Kaidet dual: io trip delay, vddio falling from {vddio} at 1 V/us
+* Kaidet dual: io trip delay, vddio falling from {vddio} at fall_rate (1 V/us)
 .include ../circuit/kaidet_dual.spice
 .include fixture_dual.spice
 .include sweep_io.spice
@@ -6,10 +6,14 @@
 .control
 set num_threads=1
 save vddio vdd io_rst_n xdut.io_tap
+let coarse_rate = 10e3*@vmark_pace[dc]
+let fine_rate = 2.5e3*@vmark_pace[dc]
+let fall_rate = @vmark_fall[dc]
 
 * quasi-static threshold, as in the io threshold bench
 alterparam va=2.82
 alterparam vb=2.55
+alterparam rate=$&coarse_rate
 reset
 tran 20n $&@vmark_f[dc]
 let after = @vmark_a[dc]
@@ -24,7 +28,7 @@ alterparam va=$&upper
 alterparam vb=$&lower
 alterparam vd=$&lower
 alterparam vc=$&lower
-alterparam rate=2.5e3
+alterparam rate=$&fine_rate
 reset
 tran 20n $&@vmark_f[dc]
 let after = @vmark_a[dc]
@@ -34,13 +38,18 @@ meas tran v_fine find v(vddio) at=t_fine
 let threshold = 2*v_fine - $coarse
 set vth = "$&threshold"
 
-* fall from the corner's vddio to 2.0 V at 1 V/us after a 20 us hold
-alterparam hold=20u
+* fall from the corner's vddio to 2.0 V after the hold
+* The fall waits at least 20 us, and longer where the deck's own hold is longer.
+let fall_hold = @vmark_hold[dc]
+if fall_hold < 20e-6
+  let fall_hold = 20e-6
+end
+alterparam hold=$&fall_hold
 alterparam va=2.0
 alterparam vb=2.0
 alterparam vd=2.0
 alterparam vc=2.0
-alterparam fast=1e6
+alterparam fast=$&fall_rate
 reset
 tran 1n $&@vmark_f[dc]
 let after = 20e-6

@@ -25,7 +25,9 @@ rmark_a mark_a 0 1meg
 rmark_d mark_d 0 1meg
 rmark_f mark_f 0 1meg
 rmark_start mark_start 0 1meg
+vmark_hold mark_hold 0 {hold}
 vmark_fall mark_fall 0 {fall_rate}
 vmark_pace mark_pace 0 {ramp_pace}
+rmark_hold mark_hold 0 1meg
 rmark_fall mark_fall 0 1meg
 rmark_pace mark_pace 0 1meg

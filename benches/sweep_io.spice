@@ -1,6 +1,8 @@
 * Kaidet vddio sweep: both supplies up and held, then two slow ramps of vddio, each reached by a fast move
 .param vtop={vddio} tup=5u hold=10u
 .param va={vddio} vb={vddio} vd={vddio} vc={vddio} rate=10e3 fast=1e6
+* the io delay bench's last fall, and a factor on its threshold ramps
+.param fall_rate=1e6 ramp_pace=1
 .param tstart={tup+hold}
 .param ta={tstart+abs(vtop-va)/fast+10n}
 .param tb={ta+1u+abs(va-vb)/rate+10n}
@@ -19,3 +21,9 @@ vmark_f mark_f 0 {tf}
 rmark_a mark_a 0 1meg
 rmark_d mark_d 0 1meg
 rmark_f mark_f 0 1meg
+vmark_hold mark_hold 0 {hold}
+vmark_fall mark_fall 0 {fall_rate}
+vmark_pace mark_pace 0 {ramp_pace}
+rmark_hold mark_hold 0 1meg
+rmark_fall mark_fall 0 1meg
+rmark_pace mark_pace 0 1meg

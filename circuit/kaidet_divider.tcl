@@ -44,8 +44,8 @@ switch -- $cell {
         set foot_switch_width 8
         set foot_switch_reason "on-resistance 1.4 % of foot"
         set pass_width 2
-        set speed_up_side 6.2
-        set speed_up_reason "sized with the drawn string, tap lead within 3 mV of vdd"
+        set speed_up_side 6.8
+        set speed_up_reason "sized with the drawn string, tap lead -3.6 to +8.3 mV of vdd over corners"
     }
     kaidet_divider_io {
         set header "* The string alone sits on vddio: its 0.35 um res_high_po keeps the string's

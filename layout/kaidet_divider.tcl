@@ -23,7 +23,7 @@ set per_row 35
 set unit_length 11
 
 # Speed-up capacitor side
-set cap_side 6.2
+set cap_side 6.8
 
 # Strips
 strip_setup $first_x $pitch 0.16 sky130_fd_pr__res_high_po_0p35
