@@ -106,12 +106,14 @@ XCdelay sense vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * they have settled.
 
 * first inverter, low trip point
-XMinv1n ready_b sense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMinv1p ready_b sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinv1n ready_b sense vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMinv1p ready_b sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * It must trip at least 50 mV below the level at which XMkeep holds sense while
-* ready is low, in both modes, or ready never rises. The lvt nfet and the long
-* pfet put the trip at 0.47 to 0.56 V over the corners, and the hold in
-* low-power mode is 0.63 V at ff -40 C with high resistors, 72 mV above it.
+* ready is low, in both modes, or ready never rises. The wide lvt nfet puts the
+* trip at 0.49 to 0.57 V over the corners, and the hold in low-power mode is
+* 0.64 V at ff -40 C with high resistors, 65 mV above it. A pfet of 8 um held
+* ready_b too weakly early in a 1 us power-up at ss -40 C: ready sat at half of
+* vdd near 0.9 V and rst_n rose with it on the drawn macro.
 
 * second inverter, leans low
 XMinv2n ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -330,9 +330,9 @@ drop $sense_x [dev XMkeep2 bar]
 
 # Ready inverters
 #
-# The first inverter's long pfet sits right of the second inverter's.
-mos XMinv1n nfet_01v8_lvt 50.0 28.5 2 1 1 top
-mos XMinv1p pfet_01v8_lvt 60.0 35.0 0.42 8 1 bottom
+# The first inverter's pfet sits right of the second inverter's.
+mos XMinv1n nfet_01v8_lvt 50.0 29.0 3 1 1 top
+mos XMinv1p pfet_01v8_lvt 60.0 35.0 0.42 4 1 bottom
 mos XMinv2n nfet_01v8 54.0 28.0 1 0.5 1 top
 mos XMinv2p pfet_01v8_lvt 54.0 35.0 1 1 1 bottom
 vwire metal1 [dev XMinv2n x] [dev XMinv2n bar] [dev XMinv2p bar] 0.23
