@@ -48,10 +48,14 @@ validate:
 	$(SIGNOFF) validate $(CONFIG)
 	$(SIGNOFF) lock
 
-# whole circuit at the typical corner, with the rst_n levels it saw
+# whole circuit at the typical corner in both modes (lp_function has lp high and a 0.2 V/us dip),
+# with the rst_n levels it saw
 main:
-	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
-	@grep -h "end of holds\|level_error" build/signoff/kaidet.sim.function/spec/function/$(CORNER)/run.log
+	$(SIGNOFF) sim $(CONFIG) function lp_function --corner $(CORNER)
+	@for bench in function lp_function; do \
+	  echo "$$bench:"; \
+	  grep -h "end of holds\|level_error" build/signoff/kaidet.sim.function+lp_function/spec/$$bench/$(CORNER)*/run.log; \
+	done
 
 # one bench at one corner: make bench BENCH=trim CORNER=ss_cold
 bench:

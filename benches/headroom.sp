@@ -12,7 +12,10 @@ vtapsrc tapsrc 0 0.52
 rtap tapsrc tap 100k
 
 xreference vdd 0 lp vbp vbpc vbn vbnc vbn kaidet_reference
-rlp lp 0 1k
+* mode pin, low for fast mode, through 1 kOhm like a trim pin
+.param lp=0
+elp lp_drive 0 vdd 0 {lp}
+rlp lp_drive lp 1k
 xpreamp vdd 0 tap vref ok_tap ok_hold vbp vbpc vbn vbnc out ready kaidet_preamp
 * reference check taps, 0.2 and 0.22 of vdd as the divider gives them
 eok ok_tap 0 vdd 0 0.2

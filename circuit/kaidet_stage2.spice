@@ -9,10 +9,12 @@ XMload2 cmp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=1
 * two bias units, 2 uA
 
 * power-up hold
-XMhold cmp ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhold cmp ready vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * on while ready is low, needs no bias
-* Standard threshold here and in the NAND: off, an lvt pfet of this size leaks
-* about 1 uA at ff 125 C, more than stage2 draws in low-power mode.
+* Off, an lvt pfet at minimum length leaks about 1 uA at ff 125 C, more than
+* stage2 draws in low-power mode. The hold is a 0.6 um lvt device (about 0.1 uA)
+* so that it still holds cmp high early in a power-up, and the NAND's pull-ups
+* have a standard threshold.
 
 * hyst = cmp or not ready
 XMinvp cmpb cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -46,9 +46,9 @@ proc via2_area {x1 y1 x2 y2} {
 lassign $column_x c0 c1 c2 c3 c4 c5
 
 # Rows, pfet gates facing down and nfet gates up into the channel
-set pfet_models {pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 pfet_01v8 pfet_01v8_lvt}
-foreach name {XMpf XMp1 XMp2 XMgpa XMgpb XMop} x $column_x w {0.42 1 1 1 1 3} model $pfet_models {
-    mos $name $model $x [expr {$pfet_bottom + $w / 2.0}] $w 0.35 1 bottom
+set pfet_models {pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt pfet_01v8_lvt}
+foreach name {XMpf XMp1 XMp2 XMgpa XMgpb XMop} x $column_x w {0.42 1 1 1 1 3} l {0.35 0.35 0.35 0.6 0.6 0.35} model $pfet_models {
+    mos $name $model $x [expr {$pfet_bottom + $w / 2.0}] $w $l 1 bottom
 }
 foreach name {XMnf XMn1 XMn2 XMgna XMgnb XMon} x $column_x w {0.42 0.5 0.5 1 1 2} {
     mos $name nfet_01v8 $x [expr {$nfet_top - $w / 2.0}] $w 0.15 1 top

@@ -76,7 +76,7 @@ foreach name {XMload1 XMload2} {
 }
 
 # Hold and logic PMOS beside the loads, gate bars in line with the loads'
-mos XMhold pfet_01v8 24.2 $small_p_y 1 0.35 1 bottom
+mos XMhold pfet_01v8_lvt 24.2 $small_p_y 1 0.6 1 bottom
 mos XMinvp pfet_01v8_lvt 26.2 $small_p_y 1 0.35 1 bottom
 mos XMnandpa pfet_01v8 28.2 $small_p_y 1 0.35 1 bottom
 mos XMnandpb pfet_01v8 29.6 $small_p_y 1 0.35 1 bottom
