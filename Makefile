@@ -111,10 +111,13 @@ datasheet-plots:
 # each block's shortest bench at the crossings of the specification's ranges, outside CI, and
 # the dual-domain variant's with vddio at 3.0 V on slow and 3.6 V on fast silicon.
 # The reference's fixed-supply benches run at 1.5 V, and in low-power mode at 1.95 V too, where the
-# start-up branch is nearest to turning on. Each run's log and table go to build/crossings.
+# start-up branch is nearest to turning on. The trim search stands for the threshold: run
+# without samples, the sign-off leaves out the threshold bench's only row (a mismatch row) and
+# then stops on that bench, and the trim search reads the trimmed thresholds and hysteresis of
+# both modes. Each run's log and table go to build/crossings.
 CROSSINGS := ss_cold_rc_high ss_hot_rc_high ff_cold_rc_low ff_hot_rc_low \
 	ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high
-CROSSING_BENCHES ?= startup stability headroom threshold delay por function vref_ok_level \
+CROSSING_BENCHES ?= startup stability headroom trim delay por function vref_ok_level \
 	lp_startup lp_por mode_change_high mode_change_low
 DUAL_CROSSING_BENCHES ?= io_delay io_absent io_current io_device_voltage io_power_orders io_brown_powerup \
 	io_follows_core dual_delay

@@ -5,6 +5,8 @@
 
 vramp ramp_mark 0 {ramp}
 rramp ramp_mark 0 1meg
+vpor_lp por_lp 0 {lp}
+rpor_lp por_lp 0 1meg
 
 * A kicked copy of the reference on a steady 1.8 V gives the running bias of this corner,
 * so a macro whose reference never starts is not judged against its own leakage.
@@ -36,10 +38,12 @@ meas tran bias_running avg v(xcalibration.ndeg) from=$&@vmark_a[dc] to=$&stop
 set rising = "$&v_rise"
 set running = "$&bias_running"
 
-* 0 to 1.8 V in the ramp under test, then 15 us at 1.8 V
+* 0 to 1.8 V in the ramp under test, then 15 us at 1.8 V, 35 us in low-power mode,
+* where the replica's spare current charges the power-on delay eight times slower
 alterparam tup=$&@vramp[dc]
 alterparam vtop=1.8
-alterparam hold=15u
+let hold_s = 15e-6 + 20e-6*@vpor_lp[dc]
+alterparam hold=$&hold_s
 alterparam va=1.8
 alterparam vb=1.8
 alterparam vd=1.8
@@ -69,6 +73,20 @@ if $running < 5e-3
   let settle_us = 1000
 end
 meas tran release find ratio at=$&last_point
+* release time after the ramp's end: 0 if rst_n is already above half of vdd there,
+* 1000 us if it never rises past it
+meas tran ratio_at_ramp_end find ratio at=$&ramp_end
+let half = 0.5*v(vdd)
+let up = (v(rst_n) gt half)*(time gt ramp_end)
+let release_us = 1000
+if vecmax(up) > 0.5
+  let first_up = vecmin(time + 1*(up lt 0.5))
+  let release_us = (first_up - ramp_end)*1e6
+end
+if ratio_at_ramp_end > 0.5
+  let release_us = 0
+end
+echo "release_time = $&release_us"
 echo "rising threshold $rising V, running bias $running V"
 echo "reset_level = $&level"
 echo "bias_settle = $&settle_us"

@@ -3,18 +3,21 @@ Kaidet datasheet
 
 Kaidet is a brown-out and power-on reset macro for the 1.8 V core domain of a SKY130
 microcontroller. It watches the supply it runs from and pulls ``rst_n`` low within about
-82 ns of vdd falling through its threshold (1.62 V at the default trim code), so that a supply
+80 ns of vdd falling through its threshold (1.62 V at the default trim code), so that a supply
 crash reaches the reset tree before the logic misbehaves. On power-up ``rst_n`` stays low from
 1.0 V until the bias is running and the supply has passed the rising threshold, about 42 mV
 above the falling one. A missing or collapsed reference holds reset too. Both figures are
-for the drawn and extracted circuit at tt, from the runs in the table below.
+for the drawn and extracted circuit at tt, from the runs in the table below. A mode pin ``lp``
+selects a low-power mode for a sleeping chip, with the same thresholds and hysteresis at 3.8 uA
+instead of 18.2 uA, rated for supply falls of up to 0.2 V/us (Low-power mode, below).
 
 The macro sits beside the core supply pins, on the same vdd and vss as the logic it resets.
 It needs a 0.5 V reference (for example the chip's bandgap, through 10 kOhm) and drives the
 root of the reset buffer tree. Inside, a res_high_po string divides vdd, a folded-cascode
 preamp compares the selected tap with vref, a common-source stage adds the hysteresis, and a
 Schmitt driver buffers the result. A beta-multiplier reference biases every stage, and a
-small comparator holds reset while vref is below about 0.2 of vdd.
+small comparator holds reset while vref is below about 0.2 of vdd. With ``lp`` high the
+reference switches added resistance into its loop and every current falls by about eight.
 
 Ports
 -----
@@ -38,6 +41,10 @@ Ports
      - input
      - Threshold code n (binary, trim2 the most significant), CMOS levels on vdd. Code n sets
        1.54 V + n x 20 mV, and the default 100 sets 1.62 V
+   * - lp
+     - input
+     - Mode, a CMOS level on vdd: low for the fast mode, high for the low-power mode. Tie or
+       drive it; it must not float. It may change at any time
    * - rst_n
      - output
      - Reset, asserted low, into the reset buffer tree
@@ -81,13 +88,14 @@ Electrical characteristics
 --------------------------
 
 Min and max are taken over three corners: tt at 27 C and 1.8 V, ss at -40 C and 1.8 V with
-high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. Typ is tt.
+high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. Typ is tt. The table
+is for the fast mode, ``lp`` low, in which every row of the specification is judged.
 "Extracted" means the five blocks as Magic extracts them from their layouts, joined by the
 top netlist, and "macro" the whole drawn macro extracted with its wiring between the blocks.
 The reset buffer tree is the kit's cells from their SPICE netlist. Every figure is from the CI
-run of 2026-12-25 on a clean clone, with the preamp's load-off switch in place, except the supply current at ss and ff, which comes from
-``signoff sim`` runs of the same day (one bench at one corner). The power-on level of
-``ready`` and the model rows come from the model bench in the same CI run.
+run of 2026-12-26 on a clean clone, except those marked (1), which come from ``signoff sim``
+runs of the same day (one bench at one corner). The power-on level of ``ready`` and the model
+rows come from the model bench in the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -101,94 +109,101 @@ run of 2026-12-25 on a clean clone, with the preamp's load-off switch in place, 
      - Source
    * - Falling threshold, untrimmed
      - code 100, mean ± 3 sigma of 20 mismatch samples
-     - 1.598
+     - 1.604
      - 1.620
-     - 1.642
+     - 1.635
      - V
      - extracted
    * - Falling threshold, trimmed
      - code 100 chosen at each corner
-     - 1.618
-     - 1.621
-     - 1.621
+     - 1.6185
+     - 1.6205
+     - 1.6205
      - V
      - extracted
    * - Threshold against vref
      - code 100, the falling threshold per volt of vref
-     -
+     - 
      - 3.24
-     -
+     - 
      - V/V
      - divider ratio
    * - Hysteresis
-     - every code
+     - every code; typ at code 100
      - 36.9
-     - 41.7
-     - 46.8
+     - 42.5
+     - 46.5
      - mV
      - extracted
    * - Trip delay
      - vdd falling from 1.8 V at 1 V/us, threshold crossing to rst_n at vdd/2
-     - 78.9
-     - 82.4
-     - 88.2
+     - 78.3
+     - 78.3
+     - 83.0
      - ns
      - extracted
    * - Trip delay, whole macro
      - as above
-     - 79.7
-     - 83.6
-     - 90.2
+     - 80.1
+     - 80.1
+     - 85.2
      - ns
      - macro
    * - Reset level on power-up
      - 0 to 1.8 V in 1 us and 100 us, from 1.0 V to the rising threshold
-     -
-     -
+     - 
+     - 
      - 0.0016
      - of vdd
      - extracted
    * - Bias settling
      - after a 1 us supply ramp, to 95 % of the final bias
-     - 0.76
-     - 0.98
-     - 1.52
+     - 0.88
+     - 1.02
+     - 1.77
+     - us
+     - extracted
+   * - Power-on release
+     - after a 1 us supply ramp, from the ramp's end to rst_n at vdd/2 (1)
+     - 0.49
+     - 0.73
+     - 1.67
      - us
      - extracted
    * - Ripple immunity
      - 100 mV above the rising threshold, 20 mV peak-to-peak at 10 MHz, lowest rst_n
      - 0.99999
-     -
-     -
+     - 
+     - 
      - of vdd
      - extracted
    * - Supply current
-     - reset released
-     - 16.1
-     - 20.8
-     - 34.1
+     - reset released; ss and ff (1)
+     - 13.8
+     - 18.2
+     - 26.2
      - uA
      - extracted
    * - vref check level
      - vref falling at 5 mV/us, the vref at which reset asserts
-     - 0.372
-     - 0.372
+     - 0.371
+     - 0.371
      - 0.406
      - V
      - extracted
    * - vref loss to reset
      - vref falling from 0.5 V to 0 V in 1 us, from the start of the fall to rst_n below 0.1 of vdd
-     - 0.38
-     - 0.48
+     - 0.40
      - 0.51
+     - 0.53
      - us
      - extracted
    * - Late vref
      - vref at 0 V until 30 us after a 10 us power-up, then to 0.5 V in 5 us: highest rst_n
        until vref passes 0.30 V / release
-     -
-     - 0.00001 / 35.4 us
-     - 0.0016 / 36.0 us
+     - 
+     - 0.00001 / 35.3 us
+     - 0.0016 / 35.9 us
      - of vdd / us
      - extracted
    * - Reference loop, highest return ratio
@@ -196,24 +211,25 @@ run of 2026-12-25 on a clean clone, with the preamp's load-off switch in place, 
      - 0.497
      - 0.500
      - 0.504
-     -
+     - 
      - extracted
    * - Power-on level of ``ready``
      - vdd rising at 10 mV/us
-     - 1.15
-     - 1.28
-     - 1.41
+     - 1.14
+     - 1.27
+     - 1.40
      - V
      - extracted
    * - Model trip delay against the transistors
      - 1 V/us fall, as above
-     - 10.4
-     - 12.7
-     - 12.7
+     - 0.3
+     - 7.6
+     - 12.2
      - % (model faster)
      - model against extracted
 
-The supply current at ss and ff is read at that corner's supply (1.8 V and 1.95 V). The
+The supply current at ss and ff is read at that corner's supply (1.8 V and 1.95 V), and the
+supply current row of the specification judges tt (18.2 uA in the CI run). The
 thresholds are read on slow ramps, corrected for the ramp lag as the design notes describe.
 
 Reference input
@@ -231,13 +247,137 @@ once vref is 34 to 45 mV above that level and the supply is above its rising thr
 reference that starts late or collapses therefore keeps reset asserted, and the chip must
 supply at least 0.47 V of vref for the thresholds above to apply.
 
+Low-power mode
+--------------
+
+With ``lp`` high the reference's unit current falls by about eight and every stage follows it.
+The thresholds and the hysteresis are set by the divider's ratio and vref, as in fast mode, and
+the supply current falls to 3.8 uA at tt. The comparator slews an eighth as fast, so the mode
+is rated for supply falls of up to 0.2 V/us. **A chip that must catch fast crashes keeps fast
+mode**: on a 1 V/us fall the low-power mode asserts reset only 283 to 415 ns after the
+threshold, near 1.2 to 1.3 V, and on faster falls lower still. ``lp`` may change at any time:
+a step in either direction neither asserts a released reset nor releases a held one. The
+power-on hold ends later than in fast mode, because the replica's current that times it is an
+eighth as large.
+
+Min, typ and max are over the same three corners as above, from the CI run of 2026-12-26 on a
+clean clone, except those marked (1), which come from ``signoff sim`` runs of the same day. The
+thresholds are read at a quarter of the fast mode's ramp rates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Falling threshold, trimmed
+     - the code chosen by the fast mode's search, 100 at each corner
+     - 1.6163
+     - 1.6198
+     - 1.6200
+     - V
+     - extracted
+   * - Hysteresis
+     - every code; typ at code 100
+     - 35.8
+     - 41.4
+     - 45.7
+     - mV
+     - extracted
+   * - Trip delay, rated
+     - vdd falling from 1.8 V at 0.2 V/us, threshold crossing to rst_n at vdd/2
+     - 471
+     - 495
+     - 544
+     - ns
+     - extracted
+   * - Trip delay, not rated
+     - vdd falling at 1 V/us, as above (1); reset asserts near 1.2 to 1.3 V
+     - 283
+     - 342
+     - 415
+     - ns
+     - extracted
+   * - Whole circuit, level error
+     - power-up, dip to 1.0 V at 0.2 V/us, recovery
+     - 0.0016
+     - 0.0025
+     - 0.0031
+     - of vdd
+     - extracted
+   * - Reset level on power-up
+     - 0 to 1.8 V in 1 us and 100 us, from 1.0 V to the rising threshold
+     - 
+     - 
+     - 0.0016
+     - of vdd
+     - extracted
+   * - Power-on release
+     - after a 1 us supply ramp, from the ramp's end to rst_n at vdd/2 (1)
+     - 3.6
+     - 7.3
+     - 13.4
+     - us
+     - extracted
+   * - Supply current
+     - reset released; ss (1)
+     - 3.47
+     - 3.82
+     - 5.09
+     - uA
+     - extracted
+   * - vref loss to reset
+     - as in fast mode
+     - 0.77
+     - 0.97
+     - 1.08
+     - us
+     - extracted
+   * - Reference loop, highest return ratio
+     - 1 Hz to 1 GHz
+     - 0.409
+     - 0.425
+     - 0.436
+     - 
+     - extracted
+   * - Start-up node ``nstart``
+     - once the bias has settled after a 1 us and a 100 us ramp
+     - 
+     - 0.0002
+     - 0.16
+     - mV
+     - extracted
+   * - Mode change, reset released
+     - ``lp`` up at 20 us and down at 60 us, 1 ns edges, at the corner's vdd: lowest rst_n
+     - 1.00
+     - 
+     - 
+     - of vdd
+     - extracted
+   * - Mode change, reset held
+     - the same after a 10 us ramp to 1.55 V: highest rst_n
+     - 
+     - 
+     - 0.0016
+     - of vdd
+     - extracted
+
+The longest power-on release, 15.7 us after a 1 us ramp, is at ff, -40 C with high resistors
+and capacitors, among the eight crossings of process, temperature and passives, where the
+replica's current is least; the low-power start-up, power-on and mode-change rows hold at all
+eight.
+
 Layout and pins
 ---------------
 
 .. figure:: layout_macro.png
 
    The drawn macro, 230 x 148 um, from the GDS that ``make layout`` builds (``make
-   layout-plots`` of 2026-12-25). The preamp is in the middle with the reference below it, the
+   layout-plots`` of 2026-12-26). The preamp is in the middle with the reference below it, the
    divider on the right, stage2 and the driver on the left.
 
 .. list-table::
@@ -258,6 +398,9 @@ Layout and pins
    * - trim0, trim1, trim2
      - met4
      - top edge, x = 216.8, 219.1 and 221.4
+   * - lp
+     - met4
+     - top edge, x = 108.0
    * - rst_n
      - met3
      - left edge, y = 78.0
@@ -272,42 +415,43 @@ Typical curves
 .. figure:: datasheet_function.png
 
    Power-up in 10 us, hold, fall at 1 V/us to 1.0 V, hold and recovery, at tt, ss, -40 C and
-   ff, 125 C (function bench, five leaves extracted, CI run of 2026-12-25 on a clean clone,
-   drawn by ``make datasheet-plots RUNS=`` from that run's folders).
+   ff, 125 C, fast mode (function bench, five leaves extracted, CI run of 2026-12-26, drawn by
+   ``make datasheet-plots RUNS=`` from that run's folders).
 
 .. figure:: datasheet_thresholds.png
 
-   Falling and rising thresholds at each trim code and corner, with the nominal
+   Falling and rising thresholds at each trim code and corner in fast mode, with the nominal
    1.54 V + 20 mV x code (trim bench, five leaves extracted, same CI run).
 
 .. figure:: datasheet_hysteresis.png
 
-   Hysteresis at each trim code and corner, with the 30 and 60 mV limits (trim bench, five
-   leaves extracted, same CI run).
+   Hysteresis at each trim code and corner in fast mode, with the 30 and 60 mV limits (trim
+   bench, five leaves extracted, same CI run).
 
 .. figure:: datasheet_delay_rate.png
 
    Trip delay against the fall rate of vdd at code 100: the model (lines, fitted at each
    corner) and one transistor run per corner at 0.1 V/us (points), from ``make records`` of
-   2026-12-25 in the previous cut, with the reference and preamp extracted and the other blocks
-   from their schematics. It was not redrawn with all five leaves drawn. The model holds near
+   2026-12-25 in an earlier cut, with the reference and preamp extracted and the other blocks
+   from their schematics. It was not redrawn with all five leaves drawn, nor for the low-power
+   mode's narrow string, which moved the trip delay at 1 V/us by up to 8 ns. The model holds near
    1 V/us, where it is fitted and judged, and is short at slow falls, where the preamp's
    integration sets the delay.
 
 .. figure:: layout_reference.png
 
-   Drawn reference, 56.6 x 44.6 um, from the GDS that ``make layout`` builds (``make layout-plots``
-   of 2026-12-25).
+   Drawn reference, 79.0 x 44.6 um, with the low-power degeneration and the vbnc stack's MIM
+   on its right, from the GDS that ``make layout`` builds (``make layout-plots`` of 2026-12-26).
 
 .. figure:: layout_preamp.png
 
    Drawn preamp with the reference check on its right, 93.4 x 73.8 um, from the GDS that
-   ``make layout`` builds (``make layout-plots`` of 2026-12-25).
+   ``make layout`` builds (``make layout-plots`` of 2026-12-26).
 
 .. figure:: layout_divider.png
 
-   Drawn divider, 57.0 x 78.6 um, from the GDS that ``make layout`` builds (``make
-   layout-plots`` of 2026-12-25).
+   Drawn divider, 57.0 x 78.6 um, its string of 0.35 um strips, from the GDS that ``make
+   layout`` builds (``make layout-plots`` of 2026-12-26).
 
 Dual-domain variant
 -------------------
@@ -323,14 +467,15 @@ threshold of vddio at io code n is 2.54 V + n x 40 mV (2.70 V at the default 100
 its threshold or absent and whenever ``rst_n`` is asserted, so it is valid over the same vdd
 range as ``rst_n``. After ``rst_n`` is released the io channel stays held for the io
 preamp's own power-on delay (0.4 us at ff, 125 C on a 1 us power-up, scratch run on the
-schematic) before it compares vddio, so a fast power-up with vddio held below its threshold
+schematic; in low-power mode up to about 16 us, see the table) before it compares vddio, so a fast power-up with vddio held below its threshold
 leaves ``io_rst_n`` asserted (the power-up rows below).
 
 Min and max are over the variant's three corners, which give vddio 3.3 V at tt, 3.0 V at ss,
 -40 C and 3.6 V at ff, 125 C, with vdd as above. "Extracted" means the six leaves as Magic
 extracts them, joined by ``circuit/kaidet_dual.spice``, and "variant" the whole drawn cell
-extracted. The figures come from the CI run of 2026-12-25 on a clean clone, except the current
-from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day.
+extracted. The figures come from the CI run of 2026-12-26 on a clean clone, except the current
+from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day. ``lp`` sets both
+channels' mode; the table is for the fast mode unless ``lp`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -344,37 +489,37 @@ from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day.
      - Source
    * - vddio falling threshold, untrimmed
      - io code 100, mean ± 3 sigma of 20 mismatch samples
-     - 2.667
-     - 2.701
-     - 2.736
+     - 2.660
+     - 2.702
+     - 2.746
      - V
      - extracted
    * - vddio falling threshold, trimmed
      - io code 100 chosen at each corner
-     - 2.697
-     - 2.700
-     - 2.700
+     - 2.6974
+     - 2.7003
+     - 2.7003
      - V
      - extracted
    * - vddio hysteresis
      - every io code
      - 58.4
-     - 66.8
-     - 75.2
+     - 67.9
+     - 75.1
      - mV
      - extracted
    * - io trip delay
      - vddio falling from its level at 1 V/us, threshold crossing to io_rst_n at vdd/2
-     - 83.4
-     - 92.8
-     - 103.0
+     - 84.7
+     - 93.6
+     - 106.8
      - ns
      - extracted
    * - io trip delay, whole variant
      - as above
-     - 88.4
-     - 98.7
-     - 107.7
+     - 90.4
+     - 99.5
+     - 112.8
      - ns
      - variant
    * - io_rst_n on power-up
@@ -382,7 +527,7 @@ from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day.
        from vdd = 1.0 V until vddio passes its rising threshold
      -
      -
-     - 0.0016
+     - 0.0017
      - of vdd
      - extracted
    * - io_rst_n with vddio absent
@@ -401,9 +546,9 @@ from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day.
      - extracted
    * - Current from vdd, whole variant
      - both outputs released, vdd at the corner's level
-     - 25.5
-     - 33.4
-     - 58.9
+     - 23.1
+     - 30.7
+     - 45.0
      - uA
      - extracted
    * - Largest voltage across an io-channel transistor
@@ -431,22 +576,51 @@ from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day.
      - extracted
    * - Core trip delay in the variant
      - as for the macro
-     - 77.9
-     - 82.3
-     - 88.5
+     - 78.2
+     - 78.2
+     - 82.1
      - ns
+     - extracted
+   * - Current from vdd, whole variant, ``lp`` high
+     - both outputs released, tt
+     -
+     - 5.92
+     -
+     - uA
+     - extracted
+   * - io trip delay, ``lp`` high
+     - vddio falling from its level at 0.2 V/us, as above
+     - 587
+     - 589
+     - 630
+     - ns
+     - extracted
+   * - io_rst_n release after rst_n, ``lp`` high
+     - both supplies from 0 V in 5 us, ss, -40 C (1)
+     -
+     -
+     - 16
+     - us
      - extracted
    * - Core threshold, trimmed, in the variant
      - code 100 chosen at each corner
-     - 1.618
-     - 1.620
-     - 1.621
+     - 1.6183
+     - 1.6204
+     - 1.6205
      - V
      - extracted
 
+(1) The variant's current bench with ``lp`` high at ss, -40 C, run once outside CI with its
+run lengthened to 80 us (2026-12-26, six leaves extracted): ``rst_n`` rose at 18.2 us and
+``io_rst_n`` at 34.2 us. In low-power mode the io preamp's own power-on delay, which starts
+once the core channel has released, is timed by an eighth of the current, so ``io_rst_n``
+follows ``rst_n`` by up to about 16 us after a power-up; in the unlengthened bench ``io_rst_n``
+was still held at 30 us there. At tt, where the row dual_lp_current is judged, both are
+released.
+
 .. figure:: layout_dual.png
 
-   The drawn variant, 230 x 242 um (``make layout-plots`` of 2026-12-25). The macro's core fills
+   The drawn variant, 230 x 242 um (``make layout-plots`` of 2026-12-26). The macro's core fills
    the bottom 148 um, the io preamp, stage2 and driver sit 90 um above their core twins, and the
    io divider is in the top right corner with its vddio end at the top.
 
@@ -468,6 +642,9 @@ from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day.
    * - vref
      - met4
      - top edge, x = 109.8
+   * - lp
+     - met4
+     - top edge, x = 108.0
    * - trim0, trim1, trim2
      - met3
      - right edge, y = 145.6, 146.6 and 147.6
@@ -495,7 +672,9 @@ as the first line of the control block, and placed as::
     .model kaidet_fit kaidet k4=0.30864 dk4=0.008269 v_os=0.30m v_lin=10.2m tau=91.7n ...
     Nkaidet vdd vss vref trim0 trim1 trim2 rst_n kaidet_fit
 
-The model bench prints the fitted parameters of each corner (``signoff sim
+The model has no ``lp`` port yet. The subcircuit ``kaidet`` that the benches wrap around it
+takes the pin and leaves it unused, so a simulation with the model runs in fast mode whatever
+``lp`` is. The model bench prints the fitted parameters of each corner (``signoff sim
 signoff/kaidet.toml model --corner tt``), and the design notes list them with the step delays
 they were fitted on. The model follows the thresholds, the hysteresis and the 1 V/us trip
 delay. It does not model the supply current, the bias start-up time, the lag on slow falls or

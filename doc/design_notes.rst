@@ -209,6 +209,12 @@ has gone it sinks nothing. Reset is never asserted after the fall, and vref_loss
 Layout
 ------
 
+This section records the cells as first drawn, with the figures of their runs of 2026-12-25.
+The low-power mode later redrew the reference (now 79.0 x 44.6 um), the divider (0.35 um
+strips, a four-finger foot switch and a 6.8 um MIM), the preamp, stage2 and the driver, and
+added the ``lp`` pin to both top cells. Low-power mode below gives what changed and why, and
+the README's layout table gives the sizes and rows of the cells as they are now.
+
 Every cell is drawn by a Magic script in ``layout/`` that places the kit's device generators
 and draws the wires, with the painting primitives of ``layout/paint.tcl`` (rectangles, pads,
 vias, wires, labels and tap strips on a 5 nm grid). When the two first scripts moved onto it,
@@ -937,6 +943,216 @@ Largest voltage across a device
    (``signoff sim ... io_device_voltage``, ff_hot, six leaves extracted), the supply less its
    drop, as before, and so does the CI run with the repairs.
 
+Low-power mode
+--------------
+
+The mode pin ``lp`` (high for the low-power mode) divides the reference's unit current by about
+eight, and every mirror follows it. The thresholds and the hysteresis come from the divider's
+ratio and vref, so they stay where they are, and only the speed falls. Five things changed for
+it, in the reference, the divider and the preamp, and the logic's pfets changed with them.
+Unless a run is named, figures of this section are from the CI run of 2026-12-26 on a clean
+clone, with the five leaves extracted.
+
+Reference
+   XR4 no longer ends on vss. Below it sit twelve 26 um strips of 0.35 um res_high_po (about
+   322 kOhm at tt), which the nfet XMfast (4/0.15 um) shorts in fast mode with about 0.2 % of
+   the 54 kOhm. The pair runs near weak inversion, where the loop's current goes about as
+   n U_T ln 4 / R rather than as 1/R², so the square law's 2.8 times the resistance would
+   divide the current by far less than eight. The strips were sized from a sweep of the
+   running current on the schematic (scratch runs at tt): 22, 26 and 30 um strips gave 1/7.1,
+   1/8.1 and 1/9.2 of the fast mode's current, and 26 um gives 1/8.0 at ss, -40 C and at ff,
+   125 C. A mode inverter of standard-threshold devices makes ``fast`` from ``lp``. The
+   reference's own row reads a unit current of 1.02, 0.74 and 1.53 uA in fast mode (tt,
+   ss_cold, ff_hot, extracted reference), and the loop's return ratio is 0.425, 0.436 and 0.409
+   in low-power mode (row lp_stability) against 0.500, 0.497 and 0.504 in fast mode.
+
+Start-up
+   Running, the start-up pull-up XMsp sees vbpc - vbnc, which is vdd less two narrow-diode
+   drops. In fast mode that is -0.07 to +0.32 V over the corners, but at an eighth of the
+   current both drops shrink and it reached 0.74 V at ff, 125 C, 1.95 V (scratch run on the
+   schematic). XMsp is now a weak standard-threshold pfet (0.42/8 um) and its pull-down XMsn a
+   copy of eight nfet units (4/0.5 um). Once the bias has settled, ``nstart`` reads 0.24 uV,
+   0.35 uV and 0.16 mV in low-power mode (row lp_startup_off, tt, ss_cold, ff_hot), and at most
+   0.73 mV at the eight crossings at 1.5 and 1.95 V (below). The loop still starts in both
+   modes and across a mode change (rows reference_startup, por_bias_settle, lp_power_on and the
+   two mode-change rows).
+
+The vbnc stack
+   At an eighth of the current the nfet mirror devices run in weak inversion, where the lone
+   vbnc diode left them about 3.4 U_T above ground at ff, 125 C, short of the 4 U_T that their
+   cascodes need, and the preamp's gain fell to 23 there (scratch run on the schematic). Three
+   more narrow diodes in series under XMn3 act with it as one device four times as long, which
+   lifts the mirror devices to 7 to 10 U_T (README, The same conditions in weak inversion).
+   XMn3fast shorts them in fast mode. Its gate ``stack_fast`` is pulled up at once when ``lp``
+   falls, and let down through a quarter unit of sink into a 10 x 10 um MIM when ``lp`` rises,
+   so the stack opens about 2 us after the mode change, once the unit current has fallen (see
+   Mode change released reset below). The preamp's gain in low-power mode over stage2's
+   switching window (``out`` from 0.42 to 0.66 V) reads 576, 602 and 287, and 570 at ff, -40 C
+   with high resistors and capacitors (row lp_preamp_gain, extracted preamp, ``signoff run
+   signoff/kaidet_preamp.toml`` in the same CI run); the fast mode's gain is 1326, 1416, 879
+   and 389 there.
+
+Divider
+   The core string drew 4.3 uA at 1.8 V, more than the whole low-power budget. It is now
+   0.35 um res_high_po, as the io string, 105 pieces on 11 um units (1.20 Mohm at tt), about
+   1.5 uA at 1.8 V in both modes. The foot, base piece, steps and top fraction were recomputed
+   from the narrow strip's resistance (717.6 ohm of heads plus 996.5 ohm/um at tt), and the
+   divider's own row reads 1.6200, 1.6200 and 1.6205 V at code 100 and 44.6 mV with the foot
+   bypassed at every corner (extracted divider). The foot switch is four fingers, 8 um in all,
+   1.4 % of the foot's resistance. The tap now sees about 250 kOhm, so the speed-up MIM was
+   sized on the drawn macro with the tap lead read at all three corners:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Speed-up MIM
+        - Tap lead at the crossing, tt / ss_cold / ff_hot (mV of vdd)
+        - Trip delay, tt / ss_cold / ff_hot
+      * - 6.2 x 6.2 um
+        - -5.5 / -1.1 / -10.5
+        - 87.3 / 90.5 / 91.2 ns
+      * - 6.8 x 6.8 um
+        - +3.0 / +8.7 / -3.3
+        - 78.3 / 80.2 / 83.0 ns
+      * - 7.4 x 7.4 um
+        - +12.0 / +18.9 / +4.4
+        - 69.2 / 70.3 / 75.7 ns
+
+   The 6.8 um row is the CI run; the other two are ``signoff sim signoff/kaidet.toml delay``
+   runs of 2026-12-26 on copies of the tree with only the MIM changed in the divider's
+   generator and its layout script, five leaves extracted. The first cut, 6.2 um, was sized on
+   the schematic, where the drawn string's capacitance is missing.
+
+   A lead hides delay, and a lag adds it. Between ss_cold and ff_hot the tap's lead spreads
+   over 9 to 15 mV of vdd for these sizes, as the review predicted for the narrow strips
+   (finding 25), so no size puts it near zero at every corner. At 6.2 um the lag at ff_hot
+   gives 91.2 ns with the five leaves extracted, already 11.5 ns above the macro's earlier
+   79.7 ns,
+   and at 7.4 um the tap would lead by 19 mV of vdd at ss_cold. 6.8 um keeps it within 9 mV of
+   vdd either way. The fast mode's trip delay is
+   78.3, 80.2 and 83.0 ns with the five leaves extracted, and the whole macro's 80.1, 82.4 and
+   85.2 ns, against 83.6, 90.2 and 79.7 ns before, within the 10 ns asked.
+
+Power-on hold
+   While ``ready`` is low, XMkeep holds ``sense`` at the level that the replica's spare current
+   sets, and the first inverter must trip at least 50 mV below it in both modes. In low-power
+   mode the spare current is 11 nA at ff, -40 C with high resistors and capacitors, and a
+   single XMkeep held ``sense`` at 0.60 V there, below the 0.685 V trip (review finding 22).
+   Two XMkeep devices in series now hold it at 0.64 V, and the first inverter's nfet is a wide
+   lvt device (3/1 um), which trips at 0.49 to 0.57 V over the corners: 65 mV of margin there
+   in low-power mode, and at least 295 mV in fast mode (scratch runs on the schematic). The
+   preamp's row lp_preamp_ready reads ``ready`` high after a 1 us power-up at all four of its
+   corners.
+
+   The same spare current charges the 0.3 pF power-on delay on ``sense``, an eighth as fast in
+   low-power mode. After a 1 us ramp, ``rst_n`` is released 7.3, 13.4 and 3.6 us after the ramp's
+   end in low-power mode (tt, ss_cold, ff_hot, ``signoff sim signoff/kaidet.toml lp_por``),
+   against 0.73, 1.67 and 0.49 us in fast mode (``signoff sim signoff/kaidet.toml por``, runs
+   of 2026-12-26, five leaves extracted), and 15.7 us at ff, -40 C with high resistors and
+   capacitors, the slowest crossing.
+   The power-on benches with ``lp`` high hold the supply for 35 us after the ramp (Failures
+   and fixes, Power-on window too short in low-power mode).
+
+Leakage of the logic's pfets
+   An lvt pfet of 0.35 um leaks about 0.95 uA per um of width when off at ff, 125 C, against
+   0.11 uA at 0.6 um and a few pA for a standard pfet_01v8 (scratch runs, V_GS = 0, V_DS =
+   1.95 V), and the low-power budget has no room for even one. The mode inverter, the stack's
+   control, the driver's XMpf and stage2's NAND pull-ups are standard-threshold devices. The
+   driver's gate pull-ups and stage2's hold must act early in a power-up, below the standard
+   devices' threshold, so they stay lvt at 0.6 um (below, Standard-threshold gate pull-ups).
+
+Low-power figures
+   The low-power rows read, at tt, ss_cold and ff_hot: trip delay at 0.2 V/us 494.7, 544.2 and
+   471.1 ns (row lp_trip_delay, at most 1000 ns); function bench with the dip at 0.2 V/us, level
+   error 0.0025, 0.0016 and 0.0031 (lp_function); supply current 3.82 uA at tt (lp_supply_current)
+   and 5.09 uA at ff_hot (lp_supply_current_hot); trimmed threshold 1.6198, 1.6200 and 1.6163 V
+   at the code that the fast mode's search chose (lp_threshold_trimmed), against 1.6205, 1.6205
+   and 1.6185 V in fast mode; hysteresis 35.8 to 45.7 mV over every code (lp_hysteresis);
+   vref loss 0.97, 1.08 and 0.77 us (lp_vref_loss); highest ``rst_n``/vdd on power-up 0.00003,
+   0.0004 and 0.0016 (lp_power_on); mode change at the corner's vdd, lowest ``rst_n``/vdd 1.00
+   (lp_mode_change_high), and at 1.55 V, highest 0.00001, 0.00003 and 0.0016
+   (lp_mode_change_low). The variant draws 5.92 uA from vdd at tt in low-power mode
+   (dual_lp_current) and its io trip delay at 0.2 V/us is 588.9, 629.5 and 586.9 ns
+   (io_lp_trip_delay).
+
+   At 1 V/us, where low-power mode is not rated, the trip delay is 341.6, 414.8 and 283.2 ns
+   (``signoff sim signoff/kaidet.toml lp_delay --corner C --at lp=1 --at fall_rate=1e6 --at
+   ramp_pace=0.25 --at hold=4e-5``, runs of 2026-12-26, five leaves extracted), so reset
+   asserts near 1.28, 1.21 and 1.34 V. The review's step law gave 520 to 560 ns (finding 21).
+   The delay is shorter than that because the integrating preamp gains overdrive faster on a
+   faster fall.
+
+Crossings of the low-power mode
+   ``make crossings`` now also runs the low-power start-up, power-on and mode-change benches at
+   the eight crossings. The figures below come from ``signoff sim crossings/kaidet_crossings.toml
+   BENCH --corner`` with all eight crossings and ``--samples 0`` (``--at vdd=1.5,1.95`` for the
+   start-up), the commands that ``make crossings`` runs one crossing at a time, with the five
+   leaves extracted, runs of 2026-12-26; the power-on runs are those with the 35 us hold.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - ``nstart``, settled, 1.5 V / 1.95 V
+        - Highest rst_n/vdd on power-up
+        - Release after a 1 us ramp
+        - Mode change at the corner's vdd, lowest rst_n/vdd
+        - Mode change at 1.55 V, highest rst_n/vdd
+      * - ss, -40 C, R and C high
+        - 0.3 / 0.4 uV
+        - 0.0004
+        - 13.4 us
+        - 1.00
+        - 0.00003
+      * - ss, 125 C, R and C high
+        - 1.1 / 2.8 uV
+        - 0.0003
+        - 6.6 us
+        - 1.00
+        - 0.0001
+      * - ss, -40 C, R and C low
+        - 0.2 / 0.3 uV
+        - 0.0004
+        - 8.0 us
+        - 1.00
+        - 0.00003
+      * - ss, 125 C, R and C low
+        - 0.9 / 1.0 uV
+        - 0.0002
+        - 4.1 us
+        - 1.00
+        - 0.0001
+      * - ff, -40 C, R and C high
+        - 0.3 / 0.4 uV
+        - 0.00004
+        - 15.7 us
+        - 1.00
+        - 0.000003
+      * - ff, 125 C, R and C high
+        - 1.5 uV / 0.73 mV
+        - 0.0016
+        - 6.3 us
+        - 1.00
+        - 0.0016
+      * - ff, -40 C, R and C low
+        - 0.2 / 0.3 uV
+        - 0.00004
+        - 8.0 us
+        - 1.00
+        - 0.000004
+      * - ff, 125 C, R and C low
+        - 0.9 uV / 0.16 mV
+        - 0.0016
+        - 3.6 us
+        - 1.00
+        - 0.0016
+
+   Every low-power row is met at every crossing: ``nstart`` stays below 1 mV against 0.2 V,
+   reset stays below 0.002 of vdd on power-up and is released at the end of each run, and
+   neither mode change moves ``rst_n``. The start-up pull-up is nearest to turning on at ff,
+   125 C and 1.95 V with high resistors, and the power-on hold is longest at ff, -40 C with high
+   resistors and capacitors, where the replica's spare current is least.
+
 Failures and fixes
 ------------------
 
@@ -1018,7 +1234,8 @@ Ready held low at ff, -40 C
    the new sizes meet it (1.00, extracted). In the layout a 0.42/8 pfet would have run into
    the second inverter, so the pfet is 0.42/4 (trip 0.685 V at ff, -40 C, 1.95 V, 90 mV below
    the hold level, scratch run), and the 2 um nfet sits 0.5 um higher, clear of the substrate
-   tap strip.
+   tap strip. The low-power mode later replaced XMkeep by two in series and the nfet by a
+   3/1 um lvt device (Power-on hold below the first inverter's trip).
 
 Output clip inside the trip window
    The preamp's own gain row, read over the window where stage2 trips (``out`` from 0.55 to
@@ -1156,6 +1373,68 @@ Generated cells placed inside each other
    ``generate`` now reloads ``cellname list window``, the cell being drawn, and every GDS is
    XOR-identical to the one drawn with each script's own helpers.
 
+Start-up pull-up on in low-power mode
+   Running, the start-up pull-up XMsp sees vbpc - vbnc, which is vdd less two narrow-diode
+   drops. At an eighth of the current both drops shrink, and at ff, 125 C, 1.95 V the
+   difference reached 0.74 V, so the fast mode's pull-up (pfet_01v8_lvt, 0.42/2 um) conducted
+   against its pull-down (0.42/2 um), ``nstart`` rose and the loop ran above an eighth. XMsp is now a weak standard-threshold
+   pfet of 0.42/8 um and XMsn a copy of eight nfet units (4/0.5 um), which holds ``nstart``
+   below 1 mV in both modes (row lp_startup_off).
+
+lvt pfets that leak when off
+   The mode inverter, the stack control and the logic pull-ups were first minimum-length
+   pfet_01v8_lvt devices, like the rest of the logic. Off at ff, 125 C such a device leaks
+   about 0.95 uA per um of width at l = 0.35 um (scratch run, V_GS = 0), more than the whole
+   reference draws in low-power mode, against 0.11 uA at l = 0.6 um and a few pA for a
+   standard pfet_01v8. The mode logic, the driver's XMpf and stage2's NAND pull-ups are
+   standard-threshold now, and the gate pull-ups that must act early in a power-up are lvt
+   at 0.6 um.
+
+Power-on hold below the first inverter's trip
+   In low-power mode the replica's spare current is 11 nA at ff, -40 C with high resistors,
+   and the single XMkeep held ``sense`` at 0.60 V, below the first inverter's trip, so
+   ``ready`` never rose (review finding 16). Two XMkeep devices in series raise the hold,
+   and the first inverter's nfet became a wide lvt device (3/1 um), which moves its trip to
+   0.49 to 0.57 V. The hold in low-power mode is 0.64 V there, 65 mV above the trip.
+
+A weak ready inverter pfet early in a power-up
+   With the wide lvt nfet the first inverter's pfet was first lengthened to 8 um, to keep
+   its trip low. Early in a 1 us power-up at ss, -40 C it held ``ready_b`` too weakly,
+   ``ready`` sat at half of vdd near 0.9 V, and ``rst_n`` rose with it on the drawn macro
+   (rows power_on, midway_hold and lp_power_on). The pfet is back at 0.42/4 um.
+
+Standard-threshold gate pull-ups
+   After the lvt leakage above, the driver's gate pull-ups and stage2's hold were first made
+   standard-threshold. They were then weaker than the driver's output pfet early in a 1 us
+   power-up at ss, -40 C, and ``io_rst_n`` rose near vdd = 1 V (rows io_power_orders and
+   io_brown_powerup). They are lvt devices again, at 0.6 um, about 0.1 uA each when off at
+   ff, 125 C.
+
+Mirrors at their knee in low-power mode
+   At an eighth of the current the mirror devices run in weak inversion, where the vbnc
+   diode's density ratio of 10.7 leaves the nfet units about 90 mV, near their knee, and the
+   preamp's gain fell to 23 at ff, 125 C. Three more diodes in series under the vbnc diode
+   in low-power mode, shorted by XMn3fast in fast mode, lift the folding nodes by about
+   0.1 V. A like stack on the vbpc diode was tried and dropped; the gain meets its row
+   without it (lp_preamp_gain).
+
+Mode change released reset
+   The vbnc stack first opened together with the mode switch, while the loop still ran the
+   fast current. The stack carried it, vbnc rose to 1.5 V and pushed the folding nodes above the
+   pair's sources, the pair's gates lifted the tap, and reset was released at vdd = 1.55 V,
+   ff 125 C (row lp_mode_change_low). The stack's switch now has its own gate,
+   ``stack_fast``, pulled up at once when ``lp`` falls and let down through a quarter unit
+   of sink into a 10 x 10 um MIM, so the stack opens about 2 us after ``lp`` rises, once the
+   unit current has fallen.
+
+Power-on window too short in low-power mode
+   The first low-power crossings run held the supply for 15 us after a 1 us ramp, as the
+   fast mode's power-on runs do, and at ff, -40 C with high resistors and capacitors read
+   ``rst_n`` still low at the end (row lp_power_on_release, 3.6e-7 of vdd). The bias had
+   settled by 6 us; ``sense`` was still charging its 0.3 pF from an eighth of the replica's
+   spare current, and ``rst_n`` rose 15.7 us after the ramp. The low-power power-on runs now
+   hold 35 us, and the bench prints the release time.
+
 Bench mechanics
 ---------------
 
@@ -1233,3 +1512,10 @@ Schematic ahead of the drawn block
    after the variant had been built. A change to a drawn block now goes into its script and its
    netlist together, and the cells that place it are rebuilt before any run.
 
+Threshold bench at the crossings
+   ``make crossings`` ran the threshold bench with ``--samples 0``. The sign-off leaves out
+   the rows that have samples, which is the threshold bench's only row, and then stops on that
+   bench: "the deck of bench threshold never uses {vdd}, which this row or its corners set"
+   (exit status 2, ``signoff sim crossings/kaidet_crossings.toml threshold`` of 2026-12-26). The
+   crossings run the trim search in its place, which reads the trimmed thresholds and the
+   hysteresis of both modes.

@@ -9,9 +9,13 @@ faults (rows 11 to 13). With the specification signed off, the plan's work beyon
 for a missing reference, the drawn macro, a dual-domain variant and a closer model) went to a
 fourth review with the landed netlists and design notes, which showed five faults by reading
 (rows 14 to 18). Two faults of the drawn variant, found in runs of the extracted variant
-outside CI, are rows 19 and 20. Each case was then checked with the shortest simulation or
-reading that would show it. Figures are from the schematic, at the corner named, in the CI
-run of 2026-12-25 before the blocks were drawn, unless another run is named.
+outside CI, are rows 19 and 20. The plan's low-power mode then went to a further review with the
+landed netlists, the README and the design notes, which showed five faults by reading, from
+the netlists' comments and the square-law table, with no simulation (rows 21 to 25). Each case
+was then checked with the shortest simulation or reading that would show it. Figures are from
+the schematic, at the corner named, in the CI run of 2026-12-25 before the blocks were drawn,
+unless another run is named; rows 21 to 25 give the CI run of 2026-12-26 on a clean clone,
+with the five leaves extracted (six for the variant).
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +221,58 @@ run of 2026-12-25 before the blocks were drawn, unless another run is named.
      - Rows io_follows_core (dips to 1.5 and 1.0 V at 1 V/us, 3 us long, at most 0.0016 over
        the last 2 us) and io_follows_core_release at every corner (same run); both at the
        eight crossings.
+   * - 21
+     - Low-power mode rated at 1 us on a 1 V/us fall: the fast mode's step law with both terms
+       eight times larger gives about 520 to 560 ns, so reset would assert near 1.06 to 1.10 V,
+       and ``ready``, whose ``sense`` discharges through an eighth of the sink, falls about 3 us
+       after the replica loses headroom. ``rst_n`` would be high for most of the 1.0 to 1.3 V
+       window.
+     - high
+     - Low-power mode is rated for falls of up to 0.2 V/us. The datasheet and the README print
+       its delay at 1 V/us, 283 to 415 ns, where reset asserts near 1.2 to 1.3 V (``signoff
+       sim`` runs of 2026-12-26), and say that a chip that must catch fast crashes keeps fast
+       mode.
+     - Rows lp_trip_delay (471 to 544 ns) and lp_function (at most 0.0031) at every corner.
+   * - 22
+     - ff, -40 C with high resistors, low-power mode: XMkeep holds ``sense`` at about 0.63 V
+       with an eighth of the spare current (0.776 V in fast mode), below the first inverter's
+       0.685 V trip, so ``ready`` never rises and ``rst_n`` is never released.
+     - high
+     - Two XMkeep devices in series, and a wide lvt nfet in the first inverter, which trips at
+       0.49 to 0.57 V: the hold is 0.64 V there, 65 mV above the trip, and at least 295 mV
+       above it in fast mode (scratch runs on the schematic).
+     - Rows lp_preamp_ready (``ready`` high at all four corners of the preamp's configuration,
+       the fourth being this one) and lp_power_on and lp_power_on_release at every corner, and
+       the low-power power-on bench at the eight crossings (design notes, Crossings of the
+       low-power mode).
+   * - 23
+     - ff, 125 C, 1.95 V, low-power mode: vbpc - vbnc rises by 0.2 to 0.4 V as the narrow
+       diodes' drops shrink, so the start-up pull-up XMsp conducts, ``nstart`` rises and the
+       loop settles well above an eighth. A current row at tt alone would pass.
+     - high
+     - XMsp is a weak standard-threshold pfet (0.42/8 um) and XMsn a copy of eight nfet units
+       (4/0.5 um).
+     - Rows lp_startup_off at every corner (``nstart`` at most 0.16 mV) and
+       lp_supply_current_hot at ff_hot (5.09 uA); the low-power start-up bench at the eight
+       crossings at 1.5 and 1.95 V (at most 0.73 mV).
+   * - 24
+     - Low-power thresholds: with the mirror devices at their knee each cascode's boost falls to
+       tens, and the preamp's gain from about 1300 to 60 to 220, so the swing of ``out`` to
+       stage2's switching level costs 2 to 7 mV at the tap, and the ramp lag grows 2.8 to 3.9
+       times, printing the hysteresis 5 to 7 mV low.
+     - medium
+     - Three more vbnc diodes in series in low-power mode lift the nfet mirror devices from 3.4
+       to 7.1 U_T at ff, 125 C (README, The same conditions in weak inversion); the low-power
+       thresholds are read at a quarter of the fast mode's ramp rates.
+     - Rows lp_preamp_gain (287 to 602, four corners), lp_threshold_trimmed (1.6163 to
+       1.6200 V) and lp_hysteresis (35.8 to 45.7 mV).
+   * - 25
+     - The narrow core string gives the tap about 256 kOhm. The io divider with the same strips
+       spreads its tap lead over 33 mV between ff_hot and ss_cold, so a 5 ns bound on the fast
+       mode's delay would be spent by the string alone.
+     - medium
+     - The fast mode keeps the macro's trip delay within 10 ns of the cut before, and the MIM was
+       sized on the drawn macro with the tap lead read at all three corners (design notes,
+       Low-power mode, with 6.2, 6.8 and 7.4 um side by side).
+     - Row macro_trip_delay, 80.1, 82.4 and 85.2 ns against 83.6, 90.2 and 79.7 ns before; the
+       delay bench's tap lead, +3.0, +8.7 and -3.3 mV of vdd (tt, ss_cold, ff_hot).

@@ -1,4 +1,4 @@
-# Deck tests, then the whole sign-off, then the open items and one closing line
+# Deck tests beside the whole sign-off, then the open items and one closing line
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set started [clock seconds]
@@ -17,12 +17,13 @@ proc stream {command} {
     list $failed $last
 }
 
-lassign [stream "tclsh tests/all.tcl"] decks_failed decks_line
-if {![regexp {(\d+) passed, (\d+) failed} $decks_line -> passed failed]} {
-    puts "deck tests printed no summary"
-    set passed 0
-    set failed 1
-}
+# The deck tests run one ngspice at a time on the stand-in, so they run beside the sign-off,
+# into a log of their own that is printed once they end
+file mkdir build/tests
+set decks_log build/tests/decks.log
+set decks [open "|tclsh tests/all.tcl >$decks_log 2>@1" r]
+set passed 0
+set failed 0
 
 # every configuration in signoff/, the drawn blocks first
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
@@ -37,6 +38,25 @@ foreach configuration $configurations {
         puts "sign-off of $configuration did not pass: $verdict"
         incr failed
     }
+}
+
+puts "\nDeck tests on the stand-in:"
+set decks_failed [catch {close $decks}]
+set channel [open $decks_log]
+set decks_text [read -nonewline $channel]
+close $channel
+puts $decks_text
+set decks_line [lindex [split $decks_text \n] end]
+if {[regexp {^tests: (\d+) passed, (\d+) failed$} $decks_line -> decks_passed decks_failed_count]} {
+    incr passed $decks_passed
+    incr failed $decks_failed_count
+    if {$decks_failed && $decks_failed_count == 0} {
+        puts "deck tests exited with an error"
+        incr failed
+    }
+} else {
+    puts "deck tests printed no summary"
+    incr failed
 }
 
 puts "\nOpen items (signoff/pending):"

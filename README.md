@@ -1,8 +1,8 @@
 # Kaidet
 
-Kaidet is a brown-out and power-on reset macro for the 1.8 V core domain of a SKY130 microcontroller, designed at transistor level on the sky130A kit. It watches its own supply and pulls `rst_n` low within about 90 ns of vdd falling through 1.62 V, so that a supply crash reaches the reset tree before the logic misbehaves. `rst_n` is held low from 1.0 V on power-up until the bias is running, the comparator has headroom and the 0.5 V reference is present, and it is released at the rising threshold, about 42 mV above the falling one. These figures come from simulations of the drawn and extracted circuit, listed under Results.
+Kaidet is a brown-out and power-on reset macro for the 1.8 V core domain of a SKY130 microcontroller, designed at transistor level on the sky130A kit. It watches its own supply and pulls `rst_n` low within about 85 ns of vdd falling through 1.62 V, so that a supply crash reaches the reset tree before the logic misbehaves. `rst_n` is held low from 1.0 V on power-up until the bias is running, the comparator has headroom and the 0.5 V reference is present, and it is released at the rising threshold, about 42 mV above the falling one. A mode pin `lp` selects a low-power mode for a sleeping chip: the same thresholds and hysteresis at an eighth of the bias, 3.8 uA instead of 18.2 uA at tt, rated for falls of up to 0.2 V/us. These figures come from simulations of the drawn and extracted circuit, listed under Results and Low-power mode.
 
-A res_high_po string divides vdd, and one of eight trim taps is compared with an external 0.5 V reference by a folded-cascode preamp with a pfet_01v8_lvt input pair. A common-source second stage makes the decision a logic level and, while reset is asserted, bypasses a foot segment of the string, which raises the threshold by the hysteresis. A Schmitt driver buffers it onto `rst_n`. A self-biased beta-multiplier reference biases every stage through low-voltage cascode mirrors, and a replica of the preamp's tail and input device raises `ready` only while the comparator can be trusted. A small comparator beside the replica holds `ready` low while vref is below about 0.2 of vdd, so a missing or collapsed reference keeps reset asserted. Until `ready` rises the second stage and the driver hold the asserted state through devices that need no bias.
+A res_high_po string divides vdd, and one of eight trim taps is compared with an external 0.5 V reference by a folded-cascode preamp with a pfet_01v8_lvt input pair. A common-source second stage makes the decision a logic level and, while reset is asserted, bypasses a foot segment of the string, which raises the threshold by the hysteresis. A Schmitt driver buffers it onto `rst_n`. A self-biased beta-multiplier reference biases every stage through low-voltage cascode mirrors, and with `lp` high it switches added resistance into its loop, which divides every current by about eight, and a replica of the preamp's tail and input device raises `ready` only while the comparator can be trusted. A small comparator beside the replica holds `ready` low while vref is below about 0.2 of vdd, so a missing or collapsed reference keeps reset asserted. Until `ready` rises the second stage and the driver hold the asserted state through devices that need no bias.
 
 ```
               trim[2:0]                vref
@@ -14,7 +14,7 @@ A res_high_po string divides vdd, and one of eight trim taps is compared with an
                   │     ok_hold  └──▲─────────┬──┘        │  │ ready        │ ready
                   │                 │ bias    │ ready     │  │              │
                   │          ┌──────┴─────┐   └───────────┼──┴──────────────┘
-                  │          │ reference  │               │
+                  │   lp ───►│ reference  │               │
                   │          └────────────┘               │
                   └─────────────── hyst ──────────────────┘
 ```
@@ -23,14 +23,58 @@ A res_high_po string divides vdd, and one of eight trim taps is compared with an
 
 The thresholds are set by vref through the divider's ratio, so they scale with it: the falling threshold at code n is vref / k(n), 3.24 V per volt of vref at the default code, and the hysteresis scales the same way. A reference 1 % high raises every threshold by 1 %.
 
-The macro also checks that vref is there. A pfet pair on half a unit of current compares vref with `ok_tap`, a tap of the string at 0.198 of vdd, and while vref is the lower one it sinks the replica's sense node, which drops `ready` just as on power-up. Reset is then held, whatever the supply does, until vref comes back. While reset is held the check reads `ok_hold`, two string units higher, so it releases 34 to 45 mV of vref above the level at which it asserted (scratch runs on the schematic, vref swept down and up at 5 mV/us). The check draws no current from vref and about 0.9 uA from vdd. The table comes from the CI run of 2026-12-25 on a clean clone, with the five leaves extracted.
+The macro also checks that vref is there. A pfet pair on half a unit of current compares vref with `ok_tap`, a tap of the string at 0.198 of vdd, and while vref is the lower one it sinks the replica's sense node, which drops `ready` just as on power-up. Reset is then held, whatever the supply does, until vref comes back. While reset is held the check reads `ok_hold`, two string units higher, so it releases 34 to 45 mV of vref above the level at which it asserted (scratch runs on the schematic, vref swept down and up at 5 mV/us). The check draws no current from vref and about 0.9 uA from vdd in fast mode, an eighth of that in low-power mode. The table comes from the CI run of 2026-12-26 on a clean clone, with the five leaves extracted.
 
 | Figure | tt | ss, -40 C | ff, 125 C |
 |---|---|---|---|
-| vref at which reset asserts, vref falling at 5 mV/us (row vref_ok_level, 0.30 to 0.47 V) | 0.372 V | 0.372 V | 0.406 V |
-| Time from the start of a 1 us fall of vref to 0 V to reset asserted (row vref_loss, at most 5 us) | 0.48 us | 0.51 us | 0.38 us |
-| vref held at 0 V for 30 us after a 10 us power-up: highest rst_n/vdd (row vref_late_hold, at most 0.1) | 0.00001 | 0.000001 | 0.0016 |
-| Release after vref rises from 0 to 0.5 V in 5 us from 30 us (row vref_late_release, by 60 us) | 35.4 us | 36.0 us | 35.3 us |
+| vref at which reset asserts, vref falling at 5 mV/us (row vref_ok_level, 0.30 to 0.47 V) | 0.371 V | 0.372 V | 0.406 V |
+| Time from the start of a 1 us fall of vref to 0 V to reset asserted (row vref_loss, at most 5 us) | 0.51 us | 0.53 us | 0.40 us |
+| The same with `lp` high (row lp_vref_loss, at most 5 us) | 0.97 us | 1.08 us | 0.77 us |
+| vref held at 0 V for 30 us after a 10 us power-up: highest rst_n/vdd (row vref_late_hold, at most 0.1) | 0.00001 | 0.0002 | 0.0016 |
+| Release after vref rises from 0 to 0.5 V in 5 us from 30 us (row vref_late_release, by 60 us) | 35.3 us | 35.9 us | 35.3 us |
+
+## Low-power mode
+
+With `lp` high the reference's unit current falls by about eight, and every stage follows it. The thresholds and the hysteresis come from the divider's ratio and vref, so they stay where they are, and the macro draws 3.8 uA at tt instead of 18.2 uA. What falls is the speed: the preamp's output slews an eighth as fast, so the mode is rated for falls of up to 0.2 V/us, where reset asserts within about 0.55 us. **A chip that must catch fast crashes keeps fast mode.** At 1 V/us the low-power mode asserts reset 0.28 to 0.41 us after vdd passes the threshold, near 1.2 to 1.3 V. `lp` is a CMOS level on vdd and may change at any time: a step of `lp` with 1 ns edges neither asserts a released reset nor releases a held one (rows lp_mode_change_high and lp_mode_change_low).
+
+Five things make the mode work, each described in the design notes (Low-power mode):
+
+- In the reference, twelve 26 um strips of 0.35 um res_high_po (about 322 kOhm) continue the beta multiplier's degeneration, shorted by an nfet switch in fast mode. The pair runs near weak inversion, where the current goes about as 1/R, so the resistance was sized from a sweep of the reference's current, not from the square law.
+- The vbnc cascode diode gets three more in series in low-power mode, so the nfet mirrors keep their cascodes' gain in weak inversion (The same conditions in weak inversion, below). Their switch opens about 2 us after `lp` rises, once the current has fallen.
+- The start-up pull-up is a weak standard-threshold pfet, off in low-power mode at ff, 125 C and 1.95 V.
+- The core string is 0.35 um res_high_po, about 1.5 uA in both modes, with a 6.8 um speed-up MIM.
+- The power-on hold in the preamp has two keep devices in series and an lvt first inverter, so `sense` is held at least 50 mV above the inverter's trip in both modes.
+
+The pfets of the logic that are off while reset is released have a standard threshold, or are lvt at 0.6 um where they must act early in a power-up, because an lvt pfet of 0.35 um leaks about 1 uA at ff, 125 C.
+
+The table gives each mode's figures over the three corners (min / typ / max, typ at tt), from the CI run of 2026-12-26 on a clean clone with the five leaves extracted, except where a run is named.
+
+| Figure (row, limit) | Fast mode, `lp` low | Low-power mode, `lp` high |
+|---|---|---|
+| Falling threshold at the code chosen by the fast mode's trim search (threshold_trimmed, lp_threshold_trimmed; 1.60 to 1.64 V) | 1.6185 / 1.6205 / 1.6205 V | 1.6163 / 1.6198 / 1.6200 V |
+| Hysteresis, every code (hysteresis, lp_hysteresis; 30 to 60 mV), typ at code 100 | 36.9 / 42.5 / 46.5 mV | 35.8 / 41.4 / 45.7 mV |
+| Trip delay, vdd falling at 1 V/us (trip_delay; at most 250 ns in fast mode) | 78.3 / 78.3 / 83.0 ns | 283 / 342 / 415 ns, not rated (1) |
+| Trip delay, vdd falling at 0.2 V/us (lp_trip_delay; at most 1000 ns) | | 471 / 495 / 544 ns |
+| Function bench, level error; fast mode with the dip at 1 V/us, low-power mode at 0.2 V/us (function, lp_function; at most 0.1) | 0.0019 / 0.0019 / 0.0038 | 0.0016 / 0.0025 / 0.0031 |
+| Highest rst_n/vdd on power-up, 1 us and 100 us ramps (por_reset_low, lp_power_on; at most 0.1) | 0.0016 | 0.0016 |
+| Release after a 1 us ramp to the corner's vdd, from the ramp's end (2) | 0.49 / 0.73 / 1.67 us | 3.6 / 7.3 / 13.4 us |
+| Supply current, reset released (quiescent_current at tt, at most 40 uA; lp_supply_current at tt, at most 4 uA; lp_supply_current_hot at ff, 125 C, at most 8 uA) (3) | 13.8 / 18.2 / 26.2 uA | 3.47 / 3.82 / 5.09 uA |
+| Reference loop, highest return ratio (reference_stability, lp_stability; at most 0.8) | 0.497 / 0.500 / 0.504 | 0.409 / 0.425 / 0.436 |
+| vref loss to reset (vref_loss, lp_vref_loss; at most 5 us) | 0.40 / 0.51 / 0.53 us | 0.77 / 0.97 / 1.08 us |
+| Start-up node `nstart` once the bias has settled (lp_startup_off; at most 0.2 V) | | 0.16 mV at most |
+| `lp` stepped up at 20 us and down at 60 us at the corner's vdd: lowest rst_n/vdd (lp_mode_change_high; at least 0.9) | | 1.00 |
+| The same after a 10 us ramp to 1.55 V: highest rst_n/vdd (lp_mode_change_low; at most 0.1) | | 0.0016 |
+| Preamp gain over stage2's switching window, four corners of `signoff/kaidet_preamp.toml` (preamp_gain, lp_preamp_gain; at least 200) | 389 / 1326 / 1416 | 287 / 576 / 602 |
+| Dual-domain variant, current from vdd at tt (dual_core_current, at most 36 uA; dual_lp_current, at most 7 uA) | 30.7 uA | 5.92 uA |
+| Dual-domain variant, io trip delay; vddio falling at 1 V/us in fast mode, 0.2 V/us in low-power mode (io_trip_delay, io_lp_trip_delay) | 84.7 / 93.6 / 106.8 ns | 587 / 589 / 630 ns |
+
+(1) `signoff sim signoff/kaidet.toml lp_delay --corner C --at lp=1 --at fall_rate=1e6 --at ramp_pace=0.25 --at hold=4e-5`, runs of 2026-12-26, five leaves extracted. Reset then asserts near 1.28 V at tt, 1.21 V at ss, -40 C and 1.34 V at ff, 125 C.
+
+(2) `signoff sim signoff/kaidet.toml por` and `lp_por` at each corner, runs of 2026-12-26, five leaves extracted (the `release_time` that the bench prints). In low-power mode the replica's spare current, an eighth as large, charges the 0.3 pF power-on delay; the longest is 15.7 us, at ff, -40 C with high resistors and capacitors (design notes, Crossings of the low-power mode). Power-on benches with `lp` high hold the supply for 35 us after the ramp.
+
+(3) ss and ff in fast mode, and ss in low-power mode, from `signoff sim signoff/kaidet.toml quiescent --corner C` and `lp_quiescent --corner ss_cold --at lp=1`, runs of 2026-12-26; the rows judge tt, and ff, 125 C in low-power mode.
+
+The low-power thresholds are read at a quarter of the fast mode's ramp rates, in the same run as the fast mode's trim search, because the ramp lag grows as the preamp slows. In low-power mode the threshold at ff, 125 C is 2.2 mV lower than in fast mode at the same code, and the hysteresis about 1 mV smaller.
 
 ## Low-voltage cascode mirrors
 
@@ -65,46 +109,77 @@ So the first condition binds at the tail mirror at every supply, with the design
 
 Compared with the long-channel original, three things changed. The ratio is near 10 instead of just over 4, because of moderate inversion and body effect. It is a ratio of current densities set by width at one unit of current, not of currents in equal devices. And it was chosen from simulated knees at the worst corner rather than from the square law.
 
+### The same conditions in weak inversion
+
+In low-power mode every mirror carries an eighth of its current, and the unit devices run in weak inversion. There the drain current is I = I_S (W/L) exp((V_P - V_S)/U_T) (1 - exp(-V_DS/U_T)), with V_P about (V_G - V_T0)/n and every voltage taken from the bulk (the EKV model; Operational amplifiers: internal structures, section 6.3.12 gives the strong-inversion form). Three things follow.
+
+- The knee. The last factor reaches 0.9 at V_DS = U_T ln 10 = 2.3 U_T, which is our knee: 46, 60 and 79 mV at -40, 27 and 125 C. The mirror device's output resistance from that factor alone is (U_T/I) exp(V_DS/U_T), which passes the channel-length term only near 4 U_T, so a cascode on a mirror device at its knee boosts little.
+- The first condition. The bias diode and the cascode share their gate, so they share V_P, and the diode at N times the unit's density sets the cascode's source, which is the mirror device's drain, at V_DS1 = U_T ln N. The body effect is inside this: without it the step would be n U_T ln N. The mirror device is saturated when U_T ln N > 2.3 U_T, that is N > 10 at every temperature, and its cascode boosts fully when U_T ln N > 4 U_T, N > 55. Our narrow nfet diode at 10.7 meets the first only just, by U_T ln 1.07, about 2 mV. The narrow diode itself runs at ten times the unit's density, in moderate inversion, where its V_GS grows faster than U_T ln N, so the simulated drains sit higher than the law says.
+- The second condition. The cascode on the mirror's input side sits between the diode's V_GS and the mirror device's drain, so it stays saturated when V_GS - V_DS1 > 2.3 U_T, that is V_GS > U_T ln (10 N). In weak inversion V_GS falls as the temperature rises, while U_T grows, so this binds at fast and hot.
+
+`make cascode` runs the unit devices at an eighth of their current (ngspice on the sky130A models, run of 2026-12-26), each mirror device under a unit cascode biased as in the reference: the nfet by the lone narrow diode and by four of them in series, as vbnc is in low-power mode (a stack of four acts as one device four times as long, N = 42.8), the pfet_01v8_lvt load by the lone vbpc diode (N = 10).
+
+| Corner | Device | U_T | V_GS | Knee sim / law | V_DS1, one diode sim (in U_T) / law | V_DS1, four diodes sim (in U_T) / law | Input cascode V_DS less its knee |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C | nfet_01v8 | 25.9 mV | 0.519 V | 58 / 60 mV | 105 (4.0) / 61 mV | 216 (8.3) / 97 mV | 246 mV |
+| tt, 27 C | pfet_01v8_lvt | 25.9 mV | 0.450 V | 87 / 60 mV | 113 (4.4) / 60 mV | | 249 mV |
+| ss, -40 C | nfet_01v8 | 20.1 mV | 0.593 V | 50 / 46 mV | 101 (5.0) / 48 mV | 201 (10.0) / 76 mV | 342 mV |
+| ss, -40 C | pfet_01v8_lvt | 20.1 mV | 0.664 V | 77 / 46 mV | 98 (4.9) / 46 mV | | 488 mV |
+| ff, 125 C | nfet_01v8 | 34.3 mV | 0.423 V | 69 / 79 mV | 118 (3.4) / 81 mV | 245 (7.1) / 129 mV | 110 mV |
+| ff, 125 C | pfet_01v8_lvt | 34.3 mV | 0.188 V | 100 / 79 mV | 128 (3.7) / 79 mV | | -40 mV |
+
+So in low-power mode both conditions bind at fast and hot. With the lone narrow diode the nfet mirror device sits 3.4 U_T above ground at ff, 125 C, short of the 4 U_T its cascode needs, and the preamp's gain fell to 23 there (design notes, Mirrors at their knee in low-power mode). The stack of four, shorted in fast mode, lifts it to 7.1 U_T. The pfet load keeps its lone diode: at 3.7 U_T at ff, 125 C its cascode still boosts enough for a gain of at least 200 (row lp_preamp_gain), and a stack there was tried and dropped. The second condition fails only for the pfet_01v8_lvt load at ff, 125 C, whose V_SG of 0.188 V leaves the input side's cascode 40 mV inside its knee. What that can cost shows in the threshold: at ff, 125 C the low-power threshold is 2.2 mV below the fast mode's at the same code (1.6163 against 1.6185 V, rows lp_threshold_trimmed and threshold_trimmed), and at tt and ss, -40 C the two modes agree within 0.7 mV. No run separates this cause from the other effects of the lower bias. Slow and cold has the most room in U_T, but the least in volts: the pfet mirror device is only 21 mV above its knee there.
+
+In the preamp itself, the headroom bench with `lp` high at vdd = 1.5 V (`signoff sim signoff/kaidet.toml headroom --corner C --at lp=1`, five leaves extracted, runs of 2026-12-26) reads:
+
+| Margin above the knee at 1.5 V, `lp` high | tt | ss, -40 C | ff, 125 C |
+|---|---|---|---|
+| PMOS tail mirror or its cascode, the lower | 32 mV | 17 mV | 50 mV |
+| NMOS folding sink | 177 mV | 147 mV | 230 mV |
+| Input pair | 373 mV | 645 mV | 24 mV |
+
+The tail's margin binds at slow and cold, as in fast mode but with less room, and the pair's at fast and hot, where the stack's lift of the folding nodes comes out of the pair's V_SD. At ss, -40 C in low-power mode `ready` falls with the tail cascode 5 mV inside its knee (in fast mode the row headroom_ready_first keeps it 30 mV or more above): the replica's spare current is an eighth as large, so `sense` discharges later.
+
 ## Results
 
-Every leaf is drawn, and every whole-circuit bench simulates the five blocks as Magic extracts them from their layouts (devices and wiring capacitance), joined by `circuit/kaidet.spice`. The reset buffer tree is the kit's sky130_fd_sc_hd__buf_4 from its SPICE netlist, which is why the sign-off prints "met on the schematic" for these rows. The drawn macro is also extracted whole, with the wiring between the blocks, and judged on the trip delay. The figures below come from the CI run of 2026-12-25 on a clean clone (`.ci/run`), on the sky130A models in ngspice 45, except the supply current at ss and ff, which comes from `signoff sim signoff/kaidet.toml quiescent --corner C` runs of the same day. The corners are tt at 27 C and 1.8 V, ss at -40 C and 1.8 V with high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. CI writes the table to `build/signoff/kaidet/spec/table.md`.
+Every leaf is drawn, and every whole-circuit bench simulates the five blocks as Magic extracts them from their layouts (devices and wiring capacitance), joined by `circuit/kaidet.spice`. The reset buffer tree is the kit's sky130_fd_sc_hd__buf_4 from its SPICE netlist, which is why the sign-off prints "met on the schematic" for these rows. The drawn macro is also extracted whole, with the wiring between the blocks, and judged on the trip delay. Every row of the specification is judged with `lp` low, the fast mode. The figures below come from the CI run of 2026-12-26 on a clean clone (`.ci/run`), on the sky130A models in ngspice 45, except the supply current at ss and ff, which comes from `signoff sim signoff/kaidet.toml quiescent --corner C` runs of the same day. The corners are tt at 27 C and 1.8 V, ss at -40 C and 1.8 V with high resistors and capacitors, and ff at 125 C and 1.95 V with low ones. CI writes the table to `build/signoff/kaidet/spec/table.md`.
 
 | Row | Limit | Source | tt | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|---|
-| Falling threshold, code 100, mean ± 3 sigma of 20 samples | 1.56 to 1.68 V | five leaves extracted | 1.601 to 1.639 V | 1.598 to 1.642 V | 1.601 to 1.634 V |
-| Falling threshold, trimmed (code chosen) | 1.60 to 1.64 V | five leaves extracted | 1.6206 V (100) | 1.6204 V (100) | 1.6180 V (100) |
-| Hysteresis, every code | 30 to 60 mV | five leaves extracted | 37.1 to 46.8 mV | 36.9 to 46.3 mV | 37.1 to 46.6 mV |
-| Trip delay at 1 V/us | at most 250 ns (stretch 100 ns) | five leaves extracted | 82.4 ns | 88.2 ns | 78.9 ns |
-| Trip delay at 1 V/us, macro_trip_delay | at most 250 ns | extracted macro | 83.6 ns | 90.2 ns | 79.7 ns |
+| Falling threshold, code 100, mean ± 3 sigma of 20 samples | 1.56 to 1.68 V | five leaves extracted | 1.606 to 1.633 V | 1.604 to 1.635 V | 1.606 to 1.630 V |
+| Falling threshold, trimmed (code chosen) | 1.60 to 1.64 V | five leaves extracted | 1.6205 V (100) | 1.6205 V (100) | 1.6185 V (100) |
+| Hysteresis, every code | 30 to 60 mV | five leaves extracted | 37.2 to 46.5 mV | 36.9 to 46.5 mV | 37.0 to 46.4 mV |
+| Trip delay at 1 V/us | at most 250 ns (stretch 100 ns) | five leaves extracted | 78.3 ns | 80.2 ns | 83.0 ns |
+| Trip delay at 1 V/us, macro_trip_delay | at most 250 ns | extracted macro | 80.1 ns | 82.4 ns | 85.2 ns |
 | Reset level under 10 MHz ripple, 100 mV above the rising threshold | at least 0.9 of vdd | five leaves extracted | 1.00 | 1.00 | 1.00 |
-| Reset level from 1.0 V to the rising threshold, 1 us and 100 us ramps | at most 0.1 of vdd | five leaves extracted | 0.00002 | 0.00001 | 0.0016 |
-| Bias settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | five leaves extracted | 0.98 us | 1.52 us | 0.76 us |
-| Reference alone, settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | extracted reference | 1.18 us | 1.05 us | 1.13 us |
+| Reset level from 1.0 V to the rising threshold, 1 us and 100 us ramps | at most 0.1 of vdd | five leaves extracted | 0.00003 | 0.0004 | 0.0016 |
+| Bias settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | five leaves extracted | 1.02 us | 1.77 us | 0.88 us |
+| Reference alone, settling after the supply ramp, 1 us ramp (0 on the 100 us ramp) | at most 10 us | extracted reference | 1.28 us | 1.23 us | 1.02 us |
 | Reference loop, highest return ratio from 1 Hz to 1 GHz | at most 0.8 | extracted reference | 0.500 | 0.497 | 0.504 |
-| Supply current | at most 40 uA | five leaves extracted | 20.84 uA | 16.11 uA | 34.09 uA |
-| Whole circuit: power-up, dip to 1.0 V, recovery (level error) | at most 0.1 of vdd | five leaves extracted | 0.0020 | 0.0113 | 0.0040 |
-| Model trip delay against the transistors, 1 V/us fall (model faster) | within 15 % | model against five leaves extracted | 12.7 % | 10.4 % | 12.0 % |
+| Supply current | at most 40 uA | five leaves extracted | 18.23 uA | 13.80 uA | 26.19 uA |
+| Whole circuit: power-up, dip to 1.0 V, recovery (level error) | at most 0.1 of vdd | five leaves extracted | 0.0019 | 0.0020 | 0.0038 |
+| Model trip delay against the transistors, 1 V/us fall (model faster) | within 15 % | model against five leaves extracted | 7.6 % | 0.3 % | 12.2 % |
 
-The same benches on the schematic (`--schematic`, runs made before the preamp's load-off switch was added) gave the thresholds within 5 mV and the trip delay 16 to 19 ns shorter (64.0, 69.5 and 62.6 ns). The drawn leaves add it in the preamp's wiring, in the divider string's capacitance, which moved the speed-up capacitor from 7 to 7.7 um, and in stage2 and the driver. `doc/design_notes.rst` puts the figures side by side, and also lists the rows at the eight crossings of the specification's ranges (`make crossings`), where all are met.
+Against the cut before the low-power mode (CI run of 2026-12-25), the narrow core string lowered the supply current by 2.6 uA at tt, and the trip delay of the whole macro moved by -3.5, -7.8 and +5.5 ns (from 83.6, 90.2 and 79.7 ns), within the 10 ns that the low-power mode was allowed to cost. The benches on the schematic were last run side by side with the extracted ones on an earlier cut (`doc/design_notes.rst`, Schematic against extracted), and the design notes also list the rows at the eight crossings of the specification's ranges (`make crossings`), where all are met in both modes.
 
-The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the typical curves and the Verilog-A model. Rows of the project's own, all met at every corner in the same run, hold the preamp's tail, folding sinks and input pair saturated at vdd = 1.5 V, keep `ready` high there, check that `ready` falls before the tail leaves saturation, require `rst_n` released at the end of each power-on run, keep reset asserted after a 1 us power-up to midway between the two thresholds, and judge the reference check (the table under The reference input).
+The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the typical curves and the Verilog-A model. Rows of the project's own, all met at every corner in the same run, hold the preamp's tail, folding sinks and input pair saturated at vdd = 1.5 V, keep `ready` high there, check that `ready` falls before the tail leaves saturation, require `rst_n` released at the end of each power-on run, keep reset asserted after a 1 us power-up to midway between the two thresholds, judge the reference check (the table under The reference input), and judge the low-power mode (the table under Low-power mode).
 
 ## Layout
 
-Every cell is a Magic script in `layout/` that places the kit's device generators and draws the wires, with the painting primitives of `layout/paint.tcl` and the device placement helpers of `layout/devices.tcl`. `make layout` runs them in batch and writes the GDS, and both top cells' abstract LEFs, to `build/layout`. Each leaf has its own configuration of kind analog, `signoff/kaidet_BLOCK.toml`, with a row on that block alone, and the macro and the dual-domain variant have `signoff/kaidet_macro.toml` and `signoff/kaidet_dual_macro.toml`. Every cell has no DRC error in the kit's KLayout deck or in Magic and matches its schematic in LVS, the two top cells flat against `circuit/kaidet.spice` and `circuit/kaidet_dual.spice` with their blocks (CI run of 2026-12-25).
+Every cell is a Magic script in `layout/` that places the kit's device generators and draws the wires, with the painting primitives of `layout/paint.tcl` and the device placement helpers of `layout/devices.tcl`. `make layout` runs them in batch and writes the GDS, and both top cells' abstract LEFs, to `build/layout`. Each leaf has its own configuration of kind analog, `signoff/kaidet_BLOCK.toml`, with a row on that block alone, and the macro and the dual-domain variant have `signoff/kaidet_macro.toml` and `signoff/kaidet_dual_macro.toml`. Every cell has no DRC error in the kit's KLayout deck or in Magic and matches its schematic in LVS, the two top cells flat against `circuit/kaidet.spice` and `circuit/kaidet_dual.spice` with their blocks (CI run of 2026-12-26). The low-power mode redrew the reference, the divider, the preamp, stage2 and the driver, and the two top cells gained the `lp` pin.
 
 | Cell | Size | Matching | Own row, extracted (tt / ss, -40 C / ff, 125 C) |
 |---|---|---|---|
-| `kaidet_reference` | 56.6 x 44.6 um | 4:1 nfet pair in one row, D B B A B B D; six res_high_po strips side by side with a dummy at each end; guard ring | unit current 1.03 / 0.74 / 1.54 uA (0.5 to 2 uA) |
-| `kaidet_preamp` | 93.4 x 73.8 um | input pair common-centroid in two rows with dummies, in its own n-well on `common`; mirrors and sinks A B B A between dummies; the reference check in a column of its own on the right, its pair side by side in a well on its common source; guard ring | gain 1326 / 1417 / 878, and 383 at ff, -40 C with high R and C (at least 200); `ready` high after a 1 us power-up |
-| `kaidet_divider` | 57.0 x 78.6 um | 105 res_high_po strips of w = 1 um in three rows of 35, one orientation, a dummy at each end of every row; the foot, the base piece, the tap steps and the top fraction in the rows between units; tap-select tree and foot switch in one row by the tap end; 7.7 x 7.7 um MIM over the string's top; guard ring | threshold from the ratio at code 100, 1.6200 / 1.6200 / 1.6202 V (1.615 to 1.625 V); its rise with the foot bypassed, 44.6 / 44.6 / 44.5 mV (40 to 49 mV) |
-| `kaidet_stage2` | 33.4 x 20.8 um | the two load units side by side between dummies, `cmp` short; guard ring | switching level of `in`, 0.658 / 0.722 / 0.598 V (0.55 to 0.75 V) |
-| `kaidet_driver` | 16.5 x 18.0 um | nfet row under pfet row, the Schmitt stack side by side, the output buffer by the `rst_n` edge; guard ring | `rst_n` fall into the buffer tree, 0.058 / 0.054 / 0.063 ns (at most 1 ns) |
-| `kaidet` | 230 x 148 um | the five blocks as placed below, vdd and vss straps in met5 at the top and bottom, a vss guard ring | trip delay of the whole macro, 83.6 / 90.2 / 79.7 ns (at most 250 ns) |
+| `kaidet_reference` | 79.0 x 44.6 um | 4:1 nfet pair in one row, D B B A B B D; six res_high_po strips side by side at the left edge with a dummy at each end; the twelve 0.35 um strips of the low-power degeneration at the right edge, 0.83 um apart between two dummies, with the stack's 10 x 10 um MIM above them; guard ring | unit current in fast mode 1.02 / 0.74 / 1.53 uA (0.5 to 2 uA) |
+| `kaidet_preamp` | 93.4 x 73.8 um | input pair common-centroid in two rows with dummies, in its own n-well on `common`; mirrors and sinks A B B A between dummies; the reference check in a column of its own on the right, its pair side by side in a well on its common source; guard ring | gain 1326 / 1416 / 879, and 389 at ff, -40 C with high R and C; with low-power bias 576 / 602 / 287, and 570 (at least 200); `ready` high after a 1 us power-up in both modes |
+| `kaidet_divider` | 57.0 x 78.6 um | 105 res_high_po strips of w = 0.35 um at 0.83 um pitch in three rows of 35, one orientation, a dummy at each end of every row; the foot, the base piece, the tap steps and the top fraction in the rows between units; tap-select tree and a four-finger foot switch in one row by the tap end; 6.8 x 6.8 um MIM over the string's top; guard ring | threshold from the ratio at code 100, 1.6200 / 1.6200 / 1.6205 V (1.615 to 1.625 V); its rise with the foot bypassed, 44.6 / 44.6 / 44.6 mV (40 to 49 mV) |
+| `kaidet_stage2` | 33.4 x 20.8 um | the two load units side by side between dummies, `cmp` short; guard ring | switching level of `in`, 0.658 / 0.722 / 0.584 V (0.55 to 0.75 V) |
+| `kaidet_driver` | 16.5 x 18.0 um | nfet row under pfet row, the Schmitt stack side by side, the output buffer by the `rst_n` edge; guard ring | `rst_n` fall into the buffer tree, 0.081 / 0.074 / 0.090 ns (at most 1 ns) |
+| `kaidet` | 230 x 148 um | the five blocks as placed below, vdd and vss straps in met5 at the top and bottom, a vss guard ring | trip delay of the whole macro, 80.1 / 82.4 / 85.2 ns (at most 250 ns) |
 | `kaidet_divider_io` | 54.5 x 81.0 um | 121 res_high_po strips of w = 0.35 um at 0.83 um pitch in two rows, one orientation, dummies at the row ends; tap-select tree, trim inverters and foot switch in the bottom band, the vddio end and its 6.5 x 6.5 um MIM at the top right, about 60 um away; guard ring | vddio threshold from the ratio at code 100, 2.7000 / 2.6999 / 2.7014 V (2.692 to 2.708 V) |
-| `kaidet_dual` | 230 x 242 um | the macro's core as drawn in `kaidet`, the io preamp, stage2 and driver 90 um above their core twins, the io divider upright in the top right corner; met5 straps at the bottom, middle and top, a vss guard ring | io trip delay of the whole variant, 98.7 / 88.4 / 107.7 ns (at most 250 ns) |
+| `kaidet_dual` | 230 x 242 um | the macro's core as drawn in `kaidet`, the io preamp, stage2 and driver 90 um above their core twins, the io divider upright in the top right corner; met5 straps at the bottom, middle and top, a vss guard ring | io trip delay of the whole variant, 99.5 / 90.4 / 112.8 ns (at most 250 ns) |
 
-In the macro the preamp sits in the middle with the reference under it, so the four bias lines climb straight up. The divider is turned by 180 degrees to the right of the preamp, so that `tap`, `ok_tap` and `ok_hold` enter the preamp from its right side, away from `out`. Stage2 and the driver sit to the left, by `out`, and `cmp` and `rst_n` stay on that side. `hyst` runs over the top in met5 and `ready` under the preamp in met5. The reference's mirror pair XMp1 and XMp2 sits side by side rather than interdigitated, for the reason given in the design notes.
+In the macro the preamp sits in the middle with the reference under it, so the four bias lines climb straight up. The divider is turned by 180 degrees to the right of the preamp, so that `tap`, `ok_tap` and `ok_hold` enter the preamp from its right side, away from `out`. Stage2 and the driver sit to the left, by `out`, and `cmp` and `rst_n` stay on that side. `hyst` runs over the top in met5 and `ready` under the preamp in met5. `lp` leaves the reference's top edge in met3, crosses the gap below the preamp in met4 and climbs left of `vref` to the top edge. The reference's mirror pair XMp1 and XMp2 sits side by side rather than interdigitated, for the reason given in the design notes.
 
 ![Drawn macro](doc/layout_macro.png)
 
@@ -124,9 +199,10 @@ The pictures are drawn by `make layout-plots` (KLayout) from the built GDS.
 | vss | ground | met5 straps across the whole width at y = 3.5 and 140.5 um, and the guard ring | Ground and substrate |
 | vref | input | met4, top edge, x = 109.8 um | 0.5 V reference, driven through 10 kOhm; draws no DC current |
 | trim0, trim1, trim2 | input | met4, top edge, x = 216.8, 219.1 and 221.4 um | Threshold code, CMOS levels on vdd. Code n sets 1.54 V + n x 20 mV, and the default 100 sets 1.62 V |
+| lp | input | met4, top edge, x = 108.0 um | Mode, a CMOS level on vdd: low for the fast mode of the specification, high for the low-power mode. Tie or drive it; it must not float |
 | rst_n | output | met3, left edge, y = 78.0 um | Reset, asserted low, drives the reset buffer tree |
 
-Coordinates are from the macro's lower-left corner. The macro draws 20.8 uA at 1.8 V (tt, five leaves extracted, run above). The blocks are one subcircuit a file under `circuit/`, and `circuit/kaidet.spice` only wires them. `circuit/kaidet_divider.spice` and `circuit/kaidet_divider_io.spice` are written by `circuit/kaidet_divider.tcl`; the others are written by hand.
+Coordinates are from the macro's lower-left corner. The macro draws 18.2 uA at 1.8 V in fast mode and 3.8 uA in low-power mode (tt, five leaves extracted, run above). Every bench ties `lp` through 1 kOhm, like a trim pin. The blocks are one subcircuit a file under `circuit/`, and `circuit/kaidet.spice` only wires them. `circuit/kaidet_divider.spice` and `circuit/kaidet_divider_io.spice` are written by `circuit/kaidet_divider.tcl`; the others are written by hand.
 
 ## Views for integration
 
@@ -161,34 +237,37 @@ Coordinates are from the macro's lower-left corner. The macro draws 20.8 uA at 1
 | vdd, vss | supply, ground | met5 straps across the width at y = 7, 144 and 238 um (vdd) and 3.5, 140.5 and 234.5 um (vss), and the guard ring (vss) | As in the macro |
 | vddio | supply | met3, top edge, x = 220.2 um | Monitored 3.3 V supply; draws only the io string's current |
 | vref | input | met4, top edge, x = 109.8 um | 0.5 V reference, through 10 kOhm |
+| lp | input | met4, top edge, x = 108.0 um | Mode of both channels, as in the macro |
 | trim0, trim1, trim2 | input | met3, right edge, y = 145.6, 146.6 and 147.6 um | Core threshold code, as in the macro |
 | io_trim0, io_trim1, io_trim2 | input | met3, right edge, y = 148.6, 149.6 and 150.6 um | vddio threshold code, CMOS levels on vdd. Code n sets 2.54 V + n x 40 mV, and the default 100 sets 2.70 V |
 | rst_n | output | met3, left edge, y = 78.0 um | Core reset, as in the macro |
 | io_rst_n | output | met3, left edge, y = 168.0 um | vddio reset, asserted low, in the core domain, and asserted whenever rst_n is |
 
-The rows are the project's own, in `signoff/kaidet_dual.toml`, on the six leaves extracted, and the drawn variant is judged whole in `signoff/kaidet_dual_macro.toml`. The corners give vddio 3.3, 3.0 and 3.6 V at tt, ss -40 C and ff 125 C. Every deck drives vddio through 1 Ohm and loads `io_rst_n` with the same buffer tree as `rst_n`. The figures come from the CI run of 2026-12-25 on a clean clone, except the whole variant's current at ss and ff, which comes from `signoff sim signoff/kaidet_dual.toml io_current --corner C` runs of the same day (the row is judged at tt only).
+The rows are the project's own, in `signoff/kaidet_dual.toml`, on the six leaves extracted, and the drawn variant is judged whole in `signoff/kaidet_dual_macro.toml`. The corners give vddio 3.3, 3.0 and 3.6 V at tt, ss -40 C and ff 125 C. Every deck drives vddio through 1 Ohm and loads `io_rst_n` with the same buffer tree as `rst_n`. The figures come from the CI run of 2026-12-26 on a clean clone, except the whole variant's current at ss and ff, which comes from `signoff sim signoff/kaidet_dual.toml io_current --corner C` runs of the same day (the row is judged at tt only).
 
 | Row | Limit | tt | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|
-| Falling threshold of vddio, io code 100, mean ± 3 sigma of 20 samples (io_threshold_untrimmed) | 2.60 to 2.80 V | 2.670 to 2.733 V | 2.667 to 2.736 V | 2.669 to 2.727 V |
-| Falling threshold of vddio, io code chosen (io_threshold_trimmed) | 2.675 to 2.725 V | 2.7004 V (100) | 2.7004 V (100) | 2.6974 V (100) |
-| Hysteresis of vddio, every io code (io_hysteresis) | 50 to 100 mV | 58.8 to 75.2 mV | 58.8 to 75.1 mV | 58.4 to 74.6 mV |
-| io trip delay, vddio falling at 1 V/us (io_trip_delay) | at most 250 ns | 92.8 ns | 83.4 ns | 103.0 ns |
-| io trip delay, whole variant extracted (dual_io_trip_delay) | at most 250 ns | 98.7 ns | 88.4 ns | 107.7 ns |
-| Highest io_rst_n/vdd from vdd = 1.0 V until vddio passes its rising threshold, three power-up orders, 1 us and 100 us ramps (io_power_orders) | at most 0.1 | 0.00004 | 0.0003 | 0.0016 |
+| Falling threshold of vddio, io code 100, mean ± 3 sigma of 20 samples (io_threshold_untrimmed) | 2.60 to 2.80 V | 2.663 to 2.742 V | 2.660 to 2.746 V | 2.662 to 2.736 V |
+| Falling threshold of vddio, io code chosen (io_threshold_trimmed) | 2.675 to 2.725 V | 2.7003 V (100) | 2.7003 V (100) | 2.6974 V (100) |
+| Hysteresis of vddio, every io code (io_hysteresis) | 50 to 100 mV | 58.7 to 75.1 mV | 58.8 to 75.1 mV | 58.4 to 74.7 mV |
+| io trip delay, vddio falling at 1 V/us (io_trip_delay) | at most 250 ns | 93.6 ns | 84.7 ns | 106.8 ns |
+| io trip delay, whole variant extracted (dual_io_trip_delay) | at most 250 ns | 99.5 ns | 90.4 ns | 112.8 ns |
+| io trip delay with `lp` high, vddio falling at 0.2 V/us (io_lp_trip_delay) | at most 1000 ns | 588.9 ns | 629.5 ns | 586.9 ns |
+| Highest io_rst_n/vdd from vdd = 1.0 V until vddio passes its rising threshold, three power-up orders, 1 us and 100 us ramps (io_power_orders) | at most 0.1 | 0.0003 | 0.0007 | 0.0017 |
 | io_rst_n/vdd at the end of those runs (io_power_release) | at least 0.9 | 1.00 | 1.00 | 1.00 |
-| Highest io_rst_n/vdd with vddio held at 0 V (io_absent) | at most 0.1 | 0.00001 | 0.000002 | 0.0016 |
+| Highest io_rst_n/vdd with vddio held at 0 V (io_absent) | at most 0.1 | 0.00001 | 0.0004 | 0.0016 |
 | Current from vddio (io_supply_current) | at most 2 uA | 1.11 uA | 0.94 uA | 1.29 uA |
-| Current from vdd, whole variant (dual_core_current, tt only) | at most 36 uA | 33.4 uA | 25.5 uA | 58.9 uA |
+| Current from vdd, whole variant (dual_core_current, tt only) | at most 36 uA | 30.7 uA | 23.1 uA | 45.0 uA |
+| Current from vdd, whole variant, `lp` high (dual_lp_current, tt only) | at most 7 uA | 5.92 uA | | |
 | Largest voltage across two terminals of an io-channel transistor, vddio at 3.6 V (io_device_voltage) | at most 1.95 V | 1.80 V | 1.80 V | 1.95 V |
-| Core channel trip delay in the variant (dual_trip_delay) | at most 250 ns | 82.3 ns | 88.5 ns | 77.9 ns |
-| Core channel threshold, code chosen, in the variant (dual_threshold_trimmed) | 1.60 to 1.64 V | 1.6204 V | 1.6206 V | 1.6181 V |
-| Highest io_rst_n/vdd from vdd = 1.0 V to the end of a 30 us hold of vddio at 2.0, 2.5 or 2.65 V, vdd up in 1 us or 10 us (io_brown_powerup) | at most 0.1 | 0.00002 | 0.0003 | 0.0016 |
+| Core channel trip delay in the variant (dual_trip_delay) | at most 250 ns | 78.2 ns | 80.3 ns | 82.1 ns |
+| Core channel threshold, code chosen, in the variant (dual_threshold_trimmed) | 1.60 to 1.64 V | 1.6204 V | 1.6205 V | 1.6183 V |
+| Highest io_rst_n/vdd from vdd = 1.0 V to the end of a 30 us hold of vddio at 2.0, 2.5 or 2.65 V, vdd up in 1 us or 10 us (io_brown_powerup) | at most 0.1 | 0.0002 | 0.0014 | 0.0016 |
 | io_rst_n/vdd at the end of those runs, vddio then up to the corner's level (io_brown_release) | at least 0.9 | 1.00 | 1.00 | 1.00 |
-| Highest io_rst_n/vdd over the last 2 us of a 3 us dip of vdd to 1.5 V or 1.0 V at 1 V/us, vddio steady (io_follows_core) | at most 0.1 | 0.00005 | 0.0001 | 0.0016 |
+| Highest io_rst_n/vdd over the last 2 us of a 3 us dip of vdd to 1.5 V or 1.0 V at 1 V/us, vddio steady (io_follows_core) | at most 0.1 | 0.00003 | 0.0001 | 0.0016 |
 | io_rst_n/vdd 30 us after each dip (io_follows_core_release) | at least 0.9 | 1.00 | 1.00 | 1.00 |
 
-The io string is 115 units of 0.35 um res_high_po (2.98 Mohm at tt), narrow so that its own RC stays small at the current the vddio budget allows, and its 6.5 um MIM sets the tap's lead at the crossing to +3 mV of vddio at tt (io_delay bench, same CI run, six leaves extracted). The variant draws 33.4 uA from vdd at tt, 12.6 uA more than the macro, for the second preamp, stage2 and driver.
+The io string is 115 units of 0.35 um res_high_po (2.98 Mohm at tt), narrow so that its own RC stays small at the current the vddio budget allows, and its 6.5 um MIM sets the tap's lead at the crossing to +3.0 mV of vddio at tt, +21.4 mV at ss, -40 C and -11.5 mV at ff, 125 C (io_delay bench, CI run of 2026-12-26, six leaves extracted). The variant draws 30.7 uA from vdd at tt, 12.5 uA more than the macro, for the second preamp, stage2 and driver, and 5.92 uA in low-power mode, where `lp` sets both channels.
 
 The variant is 230 x 242 um. The macro's core fills the bottom 148 um as drawn in `kaidet`, and the io preamp, stage2 and driver repeat its row 90 um higher, so the bias lines and vref continue straight up. The io divider stands in the top right corner with its transistors at the bottom, and the vddio end of its string, with its MIM, at its top right, where vddio leaves through the top edge. Every thin-oxide gate is at least 64 um from vddio metal, as measured on the built GDS. `layout/kaidet_core.tcl` holds the core's placement and wiring for both top scripts.
 
@@ -198,15 +277,15 @@ The variant is 230 x 242 um. The macro's core fills the bottom 148 um as drawn i
 
 ## Using it
 
-The main job runs the whole circuit through a power-up, a dip to 1.0 V and recovery at the typical corner, and prints what `rst_n` did:
+The main job runs the whole circuit through a power-up, a dip to 1.0 V and recovery at the typical corner, once in fast mode with the dip at 1 V/us and once in low-power mode with the dip at 0.2 V/us, and prints what `rst_n` did in each:
 
     make main
 
-The tests build the layouts, the LEF and the model, run the measurement helpers' tcltest cases and the bench decks on a behavioral stand-in with known answers, then the sign-off of every configuration (the six leaves, the two drawn top cells, the whole circuit and the dual-domain variant), then print the open items:
+The tests build the layouts, the LEF and the model, then run the sign-off of every configuration (the six leaves, the two drawn top cells, the whole circuit and the dual-domain variant) while the measurement helpers' tcltest cases and the bench decks run beside it on a behavioral stand-in with known answers, print the stand-in's results, then the open items:
 
     make test
 
-`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot (with `RUNS=` a sign-off run's folder, such as a CI clone's `build/signoff/kaidet`, it takes them from that run), `make layout-plots` draws the layouts, and `make xor BEFORE=folder` compares every drawn cell, layer by layer, with the GDS of an earlier build. None of these runs in CI. A CI run takes about 23 minutes on 8 cores (clean clone, 2026-12-25, 1366 s in all), and it ends SIGNOFF PASS on every configuration.
+`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit and the weak-inversion table above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot (with `RUNS=` a sign-off run's folder, such as a CI clone's `build/signoff/kaidet`, it takes them from that run), `make layout-plots` draws the layouts, and `make xor BEFORE=folder` compares every drawn cell, layer by layer, with the GDS of an earlier build. None of these runs in CI. A CI run takes about CI_MIN minutes on 8 cores (clean clone, 2026-12-26, CI_SEC s in all), and it ends SIGNOFF PASS on every configuration. The sign-off starts its runs in the order of the rows, so the rows of the longest benches stand first in `signoff/kaidet.toml` and `signoff/kaidet_dual.toml`.
 
 ## Tools
 
@@ -226,6 +305,6 @@ The tests build the layouts, the LEF and the model, run the measurement helpers'
 
 ## What is still open
 
-`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification and every row of the project's own is met at every corner, and the six planted faults (three in the core's circuits, one in the preamp's layout, and two in the variant: the io divider's trim inverters put on vddio, and the io preamp's check wired to the core string as in the core) are caught. The model's delay on slow falls is a recorded miss outside the specification's rows (design notes, Model records).
+`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification and every row of the project's own, the low-power rows included, is met at every corner, and the seven planted faults (four in the core's circuits, the low-power switch's gate on the wrong polarity among them, one in the preamp's layout, and two in the variant: the io divider's trim inverters put on vddio, and the io preamp's check wired to the core string as in the core) are caught. The model's delay on slow falls is a recorded miss outside the specification's rows (design notes, Model records), and the model has no `lp` port yet: the subcircuit that wraps it takes the pin and leaves it unused, so a simulation with the model runs in fast mode whatever `lp` is.
 
 The design's failures so far and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
