@@ -45,7 +45,7 @@ switch -- $cell {
         set foot_switch_reason "on-resistance 1.4 % of foot"
         set pass_width 2
         set speed_up_side 6.8
-        set speed_up_reason "sized with the drawn string, tap lead -3.6 to +8.3 mV of vdd over corners"
+        set speed_up_reason "sized with the drawn string, tap lead -3.3 to +8.7 mV of vdd over corners"
     }
     kaidet_divider_io {
         set header "* The string alone sits on vddio: its 0.35 um res_high_po keeps the string's

@@ -601,8 +601,124 @@ the fault was found, is kept as a fourth corner in ``signoff/kaidet_preamp.toml`
 preamp_ready, so CI runs it. The longest trip delay, 94.6 ns at ss, 125 C with high resistors,
 is within the 100 ns stretch goal too.
 
-The table was not run again with all five leaves drawn. The reference check's level was run at
-every crossing with the five leaves extracted, as the Reference check section gives.
+That table was not run again with all five leaves drawn. The reference check's level was run
+at every crossing with the five leaves extracted, as the Reference check section gives.
+
+With the low-power mode in place, the whole set was run again with the five leaves extracted,
+the trim search standing for the threshold bench (``signoff sim
+crossings/kaidet_crossings.toml BENCH`` with all eight crossings and ``--samples 0``, the
+benches of ``make crossings``, runs of 2026-12-26). Each trim run also reads the low-power
+thresholds at the code that the fast mode's search chose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reference start-up at 1.5 V
+     - Return ratio at 1.5 V
+     - Tail / sink / pair margin at 1.5 V
+     - ready falls, tail margin
+     - Trimmed threshold, fast / low-power
+     - Hysteresis, fast / low-power
+     - Trip delay
+     - Bias settling, 1 us ramp
+     - Function level error
+     - vref_ok_level
+   * - ss, -40 C, R and C high
+     - 1.36 us
+     - 0.501
+     - 75 / 117 / 729 mV
+     - 36 mV
+     - 1.6205 / 1.6200 V
+     - 36.9 to 46.5 / 35.8 to 45.1 mV
+     - 80.2 ns
+     - 1.77 us
+     - 0.0020
+     - 0.372 V
+   * - ss, 125 C, R and C high
+     - 1.41 us
+     - 0.492
+     - 157 / 188 / 289 mV
+     - 26 mV
+     - 1.6210 / 1.6204 V
+     - 36.8 to 46.0 / 35.6 to 44.9 mV
+     - 90.3 ns
+     - 1.13 us
+     - 0.0027
+     - 0.365 V
+   * - ss, -40 C, R and C low
+     - 1.19 us
+     - 0.517
+     - 95 / 139 / 716 mV
+     - 35 mV
+     - 1.6204 / 1.6200 V
+     - 36.9 to 46.3 / 36.0 to 45.5 mV
+     - 77.2 ns
+     - 1.14 us
+     - 0.0020
+     - 0.370 V
+   * - ss, 125 C, R and C low
+     - 1.15 us
+     - 0.513
+     - 192 / 229 / 254 mV
+     - 21 mV
+     - 1.6208 / 1.6201 V
+     - 36.7 to 46.1 / 36.1 to 45.4 mV
+     - 92.0 ns
+     - 0.91 us
+     - 0.0027
+     - 0.364 V
+   * - ff, -40 C, R and C high
+     - 1.57 us
+     - 0.497
+     - 69 / 88 / 582 mV
+     - 35 mV
+     - 1.6207 / 1.6193 V
+     - 37.1 to 46.7 / 35.7 to 45.9 mV
+     - 72.0 ns
+     - 1.60 us
+     - 0.0015
+     - 0.403 V
+   * - ff, 125 C, R and C high
+     - 1.49 us
+     - 0.486
+     - 145 / 146 / 154 mV
+     - 33 mV
+     - 1.6188 / 1.6161 V
+     - 36.8 to 46.2 / 36.2 to 45.6 mV
+     - 81.6 ns
+     - 1.09 us
+     - 0.0038
+     - 0.407 V
+   * - ff, -40 C, R and C low
+     - 1.34 us
+     - 0.513
+     - 86 / 104 / 574 mV
+     - 37 mV
+     - 1.6204 / 1.6195 V
+     - 37.3 to 46.7 / 36.1 to 46.1 mV
+     - 70.2 ns
+     - 1.05 us
+     - 0.0015
+     - 0.399 V
+   * - ff, 125 C, R and C low
+     - 1.24 us
+     - 0.506
+     - 176 / 178 / 130 mV
+     - 32 mV
+     - 1.6185 / 1.6163 V
+     - 37.0 to 46.4 / 36.6 to 45.7 mV
+     - 83.0 ns
+     - 0.88 us
+     - 0.0038
+     - 0.406 V
+
+Every row is met at every crossing, in both modes where the trim search reads both. The
+smallest margins are the input pair's 130 mV at ff, 125 C with low resistors and the 21 mV
+by which ``ready`` falls ahead of the tail at ss, 125 C with low resistors. The slowest trip
+delay, 92.0 ns at ss, 125 C with low resistors, is within the 100 ns stretch goal. The
+low-power threshold sits at most 2.7 mV below the fast mode's at the same code, at ff, 125 C
+with high resistors.
 
 Model
 -----
@@ -924,6 +1040,21 @@ Crossings of the variant
    cold and 35.2 to 58.9 uA hot, so the log prints it as missed at ss and ff, 125 C with low
    resistors and at ff, 125 C with high ones.
 
+   With the low-power mode in place the set was run again (``signoff sim
+   crossings/kaidet_dual_crossings.toml BENCH`` with all eight crossings and ``--samples 0``,
+   the benches of ``make crossings-dual``, six leaves extracted, runs of 2026-12-26):
+   io_trip_delay 75.3 to 113.6 ns (ss, 125 C with low resistors the slowest), io_absent and
+   io_power_orders at most 0.0017, io_power_release at least 0.9996, io_supply_current 0.86 to
+   1.41 uA, io_brown_powerup at most 0.0016 and io_brown_release 1.00, io_follows_core at most
+   0.0017 and io_follows_core_release at least 0.9996, and dual_trip_delay 69.9 to 91.5 ns.
+   dual_core_current, judged at tt only, reads 22.2 to 32.6 uA cold and 32.2 to 46.1 uA hot,
+   printed as missed at ss and ff, 125 C with low resistors. io_device_voltage reads 1.95001 V
+   at both ff, -40 C crossings, 10 uV above the 1.95 V supply, and is printed as missed there;
+   it is 1.95 V or less at the other six and at the three corners of CI. The largest reading
+   is on the io stage2's XMnandpa, between its gate and drain. That device's table also gives
+   22 uV between bulk and source, which are one net in the netlist, so the readings include
+   drops inside the device model; no run looked further, and the miss stays listed here.
+
 Largest voltage across a device
    The io_device_voltage bench runs ngspice's ``show`` table of every MOSFET at the end of a
    30 us run with vddio at 3.6 V and reads vgs, vds and vbs. It takes the largest of their
@@ -1020,8 +1151,8 @@ Divider
 
    The 6.8 um row is the CI run; the other two are ``signoff sim signoff/kaidet.toml delay``
    runs of 2026-12-26 on copies of the tree with only the MIM changed in the divider's
-   generator and its layout script, five leaves extracted. The first cut, 6.2 um, was sized on
-   the schematic, where the drawn string's capacitance is missing.
+   generator and its layout script, five leaves extracted. The divider's first drawn cut had the
+   6.2 um MIM.
 
    A lead hides delay, and a lag adds it. Between ss_cold and ff_hot the tap's lead spreads
    over 9 to 15 mV of vdd for these sizes, as the review predicted for the narrow strips

@@ -3,16 +3,22 @@
 # derivations
 source [file join [file dirname [info script]] deck.tcl]
 
-puts "corner   device          V_GS (V)  K (uA/V2)  V_T (V)  V_ov (V)  dV_GS x4 sim/law (mV)  dV_GS x10 sim/law (mV)"
-foreach corner {tt ss_cold} {
-    set log [deck::simulate $deck::root/tests/cases/cascode_fit.sp $corner {} none]
-    set lines [lsearch -all -inline -regexp [split $log \n] {^fit }]
-    if {[llength $lines] != 3} {
-        puts "$corner: expected 3 fits, got [llength $lines]"
+# Runs a case deck at one corner and returns its lines that start with prefix, of which there
+# must be count
+proc case_lines {deck corner prefix count} {
+    set log [deck::simulate $deck::root/tests/cases/$deck $corner {} none]
+    set lines [lsearch -all -inline -regexp [split $log \n] "^$prefix "]
+    if {[llength $lines] != $count} {
+        puts "$corner: expected $count lines from $deck, got [llength $lines]"
         puts $log
         exit 1
     }
-    foreach line $lines {
+    return $lines
+}
+
+puts "corner   device          V_GS (V)  K (uA/V2)  V_T (V)  V_ov (V)  dV_GS x4 sim/law (mV)  dV_GS x10 sim/law (mV)"
+foreach corner {tt ss_cold} {
+    foreach line [case_lines cascode_fit.sp $corner fit 3] {
         lassign $line - name - vgs - k - vt - vov - delta4 - law4 - delta10 - law10
         puts [format "%-8s %-15s %.3f     %6.1f     %.3f    %.3f     %5.1f / %5.1f          %5.1f / %5.1f" \
             $corner $name $vgs [expr {$k*1e6}] $vt $vov \
@@ -29,14 +35,7 @@ puts "low-power mode, unit current 1/8 uA"
 puts "corner   device          U_T (mV)  V_GS (V)  knee sim / law (mV)  V_DS, one diode: sim (in U_T) / law (mV)  V_DS, stack of four: sim (in U_T) / law (mV)  input cascode V_DS - knee (mV)"
 foreach {corner celsius} {tt 27 ss_cold -40 ff_hot 125} {
     set ut [expr {8.617333e-5 * ($celsius + 273.15)}]
-    set log [deck::simulate $deck::root/tests/cases/cascode_lp.sp $corner {} none]
-    set lines [lsearch -all -inline -regexp [split $log \n] {^lp }]
-    if {[llength $lines] != 2} {
-        puts "$corner: expected 2 low-power lines, got [llength $lines]"
-        puts $log
-        exit 1
-    }
-    foreach line $lines {
+    foreach line [case_lines cascode_lp.sp $corner lp 2] {
         lassign $line - name - vgs - vds1 - vds4 - knee
         set ratio [expr {$name eq "nfet" ? 10.7 : 10.0}]
         if {$name eq "nfet"} {

@@ -305,6 +305,6 @@ The tests build the layouts, the LEF and the model, then run the sign-off of eve
 
 ## What is still open
 
-`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification and every row of the project's own, the low-power rows included, is met at every corner, and the seven planted faults (four in the core's circuits, the low-power switch's gate on the wrong polarity among them, one in the preamp's layout, and two in the variant: the io divider's trim inverters put on vddio, and the io preamp's check wired to the core string as in the core) are caught. The model's delay on slow falls is a recorded miss outside the specification's rows (design notes, Model records), and the model has no `lp` port yet: the subcircuit that wraps it takes the pin and leaves it unused, so a simulation with the model runs in fast mode whatever `lp` is.
+`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification and every row of the project's own, the low-power rows included, is met at every corner, and the seven planted faults (four in the core's circuits, the low-power switch's gate on the wrong polarity among them, one in the preamp's layout, and two in the variant: the io divider's trim inverters put on vddio, and the io preamp's check wired to the core string as in the core) are caught. The model's delay on slow falls is a recorded miss outside the specification's rows (design notes, Model records), and the model has no `lp` port yet: the subcircuit that wraps it takes the pin and leaves it unused, so a simulation with the model runs in fast mode whatever `lp` is. At the eight crossings, which CI does not run, the variant's io_device_voltage reads 1.95001 V at both ff, -40 C crossings, 10 uV above the 1.95 V supply (design notes, Crossings of the variant).
 
 The design's failures so far and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
