@@ -255,7 +255,7 @@ The thresholds and the hysteresis are set by the divider's ratio and vref, as in
 the supply current falls to 3.8 uA at tt. The comparator slews an eighth as fast, so the mode
 is rated for supply falls of up to 0.2 V/us. **A chip that must catch fast crashes keeps fast
 mode**: on a 1 V/us fall the low-power mode asserts reset only 283 to 415 ns after the
-threshold, near 1.2 to 1.3 V, and on faster falls lower still. ``lp`` may change at any time:
+threshold, near 1.2 to 1.3 V. ``lp`` may change at any time:
 a step in either direction neither asserts a released reset nor releases a held one. The
 power-on hold ends later than in fast mode, because the replica's current that times it is an
 eighth as large.

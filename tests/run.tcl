@@ -21,7 +21,7 @@ proc stream {command} {
 # into a log of their own that is printed once they end
 file mkdir build/tests
 set decks_log build/tests/decks.log
-set decks [open "|tclsh tests/all.tcl >$decks_log 2>@1" r]
+set decks [open "|tclsh tests/all.tcl >$decks_log 2>@1" w]
 set passed 0
 set failed 0
 
