@@ -467,8 +467,9 @@ threshold of vddio at io code n is 2.54 V + n x 40 mV (2.70 V at the default 100
 its threshold or absent and whenever ``rst_n`` is asserted, so it is valid over the same vdd
 range as ``rst_n``. After ``rst_n`` is released the io channel stays held for the io
 preamp's own power-on delay (0.4 us at ff, 125 C on a 1 us power-up, scratch run on the
-schematic; in low-power mode up to about 16 us, see the table) before it compares vddio, so a fast power-up with vddio held below its threshold
-leaves ``io_rst_n`` asserted (the power-up rows below).
+schematic; in low-power mode up to about 16 us, see the table) before it compares vddio, so a
+fast power-up with vddio held below its threshold leaves ``io_rst_n`` asserted (the power-up
+rows below).
 
 Min and max are over the variant's three corners, which give vddio 3.3 V at tt, 3.0 V at ss,
 -40 C and 3.6 V at ff, 125 C, with vdd as above. "Extracted" means the six leaves as Magic
@@ -665,7 +666,7 @@ with the six blocks in ``circuit/``.
 Model
 -----
 
-``model/kaidet.va`` (module ``kaidet``, same ports as the macro) is compiled by OpenVAF with
+``model/kaidet.va`` (module ``kaidet``, the macro's ports but ``lp``) is compiled by OpenVAF with
 ``make model``. In ngspice 45 the compiled model is loaded by ``pre_osdi build/model/kaidet.osdi``
 as the first line of the control block, and placed as::
 
