@@ -138,7 +138,7 @@ In the preamp itself, the headroom bench with `lp` high at vdd = 1.5 V (`signoff
 | NMOS folding sink | 177 mV | 147 mV | 230 mV |
 | Input pair | 373 mV | 645 mV | 24 mV |
 
-The tail's margin binds at slow and cold, as in fast mode but with less room, and the pair's at fast and hot, where the stack's lift of the folding nodes comes out of the pair's V_SD. At ss, -40 C in low-power mode `ready` falls with the tail cascode 5 mV inside its knee (in fast mode the row headroom_ready_first keeps it 30 mV or more above): the replica's spare current is an eighth as large, so `sense` discharges later.
+The tail's margin binds at slow and cold, as in fast mode but with less room, and the pair's at fast and hot, where the stack's lift of the folding nodes comes out of the pair's V_SD (130 mV in fast mode, with the stack shorted). At ss, -40 C in low-power mode `ready` falls with the tail cascode 5 mV inside its knee (in fast mode the row headroom_ready_first reads 32 to 36 mV above): the replica's spare current is an eighth as large, so `sense` discharges later.
 
 ## Results
 
@@ -285,7 +285,7 @@ The tests build the layouts, the LEF and the model, then run the sign-off of eve
 
     make test
 
-`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit and the weak-inversion table above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot (with `RUNS=` a sign-off run's folder, such as a CI clone's `build/signoff/kaidet`, it takes them from that run), `make layout-plots` draws the layouts, and `make xor BEFORE=folder` compares every drawn cell, layer by layer, with the GDS of an earlier build. None of these runs in CI. A CI run takes about 25 minutes on 8 cores (two clean clones of 2026-12-26: 1455 and 1512 s in all), and it ends SIGNOFF PASS on every configuration. The sign-off starts its runs in the order of the rows, so the rows of the longest benches stand first in `signoff/kaidet.toml` and `signoff/kaidet_dual.toml`.
+`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit and the weak-inversion table above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot (with `RUNS=` a sign-off run's folder, such as a CI clone's `build/signoff/kaidet`, it takes them from that run), `make layout-plots` draws the layouts, and `make xor BEFORE=folder` compares every drawn cell, layer by layer, with the GDS of an earlier build. None of these runs in CI. A CI run takes about 25 minutes on 8 cores (three clean clones of 2026-12-26: 1455 to 1527 s in all), and it ends SIGNOFF PASS on every configuration. The sign-off starts its runs in the order of the rows, so the rows of the longest benches stand first in `signoff/kaidet.toml` and `signoff/kaidet_dual.toml`.
 
 ## Tools
 
