@@ -5,8 +5,6 @@
 
 vramp ramp_mark 0 {ramp}
 rramp ramp_mark 0 1meg
-vpor_lp por_lp 0 {lp}
-rpor_lp por_lp 0 1meg
 
 * A kicked copy of the reference on a steady 1.8 V gives the running bias of this corner,
 * so a macro whose reference never starts is not judged against its own leakage.
@@ -38,11 +36,15 @@ meas tran bias_running avg v(xcalibration.ndeg) from=$&@vmark_a[dc] to=$&stop
 set rising = "$&v_rise"
 set running = "$&bias_running"
 
-* 0 to 1.8 V in the ramp under test, then 15 us at 1.8 V, 35 us in low-power mode,
-* where the replica's spare current charges the power-on delay eight times slower
+* 0 to 1.8 V in the ramp under test, then at least 15 us at 1.8 V, longer where the
+* deck's own hold is longer (the low-power rows hold 35 us: the replica's spare current
+* charges the power-on delay eight times slower)
 alterparam tup=$&@vramp[dc]
 alterparam vtop=1.8
-let hold_s = 15e-6 + 20e-6*@vpor_lp[dc]
+let hold_s = @vmark_hold[dc]
+if hold_s < 15e-6
+  let hold_s = 15e-6
+end
 alterparam hold=$&hold_s
 alterparam va=1.8
 alterparam vb=1.8

@@ -1563,8 +1563,29 @@ Power-on window too short in low-power mode
    fast mode's power-on runs do, and at ff, -40 C with high resistors and capacitors read
    ``rst_n`` still low at the end (row lp_power_on_release, 3.6e-7 of vdd). The bias had
    settled by 6 us; ``sense`` was still charging its 0.3 pF from an eighth of the replica's
-   spare current, and ``rst_n`` rose 15.7 us after the ramp. The low-power power-on runs now
-   hold 35 us, and the bench prints the release time.
+   spare current, and ``rst_n`` rose 15.7 us after the ramp. The low-power power-on rows now
+   set the hold to 35 us (``hold = 3.5e-5`` beside ``lp = 1``), the bench holds the larger of
+   that and the fast mode's 15 us, and it prints the release time.
+
+Short devices in the redrawn reference
+   The reference's mode logic, switches and start-up pull-down are short devices (0.15 to
+   0.5 um). Their source and drain contacts sit too close to the gate for a stub from each of
+   the three terminals down to the routing channel, as the long mirror devices have. In the
+   redrawn block the source and drain turn outward in met1 below the diffusion, the gate is
+   taken from the top, and the gate's via stands 0.1 um off the contact to clear the drain's
+   metal. This note and the next two come from the layout scripts' comments; the reports of
+   the first cuts were not kept, so no figures stand here.
+
+Gate bars of the four-finger foot switch
+   The narrow string's foot switch is four fingers. The generator puts the gate contacts of
+   neighbouring fingers on opposite sides, as in the earlier ten-finger switch, so both gate
+   bars are joined at the right end of the row, and with contacts on both sides the
+   diffusion stays on the cell's origin.
+
+Corners of the lp route
+   ``lp`` runs in met4 from the reference's top edge, across the gap below the preamp, and up
+   to the macro's top edge. Two wires of 0.4 um meeting at a corner leave a notch, so the
+   horizontal piece runs 0.2 um past both risers.
 
 Bench mechanics
 ---------------
@@ -1650,3 +1671,14 @@ Threshold bench at the crossings
    (exit status 2, ``signoff sim crossings/kaidet_crossings.toml threshold`` of 2026-12-26). The
    crossings run the trim search in its place, which reads the trimmed thresholds and the
    hysteresis of both modes.
+
+Deck tests beside the sign-off
+   ``tests/run.tcl`` first opened the deck tests' pipeline for reading while their output
+   went to a log file, and Tcl refused it ("can't read output from command: standard output
+   was redirected"), so the first clean-clone run of 2026-12-26 stopped before any check. The
+   pipeline is opened for writing now, and closing it waits for the tests.
+
+Start-up node probed but not labelled
+   The start-up benches read ``xref.nstart``, and the redrawn reference labelled only ``ndeg``
+   among its inner nets. ``nstart`` now has a label at the left end of its met3 track, as
+   ``ndeg`` has.

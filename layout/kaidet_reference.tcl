@@ -317,6 +317,7 @@ track_pin vbnc c2_vbnc
 track_pin vbn_return c2_vbn_return
 track_pin lp edge_lp
 label_on ndeg metal3 [lindex $span(c0_ndeg) 0] $track(c0_ndeg)
+label_on nstart metal3 [lindex $span(c1_nstart) 0] $track(c1_nstart)
 
 select top cell
 gds write kaidet_reference.gds
