@@ -1090,7 +1090,7 @@ Reference
    the 54 kOhm. The pair runs near weak inversion, where the loop's current goes about as
    n U_T ln 4 / R rather than as 1/R², so the square law's 2.8 times the resistance would
    divide the current by far less than eight. The strips were sized from a sweep of the
-   running current on the schematic (scratch runs at tt): 22, 26 and 30 um strips gave 1/7.1,
+   running current (scratch runs on the schematic): at tt, 22, 26 and 30 um strips gave 1/7.1,
    1/8.1 and 1/9.2 of the fast mode's current, and 26 um gives 1/8.0 at ss, -40 C and at ff,
    125 C. A mode inverter of standard-threshold devices makes ``fast`` from ``lp``. The
    reference's own row reads a unit current of 1.02, 0.74 and 1.53 uA in fast mode (tt,

@@ -45,7 +45,7 @@ Five things make the mode work, each described in the design notes (Low-power mo
 - The core string is 0.35 um res_high_po, about 1.5 uA in both modes, with a 6.8 um speed-up MIM.
 - The power-on hold in the preamp has two keep devices in series and an lvt first inverter, so `sense` is held at least 50 mV above the inverter's trip in both modes.
 
-The pfets of the logic that are off while reset is released have a standard threshold, or are lvt at 0.6 um where they must act early in a power-up, because an lvt pfet of 0.35 um leaks about 1 uA at ff, 125 C.
+The pfets of the logic that are off while reset is released have a standard threshold, or are lvt at 0.6 um where they must act early in a power-up, because an lvt pfet of 0.35 um leaks about 1 uA at ff, 125 C (scratch runs of one device, design notes).
 
 The table gives each mode's figures over the three corners (min / typ / max, typ at tt), from the CI run of 2026-12-26 on a clean clone with the five leaves extracted, except where a run is named.
 
@@ -285,7 +285,7 @@ The tests build the layouts, the LEF and the model, then run the sign-off of eve
 
     make test
 
-`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit and the weak-inversion table above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot (with `RUNS=` a sign-off run's folder, such as a CI clone's `build/signoff/kaidet`, it takes them from that run), `make layout-plots` draws the layouts, and `make xor BEFORE=folder` compares every drawn cell, layer by layer, with the GDS of an earlier build. None of these runs in CI. A CI run takes about 25 minutes on 8 cores (three clean clones of 2026-12-26: 1455 to 1527 s in all), and it ends SIGNOFF PASS on every configuration. The sign-off starts its runs in the order of the rows, so the rows of the longest benches stand first in `signoff/kaidet.toml` and `signoff/kaidet_dual.toml`.
+`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit and the weak-inversion table above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot (with `RUNS=` a sign-off run's folder, such as a CI clone's `build/signoff/kaidet`, it takes them from that run), `make layout-plots` draws the layouts, and `make xor BEFORE=folder` compares every drawn cell, layer by layer, with the GDS of an earlier build. None of these runs in CI. A CI run takes 24 to 27 minutes on 8 cores (four clean clones of 2026-12-26: 1455 to 1574 s in all), and it ends SIGNOFF PASS on every configuration. The sign-off starts its runs in the order of the rows, so the rows of the longest benches stand first in `signoff/kaidet.toml` and `signoff/kaidet_dual.toml`.
 
 ## Tools
 
