@@ -1,6 +1,8 @@
-# Kaidet model bench: fits the Verilog-A model from block runs, then compares its trip delay
+# Kaidet model bench: fits the Verilog-A model from block runs at the corner it is
+# given, then compares its trip delay and its release after a late vref with the
+# transistors'. No parameter is fitted from the 1 V/us fall on which it is judged.
 set root [pwd]
-foreach helper {raw crossing worst ngspice} {
+foreach helper {raw crossing worst ngspice fit} {
     source [file join $root lib $helper.tcl]
 }
 
@@ -20,7 +22,19 @@ cleaf2 leaf2 0 100f
 cleaf3 leaf3 0 100f
 }
 
-# Divider alone: k(n) with hyst low, k(n) - dk(n) with hyst high
+# Waveform of a raw file's last plot, and rst_n or ready as a share of vdd
+proc waves {file} {
+    set plot [ngspice::waves $file]
+    return [list $plot [raw::vector $plot time]]
+}
+proc share {plot name} {
+    return [lmap level [raw::vector $plot $name] supply [raw::vector $plot v(vdd)] {
+        expr {$level / max($supply, 1e-3)}
+    }]
+}
+
+# Divider alone: k(n) with hyst low, k(n) - dk(n) with hyst high, and the
+# reference check's taps, ok_tap with hyst low and ok_hold with hyst high
 set log [ngspice::run divider {
 .param code=0 level=0
 vsupply vdd 0 {vdd}
@@ -37,7 +51,9 @@ foreach code 0 1 2 3 4 5 6 7
     reset
     op
     let ratio = v(tap)/v(vdd)
-    echo "divider code $code hyst $level ratio $&ratio"
+    let ok_ratio = v(ok_tap)/v(vdd)
+    let hold_ratio = v(ok_hold)/v(vdd)
+    echo "divider code $code hyst $level ratio $&ratio ok $&ok_ratio hold $&hold_ratio"
   end
 end
 }]
@@ -47,135 +63,230 @@ for {set code 0} {$code < 8} {incr code} {
     set k($code) $released
     set dk($code) [expr {$released - $held}]
 }
+set k_ok [ngspice::logged $log {^divider code 4 hyst 0 ratio \S+ ok (\S+)} "check ratio"]
+set k_ok_hold [ngspice::logged $log {^divider code 4 hyst 1 ratio \S+ ok \S+ hold (\S+)} "held check ratio"]
 
 # Comparator chain: reference, preamp, stage2 and driver into the buffer tree,
-# the tap driven through 1 kOhm and hyst left open
-set chain "
-.param vstart=0.52 vend=0.48 tstep=30u fall=150u
-vsupply supply 0 pwl(0 0 10u {vdd})
-rsupply supply vdd 1
+# hyst left open, the supply up in 5 us and each run's event at tstart = 12 us
+set bias "
 vref_source vref_ideal 0 0.5
 rvref vref_ideal vref 10k
-vtap tap_ideal 0 pwl(0 {vstart} {tstep} {vstart} {tstep+fall} {vend})
-rtap tap_ideal tap 1k
 xreference vdd 0 lp vbp vbpc vbn vbnc vbn kaidet_reference
 rlp lp 0 1k
 xpreamp vdd 0 tap vref ok_tap ok_hold vbp vbpc vbn vbnc out ready kaidet_preamp
-* reference check taps, 0.2 and 0.22 of vdd as the divider gives them
-eok ok_tap 0 vdd 0 0.2
-eokhold ok_hold 0 vdd 0 0.22
+"
+set checks "
+* reference check taps at the divider's ratios
+eok ok_tap 0 vdd 0 $k_ok
+eokhold ok_hold 0 vdd 0 $k_ok_hold"
+set chain "$bias$checks
 xstage2 vdd 0 out ready vbp cmp hyst kaidet_stage2
 xdriver vdd 0 cmp ready rst_n kaidet_driver
 $tree"
 
-# offset: the tap falls through vref at 0.2 mV/us
-ngspice::run sweep $chain {
-alterparam vstart=0.515
-alterparam vend=0.485
-alterparam fall=150u
-reset
-tran 20n 180u
-write sweep.raw v(vdd) v(tap) v(vref) v(rst_n) v(ready)
+# offset, clip levels and stage2's trip level on out: the tap, driven through
+# 1 kOhm, falls through vref at 0.2 mV/us
+ngspice::run sweep "
+vsupply supply 0 pwl(0 0 5u {vdd})
+rsupply supply vdd 1
+vtap tap_ideal 0 pwl(0 0.515 12u 0.515 162u 0.485)
+rtap tap_ideal tap 1k
+$chain" {
+tran 20n 165u
+write sweep.raw v(vdd) v(tap) v(vref) v(rst_n) v(out)
 }
-set plot [ngspice::waves sweep.raw]
-set time [raw::vector $plot time]
-set tap [raw::vector $plot v(tap)]
-set ratio {}
-foreach level [raw::vector $plot v(rst_n)] supply [raw::vector $plot v(vdd)] {
-    lappend ratio [expr {$level / $supply}]
-}
-set t_trip [crossing::find $time $ratio 0.5 -edge fall -after 30e-6]
-set v_trip [crossing::value_at $time $tap $t_trip]
+lassign [waves sweep.raw] plot time
+set t_trip [crossing::find $time [share $plot v(rst_n)] 0.5 -edge fall -after 12e-6]
+set v_trip [crossing::value_at $time [raw::vector $plot v(tap)] $t_trip]
 set v_ref_pin [crossing::value_at $time [raw::vector $plot v(vref)] $t_trip]
 set v_os [expr {$v_ref_pin - $v_trip}]
+set out [raw::vector $plot v(out)]
+set y_trip [crossing::value_at $time $out $t_trip]
+set y_hi [crossing::value_at $time $out 11e-6]
+set y_lo [crossing::value_at $time $out 164e-6]
 
-# tap steps from 20 mV above the trip point to 5, 10 and 20 mV below it
+# Saturation of the transconductance: out held at y_trip, where it draws nothing
+# with the tap at its trip point, and the tap 50 and 100 mV below. With
+# i = i_max tanh(v/v_sat) the two currents are in the ratio 2/(1 + tanh(50 mV/v_sat)^2).
+set log [ngspice::run gm "
+vsupply vdd 0 {vdd}
+vtap tap 0 0.5
+vout out 0 $y_trip
+$bias$checks" "
+dc vtap [expr {$v_trip - 0.1}] [expr {$v_trip - 0.05}] 0.05
+let ratio = i(vout)\[0\]/i(vout)\[1\]
+let ready_level = v(ready)\[1\]
+echo \"current ratio \$&ratio ready \$&ready_level\"
+"]
+if {[ngspice::logged $log {^current ratio \S+ ready (\S+)} "ready level"] < 0.9 * $vdd} {
+    error "ready is low in the preamp's operating point, so its current ratio is not the pair's"
+}
+set ratio [ngspice::logged $log {^current ratio (\S+)} "current ratio"]
+if {$ratio <= 1 || $ratio >= 2} {
+    error "the preamp's currents 100 and 50 mV past its zero are in the ratio $ratio, which no v_sat gives"
+}
+set slope [expr {sqrt(2 / $ratio - 1)}]
+set v_sat [expr {0.05 / (0.5 * log((1 + $slope) / (1 - $slope)))}]
+
+# The supply falls from where the tap is 20 mV above its trip point, at 0.03,
+# 0.1, 0.3 and 3 V/us, with the tap at k(4) of vdd from an ideal source. These
+# four falls fit the preamp's slew, time constant and the decision's delay; the
+# 1 V/us fall on which the model is judged is not among them.
+set fit_rates {0.03 0.1 0.3 3}
+set v_start [expr {($v_trip + 0.02) / $k(4)}]
+set control ""
+foreach rate $fit_rates {
+    set stop [expr {12e-6 + 0.04 / ($k(4) * $rate * 1e6) + 0.5e-6}]
+    append control "alterparam rate=[expr {$rate * 1e6}]\nreset\ntran 1n $stop\nwrite fall$rate.raw v(vdd) v(tap) v(rst_n)\n"
+}
+ngspice::run falls ".param rate=1e6
+vsupply supply 0 pwl(0 0 5u $v_start 12u $v_start {12u+($v_start-1.0)/rate} 1.0)
+rsupply supply vdd 1
+etap tap 0 vdd 0 $k(4)
+$chain" $control
+foreach rate $fit_rates {
+    lassign [waves fall$rate.raw] plot time
+    set t_cross [crossing::find $time [raw::vector $plot v(tap)] $v_trip -edge fall -after 12e-6]
+    set fall($rate) [expr {[crossing::find $time [share $plot v(rst_n)] 0.5 -edge fall -after $t_cross] - $t_cross}]
+}
+
+# Fit by the simplex over s_out, tau_out and t_dec, in units of 10 MV/s, 100 ns and
+# 10 ns, of the sum of squared relative errors of the four falls
+proc preamp_dict {point} {
+    global y_hi y_trip v_sat
+    lassign $point s tau dec
+    return [dict create s_out [expr {$s * 1e7}] v_sat $v_sat tau_out [expr {$tau * 1e-7}] \
+        t_dec [expr {$dec * 1e-8}] y_hi $y_hi y_trip $y_trip]
+}
+proc fall_cost {point} {
+    global fit_rates fall k
+    if {[lindex $point 0] <= 0.01 || [lindex $point 1] <= 0.01 || [lindex $point 2] < 0} {
+        return 1e9
+    }
+    set preamp [preamp_dict $point]
+    set sum 0.0
+    foreach rate $fit_rates {
+        set delay [fit::preamp_delay $preamp 0.02 [expr {$k(4) * $rate * 1e6}]]
+        if {$delay eq ""} {
+            return 1e9
+        }
+        set sum [expr {$sum + (($delay - $fall($rate)) / $fall($rate)) ** 2}]
+    }
+    return $sum
+}
+lassign [fit::simplex fall_cost {5 3 3} {2 1 1} 200] point
+lassign [fit::simplex fall_cost $point {0.5 0.3 0.3} 200] point cost
+set preamp [preamp_dict $point]
+dict with preamp {}
+set fit_rms [expr {100 * sqrt($cost / [llength $fit_rates])}]
+
+# tap steps from 20 mV above the trip point to 5, 10 and 20 mV below it, for the
+# record beside the model's equation; they fit nothing
 set start [expr {$v_trip + 0.02}]
 set control ""
 foreach drive {5 10 20} {
     set end [expr {$v_trip - $drive * 1e-3}]
-    append control "alterparam vstart=$start\nalterparam vend=$end\nalterparam fall=1n\nreset\n"
-    append control "tran 1n 31u\nwrite step$drive.raw v(vdd) v(tap) v(rst_n)\n"
+    append control "alterparam vend=$end\nreset\ntran 1n 12.4u\nwrite step$drive.raw v(vdd) v(tap) v(rst_n)\n"
 }
-ngspice::run steps $chain $control
+ngspice::run steps ".param vend=0.48
+vsupply supply 0 pwl(0 0 5u {vdd})
+rsupply supply vdd 1
+vtap tap_ideal 0 pwl(0 $start 12u $start 12.001u {vend})
+rtap tap_ideal tap 1k
+$chain" $control
 foreach drive {5 10 20} {
-    set plot [ngspice::waves step$drive.raw]
-    set time [raw::vector $plot time]
-    set ratio {}
-    foreach level [raw::vector $plot v(rst_n)] supply [raw::vector $plot v(vdd)] {
-        lappend ratio [expr {$level / $supply}]
-    }
-    set step($drive) [expr {[crossing::find $time $ratio 0.5 -edge fall -after 30e-6] - 30e-6 - 0.5e-9}]
+    lassign [waves step$drive.raw] plot time
+    set step($drive) [expr {[crossing::find $time [share $plot v(rst_n)] 0.5 -edge fall -after 12e-6] - 12e-6 - 0.5e-9}]
+    set model_step($drive) [fit::preamp_delay $preamp 0.02 0 [expr {$drive * 1e-3}]]
 }
 
-# v_lin and tau together
-#
-# A step from x0 to x1 crosses y = 0 after tau ln((x1 - x0)/x1). The ratio of
-# the 5 mV and 20 mV delays depends on v_lin alone, rising from 1 (v_lin small)
-# to ln 5/ln 2 (v_lin large), so v_lin is found by bisection and tau follows.
-proc step_log {drive v_lin} {
-    set x0 [expr {tanh(-0.02 / $v_lin)}]
-    set x1 [expr {tanh($drive / $v_lin)}]
-    return [expr {log(($x1 - $x0) / $x1)}]
+# Divider with the preamp on its tap, supply falling from 1.8 V at 0.3 and 3 V/us:
+# the tap's lead on its static ratio where vdd passes the code 4 falling threshold
+set v_fall4 [expr {($v_ref_pin - $v_os) / $k(4)}]
+set control ""
+foreach rate {0.3 3} {
+    set stop [expr {12e-6 + (1.8 - $v_fall4) / ($rate * 1e6) + 20e-9}]
+    append control "alterparam rate=[expr {$rate * 1e6}]\nreset\ntran 1n $stop\nwrite lead$rate.raw v(vdd) v(tap)\n"
 }
-set wanted [expr {$step(5) / $step(20)}]
-if {$wanted <= 1.0 || $wanted >= log(5) / log(2)} {
-    error "step delays $step(5) and $step(20) s give a ratio $wanted that no v_lin fits"
+ngspice::run lead ".param rate=1e6
+vsupply vdd 0 pwl(0 0 5u 1.8 12u 1.8 {12u+0.8/rate} 1.0)
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 1.8
+vhyst hyst 0 0
+xdivider vdd 0 trim0 trim1 trim2 hyst tap ok_tap ok_hold kaidet_divider
+$bias" $control
+foreach rate {0.3 3} {
+    lassign [waves lead$rate.raw] plot time
+    set supply [raw::vector $plot v(vdd)]
+    set tap [raw::vector $plot v(tap)]
+    set ratio [expr {[crossing::value_at $time $tap 11e-6] / [crossing::value_at $time $supply 11e-6]}]
+    set t_cross [crossing::find $time $supply $v_fall4 -edge fall -after 12e-6]
+    set lead($rate) [expr {$v_fall4 - [crossing::value_at $time $tap $t_cross] / $ratio}]
+    set lead_time($rate) [expr {$t_cross - 12e-6}]
 }
-set low 1e-6
-set high 1.0
-for {set round 0} {$round < 60} {incr round} {
-    set v_lin [expr {sqrt($low * $high)}]
-    if {[step_log 0.005 $v_lin] / [step_log 0.02 $v_lin] < $wanted} {
-        set low $v_lin
-    } else {
-        set high $v_lin
-    }
-}
-set tau [expr {$step(20) / [step_log 0.02 $v_lin]}]
+lassign [fit::divider_lead $lead(0.3) 0.3e6 $lead_time(0.3) $lead(3) 3e6 $lead_time(3)] tau_div a_lead
 
-# Thresholds of each code
-for {set code 0} {$code < 8} {incr code} {
-    set v_in [expr {$v_ref_pin - $v_os}]
-    set falling($code) [expr {$v_in / $k($code)}]
-    set rising($code) [expr {$v_in / ($k($code) - $dk($code))}]
-}
+# Reference and preamp alone, tap high
+set alone "$bias$checks
+vtap tap 0 0.55"
 
-# Power-on level: reference and preamp alone, vdd rising at 10 mV/us
-ngspice::run ready "
-vsupply vdd 0 pwl(0 0 160u 1.6)
-vref_source vref_ideal 0 0.5
-rvref vref_ideal vref 10k
-vtap tap 0 0.55
-xreference vdd 0 lp vbp vbpc vbn vbnc vbn kaidet_reference
-rlp lp 0 1k
-xpreamp vdd 0 tap vref ok_tap ok_hold vbp vbpc vbn vbnc out ready kaidet_preamp
-* reference check taps, 0.2 and 0.22 of vdd as the divider gives them
-eok ok_tap 0 vdd 0 0.2
-eokhold ok_hold 0 vdd 0 0.22
-" {
+# Power-on level: vdd rising at 10 mV/us, where ready crosses half of vdd
+ngspice::run ready "vsupply vdd 0 pwl(0 0 160u 1.6)\n$alone" {
 tran 20n 160u
 write ready.raw v(vdd) v(ready)
 }
-set plot [ngspice::waves ready.raw]
-set time [raw::vector $plot time]
+lassign [waves ready.raw] plot time
 set supply [raw::vector $plot v(vdd)]
-set level {}
-foreach value [raw::vector $plot v(ready)] voltage $supply {
-    lappend level [expr {$value / max($voltage, 1e-3)}]
-}
+set level [share $plot v(ready)]
 # ready follows vdd loosely until the devices have a threshold, so the search
 # starts at 0.8 V
 set t_alive [crossing::find $time $supply 0.8 -edge rise]
-foreach share {0.12 0.5 0.88} {
-    set t [crossing::find $time $level $share -edge rise -after $t_alive]
-    set ready_at($share) [crossing::value_at $time $supply $t]
+foreach part {0.12 0.5 0.88} {
+    set t [crossing::find $time $level $part -edge rise -after $t_alive]
+    set ready_at($part) [crossing::value_at $time $supply $t]
 }
 set v_ready $ready_at(0.5)
 set v_w [expr {($ready_at(0.88) - $ready_at(0.12)) / 2.0}]
 
+# Falling lag of ready: vdd falls from 1.8 V to 1.0 V at 10 V/us, and ready falls
+# once sense has discharged; t_fall runs from vdd passing v_ready
+ngspice::run ready_fall "vsupply vdd 0 pwl(0 0 5u 1.8 12u 1.8 12.08u 1.0)\n$alone" {
+tran 1n 16u
+write ready_fall.raw v(vdd) v(ready)
+}
+lassign [waves ready_fall.raw] plot time
+set t_supply [crossing::find $time [raw::vector $plot v(vdd)] $v_ready -edge fall -after 12e-6]
+set t_fall [expr {[crossing::find $time [share $plot v(ready)] 0.5 -edge fall -after 12e-6] - $t_supply}]
+
+# Reference check: vref at 0 V from power-up, then a step to 0.5 V at 12 us, whose
+# ready gives the rising lag t_rise, and a ramp of 10 mV/us, whose ready, read
+# t_rise earlier, gives the check's level with reset held
+set control ""
+foreach {name rise} {ok_step 1n ok_ramp 50u} {
+    append control "alterparam rise=$rise\nreset\ntran 5n 65u\nwrite $name.raw v(vdd) v(vref) v(ready)\n"
+}
+ngspice::run ok ".param rise=1n
+vsupply vdd 0 pwl(0 0 5u {vdd})
+vref_source vref_ideal 0 pwl(0 0 12u 0 {12u+rise} 0.5)
+rvref vref_ideal vref 10k
+xreference vdd 0 lp vbp vbpc vbn vbnc vbn kaidet_reference
+rlp lp 0 1k
+xpreamp vdd 0 tap vref ok_tap ok_hold vbp vbpc vbn vbnc out ready kaidet_preamp
+eok ok_tap 0 vdd 0 $k_ok
+eokhold ok_hold 0 vdd 0 $k_ok_hold
+vtap tap 0 0.55" $control
+lassign [waves ok_step.raw] plot time
+set t_rise [expr {[crossing::find $time [share $plot v(ready)] 0.5 -edge rise -after 12e-6] - 12e-6}]
+lassign [waves ok_ramp.raw] plot time
+set t_ok [expr {[crossing::find $time [share $plot v(ready)] 0.5 -edge rise -after 12e-6] - $t_rise}]
+set v_ok [crossing::value_at $time [raw::vector $plot v(vref)] $t_ok]
+set v_os_ok [expr {$v_ok - $k_ok_hold * $vdd}]
+
 set lowest {}
 for {set code 0} {$code < 8} {incr code} {
+    set falling($code) [expr {($v_ref_pin - $v_os) / $k($code)}]
+    set rising($code) [expr {($v_ref_pin - $v_os) / ($k($code) - $dk($code))}]
     lappend lowest [list "code $code" $falling($code)]
 }
 lassign [worst::pick $lowest -lowest] v_fall_lowest where_lowest
@@ -198,26 +309,55 @@ set plot [ngspice::waves driver.raw]
 set level [raw::vector $plot v(rst_n)]
 set r_out [expr {([lindex $level end] - [lindex $level 0]) / 10e-6}]
 
-# Same 1 V/us fall, transistors and model
-#
-# Both run the delay bench's control block.
-set control [ngspice::delay_control $root]
+# Quiescent current of the whole macro, released, in each mode
 set fixture ".include [file join $root benches fixture.spice]\n.include [file join $root benches sweep.spice]"
+set macro ".include [file join $root circuit kaidet.spice]"
+set log [ngspice::run current "$macro\n$fixture" "
+foreach mode 0 1
+  alterparam lp=\$mode
+  alterparam vtop=$vdd
+  alterparam hold=35u
+  alterparam va=$vdd
+  alterparam vb=$vdd
+  alterparam vd=$vdd
+  alterparam vc=$vdd
+  reset
+  tran 20n 40u
+  meas tran macro_current avg i(vpin) from=35u to=40u
+  echo \"mode \$mode current \$&macro_current\"
+end
+"]
+set i_q [ngspice::logged $log {^mode 0 current (\S+)} "fast-mode current"]
+set i_q_lp [ngspice::logged $log {^mode 1 current (\S+)} "low-power current"]
 
-set log [ngspice::run transistors ".include [file join $root circuit kaidet.spice]\n$fixture" $control]
-set delay_transistors [ngspice::logged $log {^trip_delay = (\S+)} "transistor trip delay"]
-
-set parameters "v_os=$v_os v_lin=$v_lin tau=$tau v_ready=$v_ready v_w=$v_w r_out=$r_out"
+# The model card
+set parameters "v_os=$v_os s_out=$s_out v_sat=$v_sat tau_out=$tau_out y_hi=$y_hi y_lo=$y_lo y_trip=$y_trip t_dec=$t_dec"
+append parameters " tau_div=$tau_div a_lead=$a_lead v_ready=$v_ready v_w=$v_w t_fall=$t_fall t_rise=$t_rise"
+append parameters " k_ok=$k_ok k_ok_hold=$k_ok_hold v_os_ok=$v_os_ok i_q=$i_q i_q_lp=$i_q_lp r_out=$r_out"
 for {set code 0} {$code < 8} {incr code} {
     append parameters " k$code=$k($code) dk$code=$dk($code)"
 }
-set log [ngspice::run model "[ngspice::model_cell $parameters]\n$fixture" $control]
+set model [ngspice::model_cell $parameters]
+
+# Same 1 V/us fall, transistors and model, each through the delay bench's control block
+set control [ngspice::delay_control $root]
+set log [ngspice::run transistors "$macro\n$fixture" $control]
+set delay_transistors [ngspice::logged $log {^trip_delay = (\S+)} "transistor trip delay"]
+set log [ngspice::run model "$model\n$fixture" $control]
 set delay_model [ngspice::logged $log {^trip_delay = (\S+)} "model trip delay"]
 
-# Step delays of the model, from its equations
-foreach drive {5 10 20} {
-    set model_step($drive) [expr {$tau * [step_log [expr {$drive * 1e-3}] $v_lin]}]
-}
+# Release after a late vref, transistors and model, each through the control block
+# of the vref_late_hold bench
+set channel [open [file join $root benches vref_late_hold.sp]]
+set deck [read $channel]
+close $channel
+set late [string range $deck [string first "vsupply" $deck] [string first ".control" $deck]-1]
+set late_control [string range $deck [string first ".control" $deck]+8 [string first ".endc" $deck]-1]
+set fixture_late ".include [file join $root benches fixture.spice]\n$late"
+set log [ngspice::run late_transistors "$macro\n$fixture_late" $late_control]
+set release_transistors [ngspice::logged $log {^late_release = (\S+)} "transistor release"]
+set log [ngspice::run late_model "$model\n$fixture_late" $late_control]
+set release_model [ngspice::logged $log {^late_release = (\S+)} "model release"]
 
 # Figures
 set error [expr {100.0 * ($delay_model - $delay_transistors) / $delay_transistors}]
@@ -227,10 +367,31 @@ for {set code 0} {$code < 8} {incr code} {
     puts "dk$code = $dk($code)"
 }
 puts "v_os_mv = [expr {$v_os * 1e3}]"
-puts "v_lin_mv = [expr {$v_lin * 1e3}]"
-puts "tau_ns = [expr {$tau * 1e9}]"
+foreach rate $fit_rates {
+    puts "fall at $rate V/us: transistors [expr {$fall($rate) * 1e9}] ns, model [expr {[fit::preamp_delay $preamp 0.02 [expr {$k(4) * $rate * 1e6}]] * 1e9}] ns"
+}
+puts "fit_rms_pct = $fit_rms"
+puts "s_out_v_per_us = [expr {$s_out * 1e-6}]"
+puts "v_sat_mv = [expr {$v_sat * 1e3}]"
+puts "tau_out_ns = [expr {$tau_out * 1e9}]"
+puts "t_dec_ns = [expr {$t_dec * 1e9}]"
+puts "y_hi = $y_hi"
+puts "y_lo = $y_lo"
+puts "y_trip = $y_trip"
+foreach rate {0.3 3} {
+    puts "tap lead at $rate V/us: [expr {$lead($rate) * 1e3}] mV of vdd, [expr {$lead_time($rate) * 1e9}] ns into the fall"
+}
+puts "tau_div_ns = [expr {$tau_div * 1e9}]"
+puts "a_lead = $a_lead"
 puts "v_ready = $v_ready"
 puts "v_w_mv = [expr {$v_w * 1e3}]"
+puts "t_fall_ns = [expr {$t_fall * 1e9}]"
+puts "t_rise_ns = [expr {$t_rise * 1e9}]"
+puts "k_ok = $k_ok"
+puts "k_ok_hold = $k_ok_hold"
+puts "v_os_ok_mv = [expr {$v_os_ok * 1e3}]"
+puts "i_q_ua = [expr {$i_q * 1e6}]"
+puts "i_q_lp_ua = [expr {$i_q_lp * 1e6}]"
 puts "r_out = $r_out"
 foreach drive {5 10 20} {
     puts "step${drive}_ns = [expr {$step($drive) * 1e9}]"
@@ -240,3 +401,6 @@ puts "delay_transistors_ns = $delay_transistors"
 puts "delay_model_ns = $delay_model"
 puts "model trip delay [format %+.1f $error] % against the transistors"
 puts "delay_error = [expr {abs($error)}]"
+puts "release_transistors_us = $release_transistors"
+puts "release_model_us = $release_model"
+puts "release_error = [expr {abs($release_model - $release_transistors)}]"

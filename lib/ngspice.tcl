@@ -75,5 +75,5 @@ proc ngspice::delay_control {root} {
 
 # Instance of the model as the subcircuit kaidet, with its parameters
 proc ngspice::model_cell {parameters} {
-    return ".model kaidet_fit kaidet $parameters\n.subckt kaidet vdd vss vref trim0 trim1 trim2 lp rst_n\nNmodel vdd vss vref trim0 trim1 trim2 rst_n kaidet_fit\n.ends kaidet"
+    return ".model kaidet_fit kaidet $parameters\n.subckt kaidet vdd vss vref trim0 trim1 trim2 lp rst_n\nNmodel vdd vss vref trim0 trim1 trim2 lp rst_n kaidet_fit\n.ends kaidet"
 }

@@ -1,56 +1,131 @@
 // Kaidet brown-out and power-on reset, behavioural model
+//
+// Five states, each a block of the transistors:
+//   u  the divider's tap lag, tau_div du/dt = vdd - u
+//   y  the preamp's output, a clipped integrator of the overdrive
+//   z  stage2 and the driver, a lag on the decision y < y_trip
+//   r  the power-on hold, sense charged and discharged between 0 and 1
+// Each is an internal node whose charge is c_n times its voltage, so that the
+// integrator's currents stay near those of the circuit.
 
 `include "disciplines.vams"
 
-module kaidet(vdd, vss, vref, trim0, trim1, trim2, rst_n);
-    inout vdd, vss, vref, trim0, trim1, trim2, rst_n;
-    electrical vdd, vss, vref, trim0, trim1, trim2, rst_n;
-    electrical y;
+module kaidet(vdd, vss, vref, trim0, trim1, trim2, lp, rst_n);
+    inout vdd, vss, vref, trim0, trim1, trim2, lp, rst_n;
+    electrical vdd, vss, vref, trim0, trim1, trim2, lp, rst_n;
+    electrical u, y, z, r;
 
-    // Defaults are the model bench's fit at tt (2026-12-25). The bench fits every
-    // parameter again at each corner.
+    // Defaults are the model bench's fit at tt (2026-12-26). The bench fits every
+    // parameter again at each corner and prints it.
 
-    // tap ratio k(n) at each trim code, reset released
-    (* desc="tap ratio, code 0", units="V/V", type="instance" *) parameter real k0 = 0.32468 from (0:1);
-    (* desc="tap ratio, code 1", units="V/V", type="instance" *) parameter real k1 = 0.32051 from (0:1);
-    (* desc="tap ratio, code 2", units="V/V", type="instance" *) parameter real k2 = 0.31646 from (0:1);
-    (* desc="tap ratio, code 3", units="V/V", type="instance" *) parameter real k3 = 0.3125 from (0:1);
-    (* desc="tap ratio, code 4", units="V/V", type="instance" *) parameter real k4 = 0.30864 from (0:1);
-    (* desc="tap ratio, code 5", units="V/V", type="instance" *) parameter real k5 = 0.30488 from (0:1);
+    // divider: tap ratio k(n) at each trim code, reset released
+    (* desc="tap ratio, code 0", units="V/V", type="instance" *) parameter real k0 = 0.324683 from (0:1);
+    (* desc="tap ratio, code 1", units="V/V", type="instance" *) parameter real k1 = 0.320515 from (0:1);
+    (* desc="tap ratio, code 2", units="V/V", type="instance" *) parameter real k2 = 0.316455 from (0:1);
+    (* desc="tap ratio, code 3", units="V/V", type="instance" *) parameter real k3 = 0.312502 from (0:1);
+    (* desc="tap ratio, code 4", units="V/V", type="instance" *) parameter real k4 = 0.308641 from (0:1);
+    (* desc="tap ratio, code 5", units="V/V", type="instance" *) parameter real k5 = 0.304871 from (0:1);
     (* desc="tap ratio, code 6", units="V/V", type="instance" *) parameter real k6 = 0.3012 from (0:1);
-    (* desc="tap ratio, code 7", units="V/V", type="instance" *) parameter real k7 = 0.29762 from (0:1);
+    (* desc="tap ratio, code 7", units="V/V", type="instance" *) parameter real k7 = 0.297613 from (0:1);
 
-    // tap ratio drop Δk(n) while reset is asserted
-    (* desc="tap ratio drop, code 0", units="V/V", type="instance" *) parameter real dk0 = 0.008076 from [0:0.1);
-    (* desc="tap ratio drop, code 1", units="V/V", type="instance" *) parameter real dk1 = 0.008126 from [0:0.1);
-    (* desc="tap ratio drop, code 2", units="V/V", type="instance" *) parameter real dk2 = 0.008175 from [0:0.1);
-    (* desc="tap ratio drop, code 3", units="V/V", type="instance" *) parameter real dk3 = 0.008222 from [0:0.1);
-    (* desc="tap ratio drop, code 4", units="V/V", type="instance" *) parameter real dk4 = 0.008269 from [0:0.1);
-    (* desc="tap ratio drop, code 5", units="V/V", type="instance" *) parameter real dk5 = 0.008314 from [0:0.1);
-    (* desc="tap ratio drop, code 6", units="V/V", type="instance" *) parameter real dk6 = 0.008358 from [0:0.1);
-    (* desc="tap ratio drop, code 7", units="V/V", type="instance" *) parameter real dk7 = 0.0084 from [0:0.1);
+    // divider: tap ratio drop dk(n) while reset is asserted
+    (* desc="tap ratio drop, code 0", units="V/V", type="instance" *) parameter real dk0 = 0.008079 from [0:0.1);
+    (* desc="tap ratio drop, code 1", units="V/V", type="instance" *) parameter real dk1 = 0.008128 from [0:0.1);
+    (* desc="tap ratio drop, code 2", units="V/V", type="instance" *) parameter real dk2 = 0.008177 from [0:0.1);
+    (* desc="tap ratio drop, code 3", units="V/V", type="instance" *) parameter real dk3 = 0.008224 from [0:0.1);
+    (* desc="tap ratio drop, code 4", units="V/V", type="instance" *) parameter real dk4 = 0.00827 from [0:0.1);
+    (* desc="tap ratio drop, code 5", units="V/V", type="instance" *) parameter real dk5 = 0.008315 from [0:0.1);
+    (* desc="tap ratio drop, code 6", units="V/V", type="instance" *) parameter real dk6 = 0.008359 from [0:0.1);
+    (* desc="tap ratio drop, code 7", units="V/V", type="instance" *) parameter real dk7 = 0.008402 from [0:0.1);
 
-    (* desc="comparator input offset", units="V", type="instance" *) parameter real v_os = 0.3m from [-0.1:0.1];
-    (* desc="comparator linear input range", units="V", type="instance" *) parameter real v_lin = 10.2m from (0:0.1];
-    (* desc="decision time constant", units="s", type="instance" *) parameter real tau = 91.7n from (0:1u];
-    (* desc="supply at which the bias is running", units="V", type="instance" *) parameter real v_ready = 1.28 from (0:1.8];
-    (* desc="width of the power-on edge", units="V", type="instance" *) parameter real v_w = 20m from (0:0.5];
+    // divider: the tap's lag behind vdd and the lead of its speed-up capacitor
+    (* desc="tap lag time constant", units="s", type="instance" *) parameter real tau_div = 50n from (0:10u];
+    (* desc="tap lead, fraction of vdd - u", units="V/V", type="instance" *) parameter real a_lead = 0.06 from (-1:10];
+
+    // preamp: offset, transconductance, clip levels and output time constant, fast mode
+    (* desc="comparator input offset", units="V", type="instance" *) parameter real v_os = 0.32m from [-0.1:0.1];
+    (* desc="output slew rate at full overdrive", units="V/s", type="instance" *) parameter real s_out = 28.7M from (0:inf);
+    (* desc="overdrive at which the transconductance saturates", units="V", type="instance" *) parameter real v_sat = 29.5m from (0:1];
+    (* desc="output time constant, C/g_o", units="s", type="instance" *) parameter real tau_out = 269n from (0:1m];
+    (* desc="output high clip level", units="V", type="instance" *) parameter real y_hi = 1.008 from (0:1.8];
+    (* desc="output low clip level", units="V", type="instance" *) parameter real y_lo = 0.05 from [0:1.8];
+    (* desc="output level at which stage2 trips", units="V", type="instance" *) parameter real y_trip = 0.6 from (0:1.8];
+    (* desc="delay of stage2 and the driver", units="s", type="instance" *) parameter real t_dec = 34.8n from (0:1u];
+
+    // the same in low-power mode
+    (* desc="comparator input offset, lp", units="V", type="instance" *) parameter real v_os_lp = 0.32m from [-0.1:0.1];
+    (* desc="output slew rate at full overdrive, lp", units="V/s", type="instance" *) parameter real s_out_lp = 3.5M from (0:inf);
+    (* desc="overdrive at which the transconductance saturates, lp", units="V", type="instance" *) parameter real v_sat_lp = 29.5m from (0:1];
+    (* desc="output time constant, lp", units="s", type="instance" *) parameter real tau_out_lp = 2u from (0:1m];
+    (* desc="output high clip level, lp", units="V", type="instance" *) parameter real y_hi_lp = 1.008 from (0:1.8];
+    (* desc="output low clip level, lp", units="V", type="instance" *) parameter real y_lo_lp = 0.05 from [0:1.8];
+    (* desc="output level at which stage2 trips, lp", units="V", type="instance" *) parameter real y_trip_lp = 0.6 from (0:1.8];
+    (* desc="delay of stage2 and the driver, lp", units="s", type="instance" *) parameter real t_dec_lp = 200n from (0:10u];
+
+    // power-on hold and reference check
+    (* desc="supply at which the bias is running", units="V", type="instance" *) parameter real v_ready = 1.27 from (0:1.8];
+    (* desc="width of the power-on edge", units="V", type="instance" *) parameter real v_w = 1m from (0:0.5];
+    (* desc="ready falling lag", units="s", type="instance" *) parameter real t_fall = 450n from (0:100u];
+    (* desc="ready rising lag", units="s", type="instance" *) parameter real t_rise = 600n from (0:100u];
+    (* desc="supply at which the bias is running, lp", units="V", type="instance" *) parameter real v_ready_lp = 1.27 from (0:1.8];
+    (* desc="ready falling lag, lp", units="s", type="instance" *) parameter real t_fall_lp = 3u from (0:100u];
+    (* desc="ready rising lag, lp", units="s", type="instance" *) parameter real t_rise_lp = 5u from (0:100u];
+    (* desc="reference check ratio, reset released", units="V/V", type="instance" *) parameter real k_ok = 0.2 from (0:1);
+    (* desc="reference check ratio, reset held", units="V/V", type="instance" *) parameter real k_ok_hold = 0.22 from (0:1);
+    (* desc="reference check offset", units="V", type="instance" *) parameter real v_os_ok = 0 from [-0.2:0.2];
+
+    // supply current and output
+    (* desc="quiescent current from vdd", units="A", type="instance" *) parameter real i_q = 18u from [0:1m];
+    (* desc="quiescent current from vdd, lp", units="A", type="instance" *) parameter real i_q_lp = 3.8u from [0:1m];
     (* desc="output resistance", units="Ohm", type="instance" *) parameter real r_out = 391 from (0:inf);
 
-    // smooth logic level of a trim pin, supply floor for the output ratio,
-    // and width of the output decision
+    // smooth logic level of a pin, supply floor for the output ratio, width of a
+    // decision, width of the reference check, and the internal nodes' capacitance
+    // and clip time constant
     localparam real v_logic = 20m;
     localparam real v_floor = 1m;
-    localparam real y_w = 10m;
+    localparam real y_w = 2m;
+    localparam real v_ok_w = 2m;
+    localparam real c_n = 1p;
+    localparam real t_clip = 0.1n;
+    localparam real w_clip = 1m;
 
-    real v_supply, v_divisor;
+    real v_supply, v_divisor, mode;
     real b0, b1, b2, c0, c1, c2;
     real k_code, dk_code;
-    real s, k_eff, v_tap, x;
-    real ready, s_target;
+    real s, k_eff, v_tap, v_od;
+    real os, rate_y, sat, tau_y, hi, lo, trip, dec, ready_at, fall, rise, iq;
+    real x, decided, ready, on_supply, v_ok, on_ref, on, s_target;
+
+    // a clip that conducts as a diode of width w_clip beyond its level
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 0)
+                softplus = x + ln(1 + exp(-x));
+            else
+                softplus = ln(1 + exp(x));
+        end
+    endfunction
 
     analog begin
         v_supply = V(vdd, vss);
+
+        // mode, and each parameter between its fast and low-power value
+        mode = 0.5 * (1 + tanh((V(lp, vss) - 0.5 * v_supply) / v_logic));
+        os = v_os + mode * (v_os_lp - v_os);
+        rate_y = s_out + mode * (s_out_lp - s_out);
+        sat = v_sat + mode * (v_sat_lp - v_sat);
+        tau_y = tau_out + mode * (tau_out_lp - tau_out);
+        hi = y_hi + mode * (y_hi_lp - y_hi);
+        lo = y_lo + mode * (y_lo_lp - y_lo);
+        trip = y_trip + mode * (y_trip_lp - y_trip);
+        dec = t_dec + mode * (t_dec_lp - t_dec);
+        ready_at = v_ready + mode * (v_ready_lp - v_ready);
+        fall = t_fall + mode * (t_fall_lp - t_fall);
+        rise = t_rise + mode * (t_rise_lp - t_rise);
+        iq = i_q + mode * (i_q_lp - i_q);
 
         // trim code
         b0 = 0.5 * (1 + tanh((V(trim0, vss) - 0.5 * v_supply) / v_logic));
@@ -59,37 +134,55 @@ module kaidet(vdd, vss, vref, trim0, trim1, trim2, rst_n);
         c0 = 1 - b0;
         c1 = 1 - b1;
         c2 = 1 - b2;
-
         k_code = c2 * c1 * c0 * k0 + c2 * c1 * b0 * k1 + c2 * b1 * c0 * k2 + c2 * b1 * b0 * k3
                + b2 * c1 * c0 * k4 + b2 * c1 * b0 * k5 + b2 * b1 * c0 * k6 + b2 * b1 * b0 * k7;
         dk_code = c2 * c1 * c0 * dk0 + c2 * c1 * b0 * dk1 + c2 * b1 * c0 * dk2 + c2 * b1 * b0 * dk3
                 + b2 * c1 * c0 * dk4 + b2 * c1 * b0 * dk5 + b2 * b1 * c0 * dk6 + b2 * b1 * b0 * dk7;
 
-        // tap with output feedback
+        // divider: tau_div du/dt + u = vdd, and the tap leads vdd by a_lead (vdd - u)
         // The divisor is a smooth max of vdd and zero, so s stays finite from vdd = 0 V.
+        I(u, vss) <+ c_n * (V(u, vss) - v_supply) / tau_div;
+        I(u, vss) <+ ddt(c_n * V(u, vss));
         v_divisor = 0.5 * (v_supply + sqrt(v_supply * v_supply + v_floor * v_floor));
         s = V(rst_n, vss) / v_divisor;
         k_eff = k_code - dk_code * (1 - s);
-        v_tap = k_eff * v_supply;
+        v_tap = k_eff * (v_supply + a_lead * (v_supply - V(u, vss)));
 
-        // comparator
-        x = tanh((V(vref, vss) - v_tap - v_os) / v_lin);
+        // preamp: dy/dt = -rate_y tanh(v_od/sat) - (y - trip)/tau_y, held between lo and hi
+        v_od = V(vref, vss) - v_tap - os;
+        I(y, vss) <+ ddt(c_n * V(y, vss));
+        I(y, vss) <+ c_n * rate_y * tanh(v_od / sat);
+        I(y, vss) <+ c_n * (V(y, vss) - trip) / tau_y;
+        I(y, vss) <+ c_n * w_clip / t_clip * softplus((V(y, vss) - hi) / w_clip);
+        I(y, vss) <+ -c_n * w_clip / t_clip * softplus((lo - V(y, vss)) / w_clip);
 
-        // delay pole, tau dy/dt + y = x
-        I(y, vss) <+ V(y, vss) - x;
-        I(y, vss) <+ ddt(tau * V(y, vss));
+        // power-on hold: sense rises in t_rise while the supply has passed v_ready and
+        // vref its check level, and falls in t_fall otherwise; ready where it passes half
+        ready = 0.5 * (1 + tanh((V(r, vss) - 0.5) / y_w));
+        on_supply = 0.5 * (1 + tanh((v_supply - ready_at) / v_w));
+        v_ok = v_supply * (k_ok_hold + ready * (k_ok - k_ok_hold)) + v_os_ok;
+        on_ref = 0.5 * (1 + tanh((V(vref, vss) - v_ok) / v_ok_w));
+        on = on_supply * on_ref;
+        I(r, vss) <+ ddt(c_n * V(r, vss));
+        I(r, vss) <+ -c_n * (0.5 / rise * on - 0.5 / fall * (1 - on));
+        I(r, vss) <+ c_n * w_clip / t_clip * softplus((V(r, vss) - 1) / w_clip);
+        I(r, vss) <+ -c_n * w_clip / t_clip * softplus(-V(r, vss) / w_clip);
 
-        // power-on hold and output decision
-        // Stage2 and the driver decide within a few percent of the preamp's swing, so s
-        // follows the sign of y. The hysteresis then acts after the decision, as in the
-        // transistors, and the thresholds are those of k(n) and dk(n) themselves.
-        ready = 0.5 * (1 + tanh((v_supply - v_ready) / v_w));
-        s_target = 0.5 * (1 - tanh(V(y, vss) / y_w)) * ready;
+        // stage2 and driver: dec/ln 2 dz/dt + z = (y above trip), decided at z = 1/2
+        decided = 0.5 * (1 + tanh((V(y, vss) - trip) / y_w));
+        I(z, vss) <+ c_n * (V(z, vss) - decided) * ln(2) / dec;
+        I(z, vss) <+ ddt(c_n * V(z, vss));
+        x = 0.5 * (1 + tanh((V(z, vss) - 0.5) / y_w));
 
         // output
-        // A pull-up from vdd and a pull-down to vss, in the ratio s_target to 1 - s_target, make a
-        // source of s_target * vdd behind r_out. We split it so that the load is charged from vdd.
+        // A pull-up from vdd and a pull-down to vss, in the ratio s_target to 1 - s_target,
+        // make a source of s_target * vdd behind r_out. We split it so that the load is
+        // charged from vdd.
+        s_target = x * ready;
         I(vdd, rst_n) <+ s_target * V(vdd, rst_n) / r_out;
         I(rst_n, vss) <+ (1 - s_target) * V(rst_n, vss) / r_out;
+
+        // quiescent current, drawn once the supply has passed v_ready
+        I(vdd, vss) <+ iq * on_supply;
     end
 endmodule

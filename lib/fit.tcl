@@ -1,0 +1,154 @@
+# Fits of the model bench: a downhill simplex, and the model's preamp and
+# divider equations in closed or stepped form, as model/kaidet.va writes them
+
+namespace eval fit {}
+
+# Minimum of the command prefix COST over its list of parameters, by the downhill
+# simplex of Nelder and Mead from START, with a first step of SCALES in each
+# parameter, for ROUNDS rounds. Returns the parameters and the cost.
+proc fit::simplex {cost start scales rounds} {
+    set n [llength $start]
+    set points [list $start]
+    for {set i 0} {$i < $n} {incr i} {
+        set point $start
+        lset point $i [expr {[lindex $start $i] + [lindex $scales $i]}]
+        lappend points $point
+    }
+    set values {}
+    foreach point $points {
+        lappend values [{*}$cost $point]
+    }
+    for {set round 0} {$round < $rounds} {incr round} {
+        # order best first
+        set order [lsort -real -indices $values]
+        set points [lmap i $order {lindex $points $i}]
+        set values [lmap i $order {lindex $values $i}]
+        set worst [lindex $points end]
+        # centre of all but the worst
+        set centre {}
+        for {set i 0} {$i < $n} {incr i} {
+            set sum 0.0
+            foreach point [lrange $points 0 end-1] {
+                set sum [expr {$sum + [lindex $point $i]}]
+            }
+            lappend centre [expr {$sum / $n}]
+        }
+        set reflected [lmap c $centre w $worst {expr {2 * $c - $w}}]
+        set value [{*}$cost $reflected]
+        if {$value < [lindex $values 0]} {
+            set expanded [lmap c $centre w $worst {expr {3 * $c - 2 * $w}}]
+            set other [{*}$cost $expanded]
+            if {$other < $value} {
+                lset points end $expanded
+                lset values end $other
+            } else {
+                lset points end $reflected
+                lset values end $value
+            }
+        } elseif {$value < [lindex $values end-1]} {
+            lset points end $reflected
+            lset values end $value
+        } else {
+            set contracted [lmap c $centre w $worst {expr {0.5 * ($c + $w)}}]
+            set other [{*}$cost $contracted]
+            if {$other < [lindex $values end]} {
+                lset points end $contracted
+                lset values end $other
+            } else {
+                # shrink towards the best
+                set best [lindex $points 0]
+                set shrunk [list $best]
+                set values [list [lindex $values 0]]
+                foreach point [lrange $points 1 end] {
+                    set point [lmap b $best p $point {expr {0.5 * ($b + $p)}}]
+                    lappend shrunk $point
+                    lappend values [{*}$cost $point]
+                }
+                set points $shrunk
+            }
+        }
+    }
+    set best [lindex [lsort -real -indices $values] 0]
+    return [list [lindex $points $best] [lindex $values $best]]
+}
+
+# Trip delay of the model's preamp and decision, from the overdrive's zero
+# crossing to rst_n at half of vdd, for an overdrive that rises at RATE (V/s)
+# from -START (V), or for a step to STEP (V) when RATE is 0. PREAMP is a dict of
+# s_out, v_sat, tau_out, y_hi, y_trip and t_dec, the model's
+#   dy/dt = -s_out tanh(v/v_sat) - (y - y_trip)/tau_out,  y <= y_hi,
+# decided where y passes y_trip and followed t_dec later by rst_n. The integral
+# is stepped by the midpoint rule in steps of 0.5 ns. Returns "" when y does not
+# reach y_trip within 20 us.
+proc fit::preamp_delay {preamp start rate {step 0}} {
+    dict with preamp {}
+    set dt 0.5e-9
+    # before the crossing the output rests at its clip, or below it where the gain
+    # cannot hold it there
+    set y [expr {min($y_hi, $y_trip + $tau_out * $s_out * tanh($start / $v_sat))}]
+    if {$rate == 0} {
+        set t0 0.0
+        set t 0.0
+    } else {
+        set t0 [expr {$start / $rate}]
+        # the output leaves its clip where the drive at y_hi turns downwards
+        set hold [expr {($y_hi - $y_trip) / ($tau_out * $s_out)}]
+        if {$hold < 1 && $y >= $y_hi} {
+            set t [expr {max(0.0, ($start - $v_sat * 0.5 * log((1 + $hold) / (1 - $hold))) / $rate)}]
+        } else {
+            set t 0.0
+        }
+    }
+    while {$t < $t0 + 20e-6} {
+        if {$rate == 0} {
+            set v $step
+            set v_mid $step
+        } else {
+            set v [expr {$rate * $t - $start}]
+            set v_mid [expr {$v + 0.5 * $rate * $dt}]
+        }
+        set slope [expr {-$s_out * tanh($v / $v_sat) - ($y - $y_trip) / $tau_out}]
+        set y_mid [expr {min($y_hi, $y + 0.5 * $dt * $slope)}]
+        set slope [expr {-$s_out * tanh($v_mid / $v_sat) - ($y_mid - $y_trip) / $tau_out}]
+        set next [expr {min($y_hi, $y + $dt * $slope)}]
+        if {$next < $y_trip} {
+            set t_cross [expr {$t + $dt * ($y - $y_trip) / ($y - $next)}]
+            return [expr {$t_cross - $t0 + $t_dec}]
+        }
+        set y $next
+        set t [expr {$t + $dt}]
+    }
+    return ""
+}
+
+# Lead of the model's tap, tau_div du/dt + u = vdd and tap = k (vdd + a_lead (vdd - u)),
+# in volts of vdd, a time T into a fall at RATE (V/s) from rest
+proc fit::lead {tau_div a_lead rate time} {
+    return [expr {$a_lead * $rate * $tau_div * (1 - exp(-$time / $tau_div))}]
+}
+
+# tau_div and a_lead from the leads LEAD1 and LEAD2 (V of vdd) at times TIME1 and
+# TIME2 into falls at RATE1 and RATE2 (V/s). The ratio of the two leads, each per
+# unit rate, fixes tau_div alone; it is found by bisection between 0.1 ns and 10 us.
+proc fit::divider_lead {lead1 rate1 time1 lead2 rate2 time2} {
+    set wanted [expr {($lead2 / $rate2) / ($lead1 / $rate1)}]
+    set ratio {{tau t1 t2} {expr {(1 - exp(-$t2 / $tau)) / (1 - exp(-$t1 / $tau))}}}
+    set low [apply $ratio 0.1e-9 $time1 $time2]
+    set high [apply $ratio 10e-6 $time1 $time2]
+    if {$wanted <= min($low, $high) || $wanted >= max($low, $high)} {
+        error "divider leads [expr {$lead1 * 1e3}] mV at [expr {$rate1 * 1e-6}] V/us and [expr {$lead2 * 1e3}] mV at [expr {$rate2 * 1e-6}] V/us give a ratio $wanted that no single lag fits"
+    }
+    set a 0.1e-9
+    set b 10e-6
+    for {set round 0} {$round < 80} {incr round} {
+        set tau [expr {sqrt($a * $b)}]
+        if {([apply $ratio $tau $time1 $time2] - $wanted) * ($low - $wanted) > 0} {
+            set a $tau
+        } else {
+            set b $tau
+        }
+    }
+    set tau [expr {sqrt($a * $b)}]
+    set a_lead [expr {$lead1 / ($rate1 * $tau * (1 - exp(-$time1 / $tau)))}]
+    return [list $tau $a_lead]
+}
