@@ -213,7 +213,8 @@ if {$missing eq ""} {
                 continue
             }
             lassign $fields corner rate delay
-            if {[llength $fields] != 3 || ![string is double -strict $rate] || ![string is double -strict $delay]} {
+            set width [dict get {delay_rate 3 delay_rate_transistor 4} $name]
+            if {[llength $fields] != $width || ![string is double -strict $rate] || ![string is double -strict $delay]} {
                 fail "$records/$name.txt: cannot read \"$line\""
             }
             dict lappend found($name) $corner [list $rate $delay]
@@ -223,18 +224,29 @@ if {$missing eq ""} {
     set blocks ""
     set curves {}
     set index 0
+    # transistor points where the records have them (tt)
+    set lineType 0
     foreach corner $corners {
+        incr lineType
+        if {![dict exists $found(delay_rate) $corner]} {
+            fail "$records/delay_rate.txt has no lines at $corner"
+        }
         foreach name {delay_rate delay_rate_transistor} {
             if {![dict exists $found($name) $corner]} {
-                fail "$records/$name.txt has no lines at $corner"
+                continue
             }
             append blocks "# $corner, $name: rate (V/us), delay (ns)\n"
             append blocks [join [lsort -real -index 0 [dict get $found($name) $corner]] \n] "\n\n\n"
+            if {$name eq "delay_rate"} {
+                lappend curves "\"build/datasheet/delay_rate.txt\" index $index with lines lt $lineType title \"model, $corner\""
+            } else {
+                lappend curves "\"\" index $index with points lt $lineType pt 7 title \"transistors, $corner\""
+            }
+            incr index
         }
-        set lineType [expr {$index / 2 + 1}]
-        lappend curves "\"build/datasheet/delay_rate.txt\" index $index with lines lt $lineType title \"model, $corner\""
-        lappend curves "\"\" index [expr {$index + 1}] with points lt $lineType title \"transistors, $corner\""
-        incr index 2
+    }
+    if {![dict exists $found(delay_rate_transistor) tt]} {
+        fail "$records/delay_rate_transistor.txt has no lines at tt"
     }
     writeFile build/datasheet/delay_rate.txt $blocks
 

@@ -78,11 +78,11 @@ proc fit::simplex {cost start scales rounds} {
 # s_out, v_sat, tau_out, y_hi, y_trip and t_dec, the model's
 #   dy/dt = -s_out tanh(v/v_sat) - (y - y_trip)/tau_out,  y <= y_hi,
 # decided where y passes y_trip and followed t_dec later by rst_n. The integral
-# is stepped by the midpoint rule in steps of 0.5 ns. Returns "" when y does not
-# reach y_trip within 20 us.
+# is stepped by the midpoint rule in steps of tau_out/600, kept within 0.5 to 5 ns.
+# Returns "" when y does not reach y_trip within 20 us.
 proc fit::preamp_delay {preamp start rate {step 0}} {
     dict with preamp {}
-    set dt 0.5e-9
+    set dt [expr {min(5e-9, max(0.5e-9, $tau_out / 600))}]
     # before the crossing the output rests at its clip, or below it where the gain
     # cannot hold it there
     set y [expr {min($y_hi, $y_trip + $tau_out * $s_out * tanh($start / $v_sat))}]
@@ -128,27 +128,26 @@ proc fit::lead {tau_div a_lead rate time} {
 }
 
 # tau_div and a_lead from the leads LEAD1 and LEAD2 (V of vdd) at times TIME1 and
-# TIME2 into falls at RATE1 and RATE2 (V/s). The ratio of the two leads, each per
-# unit rate, fixes tau_div alone; it is found by bisection between 0.1 ns and 10 us.
+# TIME2 into falls at RATE1 and RATE2 (V/s), by least squares on the leads per
+# unit rate. For each tau_div on a grid of 2000 steps from 1 ns to 10 us, a_lead
+# has a closed form; the best pair is returned. Two leads of a single lag are met
+# exactly, and leads that grow faster than the rate, which no lag gives, end at
+# the shortest tau_div.
 proc fit::divider_lead {lead1 rate1 time1 lead2 rate2 time2} {
-    set wanted [expr {($lead2 / $rate2) / ($lead1 / $rate1)}]
-    set ratio {{tau t1 t2} {expr {(1 - exp(-$t2 / $tau)) / (1 - exp(-$t1 / $tau))}}}
-    set low [apply $ratio 0.1e-9 $time1 $time2]
-    set high [apply $ratio 10e-6 $time1 $time2]
-    if {$wanted <= min($low, $high) || $wanted >= max($low, $high)} {
-        error "divider leads [expr {$lead1 * 1e3}] mV at [expr {$rate1 * 1e-6}] V/us and [expr {$lead2 * 1e3}] mV at [expr {$rate2 * 1e-6}] V/us give a ratio $wanted that no single lag fits"
-    }
-    set a 0.1e-9
-    set b 10e-6
-    for {set round 0} {$round < 80} {incr round} {
-        set tau [expr {sqrt($a * $b)}]
-        if {([apply $ratio $tau $time1 $time2] - $wanted) * ($low - $wanted) > 0} {
-            set a $tau
-        } else {
-            set b $tau
+    set wanted [list [expr {$lead1 / $rate1}] [expr {$lead2 / $rate2}]]
+    set best {}
+    for {set step 0} {$step <= 2000} {incr step} {
+        set tau [expr {1e-9 * 10 ** (4.0 * $step / 2000)}]
+        set shapes [list [expr {$tau * (1 - exp(-$time1 / $tau))}] [expr {$tau * (1 - exp(-$time2 / $tau))}]]
+        set a [expr {([lindex $shapes 0] * [lindex $wanted 0] + [lindex $shapes 1] * [lindex $wanted 1])
+                     / ([lindex $shapes 0] ** 2 + [lindex $shapes 1] ** 2)}]
+        set residual 0.0
+        foreach shape $shapes value $wanted {
+            set residual [expr {$residual + ($a * $shape - $value) ** 2}]
+        }
+        if {$best eq "" || $residual < [lindex $best 0]} {
+            set best [list $residual $tau $a]
         }
     }
-    set tau [expr {sqrt($a * $b)}]
-    set a_lead [expr {$lead1 / ($rate1 * $tau * (1 - exp(-$time1 / $tau)))}]
-    return [list $tau $a_lead]
+    return [lrange $best 1 2]
 }

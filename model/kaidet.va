@@ -40,7 +40,7 @@ module kaidet(vdd, vss, vref, trim0, trim1, trim2, lp, rst_n);
 
     // divider: the tap's lag behind vdd and the lead of its speed-up capacitor
     (* desc="tap lag time constant", units="s", type="instance" *) parameter real tau_div = 50n from (0:10u];
-    (* desc="tap lead, fraction of vdd - u", units="V/V", type="instance" *) parameter real a_lead = 0.06 from (-1:10];
+    (* desc="tap lead, fraction of vdd - u", units="V/V", type="instance" *) parameter real a_lead = 0.034 from [-100:100];
 
     // preamp: offset, transconductance, clip levels and output time constant, fast mode
     (* desc="comparator input offset", units="V", type="instance" *) parameter real v_os = 0.32m from [-0.1:0.1];
@@ -72,7 +72,8 @@ module kaidet(vdd, vss, vref, trim0, trim1, trim2, lp, rst_n);
     (* desc="ready rising lag, lp", units="s", type="instance" *) parameter real t_rise_lp = 5u from (0:100u];
     (* desc="reference check ratio, reset released", units="V/V", type="instance" *) parameter real k_ok = 0.2 from (0:1);
     (* desc="reference check ratio, reset held", units="V/V", type="instance" *) parameter real k_ok_hold = 0.22 from (0:1);
-    (* desc="reference check offset", units="V", type="instance" *) parameter real v_os_ok = 0 from [-0.2:0.2];
+    (* desc="reference check offset", units="V", type="instance" *) parameter real v_os_ok = 26m from [-0.2:0.2];
+    (* desc="reference check offset, lp", units="V", type="instance" *) parameter real v_os_ok_lp = 38m from [-0.2:0.2];
 
     // supply current and output
     (* desc="quiescent current from vdd", units="A", type="instance" *) parameter real i_q = 18u from [0:1m];
@@ -94,7 +95,7 @@ module kaidet(vdd, vss, vref, trim0, trim1, trim2, lp, rst_n);
     real b0, b1, b2, c0, c1, c2;
     real k_code, dk_code;
     real s, k_eff, v_tap, v_od;
-    real os, rate_y, sat, tau_y, hi, lo, trip, dec, ready_at, fall, rise, iq;
+    real os, rate_y, sat, tau_y, hi, lo, trip, dec, ready_at, fall, rise, os_ok, iq;
     real x, decided, ready, on_supply, v_ok, on_ref, on, s_target;
 
     // a clip that conducts as a diode of width w_clip beyond its level
@@ -125,6 +126,7 @@ module kaidet(vdd, vss, vref, trim0, trim1, trim2, lp, rst_n);
         ready_at = v_ready + mode * (v_ready_lp - v_ready);
         fall = t_fall + mode * (t_fall_lp - t_fall);
         rise = t_rise + mode * (t_rise_lp - t_rise);
+        os_ok = v_os_ok + mode * (v_os_ok_lp - v_os_ok);
         iq = i_q + mode * (i_q_lp - i_q);
 
         // trim code
@@ -160,7 +162,7 @@ module kaidet(vdd, vss, vref, trim0, trim1, trim2, lp, rst_n);
         // vref its check level, and falls in t_fall otherwise; ready where it passes half
         ready = 0.5 * (1 + tanh((V(r, vss) - 0.5) / y_w));
         on_supply = 0.5 * (1 + tanh((v_supply - ready_at) / v_w));
-        v_ok = v_supply * (k_ok_hold + ready * (k_ok - k_ok_hold)) + v_os_ok;
+        v_ok = v_supply * (k_ok_hold + ready * (k_ok - k_ok_hold)) + os_ok;
         on_ref = 0.5 * (1 + tanh((V(vref, vss) - v_ok) / v_ok_w));
         on = on_supply * on_ref;
         I(r, vss) <+ ddt(c_n * V(r, vss));

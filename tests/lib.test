@@ -1,4 +1,4 @@
-# Raw-file reader, crossing finder and worst-value picker
+# Raw-file reader, crossing finder, worst-value picker and the model fits
 package require tcltest
 namespace import ::tcltest::*
 
@@ -7,7 +7,7 @@ namespace eval libtest {
     variable folder [file join $root build tests lib-[pid]]
     variable failure {}
 }
-foreach name {raw crossing worst} {
+foreach name {raw crossing worst fit} {
     source [file join $libtest::root lib $name.tcl]
 }
 
@@ -316,6 +316,48 @@ test worst-no-direction "highest or lowest must be given" -body {
 test worst-empty "nothing to pick from" -body {
     worst::pick {} -lowest
 } -returnCodes error -result {worst::pick has no values to pick from}
+
+# model fits
+
+test fit-simplex-bowl "the simplex finds the bottom of a tilted bowl" -body {
+    proc libtest::bowl {point} {
+        lassign $point x y
+        expr {($x - 1) ** 2 + 10 * ($y + 2) ** 2 + ($x - 1) * ($y + 2)}
+    }
+    lassign [fit::simplex libtest::bowl {0 0} {0.5 0.5} 300] point cost
+    lassign $point x y
+    list [expr {abs($x - 1) < 1e-4}] [expr {abs($y + 2) < 1e-4}] [expr {$cost < 1e-8}]
+} -result {1 1 1}
+
+# With v_sat and tau_out far beyond the signals the preamp is a pure integrator of
+# slope s_out v/v_sat, which gives the step and the ramp in closed form.
+set libtest::integrator [dict create s_out 1e8 v_sat 100.0 tau_out 1.0 y_hi 1.0 y_trip 0.6 t_dec 30e-9]
+
+test fit-preamp-step "a step of 100 mV on a pure integrator" -body {
+    set delay [fit::preamp_delay $libtest::integrator 0.02 0 0.1]
+    libtest::near $delay [expr {0.4 * 100.0 / (1e8 * 0.1) + 30e-9}] 1e-3
+} -result 1
+
+test fit-preamp-ramp "a ramp of 0.3 mV/ns on a pure integrator" -body {
+    set delay [fit::preamp_delay $libtest::integrator 0.02 3e5]
+    libtest::near $delay [expr {sqrt(2 * 0.4 * 100.0 / (1e8 * 3e5)) + 30e-9}] 1e-3
+} -result 1
+
+test fit-preamp-never "an overdrive that never turns" -body {
+    fit::preamp_delay $libtest::integrator 0.02 0 -0.001
+} -result {}
+
+test fit-lead-round-trip "two leads of a known lag give it back" -body {
+    set lead1 [fit::lead 80e-9 0.07 3e5 600e-9]
+    set lead2 [fit::lead 80e-9 0.07 3e6 60e-9]
+    lassign [fit::divider_lead $lead1 3e5 600e-9 $lead2 3e6 60e-9] tau a
+    list [libtest::near $tau 80e-9 0.01] [libtest::near $a 0.07 0.01]
+} -result {1 1}
+
+test fit-lead-short "leads that grow faster than the rate end at the shortest lag" -body {
+    lassign [fit::divider_lead 0.5e-3 3e5 600e-9 6e-3 3e6 60e-9] tau a
+    list [libtest::near $tau 1e-9 1e-9] [libtest::near [expr {$a * $tau}] [expr {(0.5e-3 / 3e5 + 6e-3 / 3e6) / 2}] 1e-6]
+} -result {1 1}
 
 file delete -force $libtest::folder
 cleanupTests
