@@ -9,7 +9,7 @@ CORE_LEAVES := kaidet_reference kaidet_preamp kaidet_divider kaidet_stage2 kaide
 LEAVES := $(CORE_LEAVES) kaidet_divider_io
 LAYOUTS := $(LEAVES) kaidet kaidet_dual
 
-.PHONY: all build layout model records datasheet-plots main bench test decks signoff pending validate clean lag ratio crossings crossings-dual cascode layout-plots xor
+.PHONY: all build layout model records datasheet-plots main bench test decks signoff pending validate clean lag ratio crossings crossings-dual cascode layout-plots xor model-dual
 
 all: build validate
 
@@ -37,12 +37,16 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/devices.tcl
 	test -s build/layout/$*/$*.gds || { tail -n 30 build/layout/$*/magic.log; echo "layout/$*.tcl wrote no $*.gds"; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
-# Verilog-A model of the macro
-model: build/model/kaidet.osdi
+# Verilog-A models of the macro and the dual-domain variant
+model: build/model/kaidet.osdi build/model/kaidet_dual.osdi
 
 build/model/kaidet.osdi: model/kaidet.va
 	mkdir -p build/model
 	openvaf model/kaidet.va -o $@
+
+build/model/kaidet_dual.osdi: model/kaidet_dual.va model/kaidet_channel.vams
+	mkdir -p build/model
+	openvaf model/kaidet_dual.va -o $@
 
 validate:
 	$(SIGNOFF) validate $(CONFIG)
@@ -102,6 +106,10 @@ cascode:
 # trip delay of the model against fall rate and trim code, with transistor points, outside CI
 records: model
 	tclsh tests/records.tcl
+
+# the variant's model: io channel fitted at tt and its io trip delay against the transistors, outside CI
+model-dual: layout model
+	tclsh tests/model_dual.tcl $(if $(REUSE),-reuse)
 
 # curves of the datasheet, outside CI; RUNS=build/signoff/kaidet takes them from that sign-off run
 datasheet-plots:
