@@ -1074,6 +1074,243 @@ Largest voltage across a device
    (``signoff sim ... io_device_voltage``, ff_hot, six leaves extracted), the supply less its
    drop, as before, and so does the CI run with the repairs.
 
+Model of the variant
+--------------------
+
+``model/kaidet_dual.va`` models ``kaidet_dual`` with the ports of ``circuit/kaidet_dual.spice``
+in the same order, and ``make model`` builds ``build/model/kaidet_dual.osdi`` beside the macro's
+model. Its core channel has the equations and parameter names of ``model/kaidet.va``. The io
+channel runs the same equations on vddio with parameters of its own, prefixed ``io_``. Both
+channels expand the macros and analog functions of ``model/kaidet_channel.vams``, so each
+equation is written once. OpenVAF takes the included file inside the module's body.
+
+In the io channel the tap is io_k_eff (vddio + io_a_lead (vddio - io_u)), where io_u lags
+vddio by io_tau_div and io_k_eff = io_k(n) - io_dk(n) (1 - io_s). Here io_s is the io
+channel's own decision, because ``io_hyst`` comes from the io stage2, ahead of the ``rst_n``
+gate. The io preamp is the same clipped integrator of vref - tap - io_v_os as the core's. The
+io hold charges in io_t_rise while the core channel is released and discharges in io_t_fall
+once it asserts, as the io check does through ``hyst``. ``io_rst_n`` is the io decision and
+the io hold, gated by ``rst_n`` and driven through io_r_out. The model draws the whole
+variant's current from vdd once vdd has passed v_ready, and vddio / io_r_string from vddio.
+
+The fit is ``make model-dual`` (``tests/model_dual.tcl``), which CI does not run. It takes the
+core channel from the model bench's ``command.log`` at tt and the corner's header and the six
+extracted leaves from the io delay bench's tt run. It runs both benches through ``signoff
+sim`` first, and with ``REUSE=1`` it reads the runs already in ``build/signoff``. Its own runs
+go to ``build/model_dual`` and take about 12 minutes in all on one core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - io_k(n), io_dk(n), io_r_string
+     - io divider alone, operating point at each io code with ``io_hyst`` low and high, vddio
+       at 3.3 V
+   * - io_v_os, io_y_hi, io_y_lo, io_y_trip
+     - reference, io preamp, io stage2 and io driver into the buffer tree, with the core
+       preamp on the shared bias lines and vref, ``hyst`` low and the driver's gate at vdd. The
+       tap falls through vref at 0.2 mV/us through 1 kOhm
+   * - io_v_sat
+     - the same preamps in DC, ``io_out`` held at io_y_trip, tap 50 and 100 mV below its trip
+       point
+   * - io_s_out, io_tau_out, io_t_dec
+     - the io chain with an ideal tap at io_k(4) of vddio, vddio falling at 0.03, 0.1, 0.3 and
+       3 V/us from 20 mV of tap above the trip point, fitted by ``fit::simplex``
+   * - io_tau_div, io_a_lead
+     - io divider with the io preamp on its tap, vddio falling from 3.3 V at 0.3 and 3 V/us,
+       the tap's lead where vddio passes the io code 4 threshold
+   * - io_t_rise, io_t_fall
+     - reference and both preamps, ``hyst`` stepped low at 12 us and high at 30 us
+   * - i_q, i_q_lp
+     - the whole variant with both outputs released, current from vdd from 25 to 30 us, ``lp``
+       low and high
+
+io_r_out is the core's r_out, because the io driver is the same cell. The low-power
+parameters of both channels keep the values of ``model/kaidet.va`` and were not fitted.
+
+The fit of 2026-12-26 at tt (six leaves extracted, ``make model-dual``) gives the io channel
+below, with the core channel's values from the model bench in the same run beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - io channel
+     - Core channel
+   * - Offset, io_v_os and v_os
+     - 0.306 mV
+     - 0.298 mV
+   * - Slew at full overdrive, io_s_out and s_out
+     - 96.8 V/us
+     - 97.2 V/us
+   * - Saturation overdrive, io_v_sat and v_sat
+     - 104.3 mV
+     - 104.2 mV
+   * - Output time constant, io_tau_out and tau_out
+     - 345.8 ns
+     - 302.0 ns
+   * - Clips and trip level on the preamp's output (hi, lo, trip)
+     - 0.983, 0.107, 0.651 V
+     - 0.983, 0.107, 0.649 V
+   * - Stage2 and driver, io_t_dec and t_dec
+     - 37.2 ns
+     - 35.3 ns
+   * - Tap lag, io_tau_div and tau_div
+     - 542 ns
+     - 54.8 ns
+   * - Tap lead, io_a_lead and a_lead
+     - 0.0193
+     - 0.0340
+   * - Hold rising lag, io_t_rise (after ``hyst`` falls) and t_rise (after vref returns)
+     - 928 ns
+     - 971 ns
+   * - Hold falling lag, io_t_fall (after ``hyst`` rises) and t_fall (after vdd passes v_ready)
+     - 145 ns
+     - 748 ns
+   * - io string, io_r_string
+     - 2.982 Mohm (1.107 uA at 3.3 V)
+     -
+   * - Current from vdd of the whole variant, i_q and i_q_lp
+     - 30.73 uA and 5.92 uA
+     -
+
+.. list-table:: io divider at tt, thresholds from the io trip point of the tap (0.4997 V)
+   :header-rows: 1
+
+   * - io code
+     - io_k(n)
+     - io_dk(n)
+     - Falling threshold
+     - Rising threshold
+   * - 0
+     - 0.196849
+     - 0.004638
+     - 2.5384 V
+     - 2.5997 V
+   * - 1
+     - 0.193797
+     - 0.004656
+     - 2.5784 V
+     - 2.6419 V
+   * - 2
+     - 0.190838
+     - 0.004672
+     - 2.6184 V
+     - 2.6841 V
+   * - 3
+     - 0.187970
+     - 0.004689
+     - 2.6583 V
+     - 2.7263 V
+   * - 4
+     - 0.185185
+     - 0.004705
+     - 2.6983 V
+     - 2.7687 V
+   * - 5
+     - 0.182480
+     - 0.004721
+     - 2.7383 V
+     - 2.8110 V
+   * - 6
+     - 0.179855
+     - 0.004736
+     - 2.7783 V
+     - 2.8534 V
+   * - 7
+     - 0.177304
+     - 0.004751
+     - 2.8183 V
+     - 2.8959 V
+
+The four falls that fit io_s_out, io_tau_out and io_t_dec read 284.4, 197.7, 139.0 and
+71.9 ns on the transistors at 0.03, 0.1, 0.3 and 3 V/us, and the fitted equation is within
+0.24 % rms of them. The 1 V/us fall is left out of the fit because the model is judged on it.
+
+We then run the io delay bench's control block once on ``circuit/kaidet_dual.spice`` and once on
+the model, both with the bench's fixture and vddio sweep, and without the lines that probe the
+io tap inside the transistor divider (``dual::io_delay_control`` in ``lib/dual.tcl``). The run of
+2026-12-26 at tt, with the six leaves extracted, by ``make model-dual``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+   * - io falling threshold, io code 4
+     - 2.70027 V
+     - 2.69996 V
+   * - io trip delay, vddio falling at 1 V/us
+     - 93.64 ns
+     - 90.26 ns
+   * - Model against the transistors (goal within 15 %)
+     -
+     - -3.6 %
+
+The transistor figure equals the io_trip_delay of ``signoff sim signoff/kaidet_dual.toml
+io_delay --corner tt`` run the same day. In the same run the model bench read 78.25 ns for the
+core's transistors and 79.69 ns for ``model/kaidet.va`` (delay_error 1.8 %).
+
+The io tap's lead accounts for about the 3.4 ns, because the io string does not behave as one
+lag. In a scratch run of the fit's io lead deck at 0.3, 1 and 3 V/us, the tap lags its static ratio early in
+the fall at the two slower rates, by up to 4.5 and 7.6 mV of vddio, and then leads more and
+more as vddio nears the threshold. At 3 V/us it leads throughout, by 5 to 15 mV. At the
+crossing it reads +3.0 mV at both 0.3 and 1 V/us and +9.6 mV at 3 V/us, and 100 mV further
+down it reads +10.6 to +16.6 mV. The single lag fitted on the 0.3 and 3 V/us leads puts
++7.0 mV at 1 V/us, which at that rate makes the model about 4 ns early. The io delay bench's
+own lead reading at 1 V/us (+3.0 mV) matches the block run. We did not trace why the lead grows
+near the crossing, and we keep the two-point fit, because the 1 V/us fall must stay out of the
+fit.
+
+A scratch deck on the variant's fixture ran the model (with its defaults) and the transistors
+(six leaves extracted) through the same events at tt: vdd up in 10 us, a dip of vdd to 1.5 V
+at 1 V/us from 20 us, held for 3 us, and a dip of vddio to 2.5 V at 1 V/us from 40 us, held
+until 45 us. Times are where the output crosses half of vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Transistors
+     - Model
+   * - ``rst_n`` released after the ramp
+     - 9.538 us
+     - 9.400 us
+   * - ``io_rst_n`` released after the ramp
+     - 10.589 us
+     - 10.324 us
+   * - Both outputs asserted in the vdd dip
+     - 20.255 us
+     - 20.260 us
+   * - ``rst_n`` released after the vdd dip
+     - 23.620 us
+     - 23.555 us
+   * - ``io_rst_n`` released after the vdd dip
+     - 24.649 us
+     - 24.478 us
+   * - ``io_rst_n`` asserted in the vddio dip
+     - 40.690 us
+     - 40.690 us
+   * - ``io_rst_n`` released after the vddio dip
+     - 45.445 us
+     - 45.375 us
+   * - Current from vdd and from vddio, 15 to 19 us
+     - 30.73 and 1.107 uA
+     - 30.73 and 1.106 uA
+
+``rst_n`` stayed above 1.799 V through the vddio dip in both. The io hold ends 1.03 to 1.05 us
+after ``rst_n`` rises in the transistors and 0.92 us after it in the model, so the model's io
+hold is 0.11 to 0.13 us short. The core channel's own release, from ``model/kaidet.va``'s
+equations, is 0.07 to 0.14 us early too. io_t_rise comes from an ideal step of ``hyst`` in
+the block run, while in the variant ``hyst`` falls as the core channel releases and the core's
+``out`` swings up. We have not traced which of the two makes the difference.
+
+The first fit met the goal, so no attempt failed. The fit and the comparison were run at tt
+only and in fast mode only. The model's low-power mode and the io channel at other fall rates
+were not compared with the transistors, and no other corner was fitted.
+
 Low-power mode
 --------------
 
