@@ -40,7 +40,7 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/devices.tcl
 # Verilog-A models of the macro and the dual-domain variant
 model: build/model/kaidet.osdi build/model/kaidet_dual.osdi
 
-build/model/kaidet.osdi: model/kaidet.va
+build/model/kaidet.osdi: model/kaidet.va model/kaidet_channel.vams
 	mkdir -p build/model
 	openvaf model/kaidet.va -o $@
 

@@ -1,6 +1,6 @@
 // Kaidet brown-out and power-on reset, behavioural model
 //
-// Five states, each a block of the transistors:
+// Four states, each a block of the transistors:
 //   u  the divider's tap lag, tau_div du/dt = vdd - u
 //   y  the preamp's output, a clipped integrator of the overdrive
 //   z  stage2 and the driver, a lag on the decision y < y_trip
@@ -91,100 +91,51 @@ module kaidet(vdd, vss, vref, trim0, trim1, trim2, lp, rst_n);
     localparam real t_clip = 0.1n;
     localparam real w_clip = 1m;
 
-    real v_supply, v_divisor, mode;
-    real b0, b1, b2, c0, c1, c2;
-    real k_code, dk_code;
-    real s, k_eff, v_tap, v_od;
-    real os, rate_y, sat, tau_y, hi, lo, trip, dec, ready_at, fall, rise, os_ok, iq;
-    real x, decided, ready, on_supply, v_ok, on_ref, on, s_target;
+`include "kaidet_channel.vams"
 
-    // a clip that conducts as a diode of width w_clip beyond its level
-    analog function real softplus;
-        input x;
-        real x;
-        begin
-            if (x > 0)
-                softplus = x + ln(1 + exp(-x));
-            else
-                softplus = ln(1 + exp(x));
-        end
-    endfunction
+    real v_supply, v_divisor, mode, b0, b1, b2;
+    real k_code, dk_code, s, k_eff, v_tap, v_od;
+    real ready, on_supply, v_ok, on_ref, on, decided, x, s_target;
 
     analog begin
         v_supply = V(vdd, vss);
+        mode = logic_level(V(lp, vss), v_supply, v_logic);
 
-        // mode, and each parameter between its fast and low-power value
-        mode = 0.5 * (1 + tanh((V(lp, vss) - 0.5 * v_supply) / v_logic));
-        os = v_os + mode * (v_os_lp - v_os);
-        rate_y = s_out + mode * (s_out_lp - s_out);
-        sat = v_sat + mode * (v_sat_lp - v_sat);
-        tau_y = tau_out + mode * (tau_out_lp - tau_out);
-        hi = y_hi + mode * (y_hi_lp - y_hi);
-        lo = y_lo + mode * (y_lo_lp - y_lo);
-        trip = y_trip + mode * (y_trip_lp - y_trip);
-        dec = t_dec + mode * (t_dec_lp - t_dec);
-        ready_at = v_ready + mode * (v_ready_lp - v_ready);
-        fall = t_fall + mode * (t_fall_lp - t_fall);
-        rise = t_rise + mode * (t_rise_lp - t_rise);
-        os_ok = v_os_ok + mode * (v_os_ok_lp - v_os_ok);
-        iq = i_q + mode * (i_q_lp - i_q);
-
-        // trim code
-        b0 = 0.5 * (1 + tanh((V(trim0, vss) - 0.5 * v_supply) / v_logic));
-        b1 = 0.5 * (1 + tanh((V(trim1, vss) - 0.5 * v_supply) / v_logic));
-        b2 = 0.5 * (1 + tanh((V(trim2, vss) - 0.5 * v_supply) / v_logic));
-        c0 = 1 - b0;
-        c1 = 1 - b1;
-        c2 = 1 - b2;
-        k_code = c2 * c1 * c0 * k0 + c2 * c1 * b0 * k1 + c2 * b1 * c0 * k2 + c2 * b1 * b0 * k3
-               + b2 * c1 * c0 * k4 + b2 * c1 * b0 * k5 + b2 * b1 * c0 * k6 + b2 * b1 * b0 * k7;
-        dk_code = c2 * c1 * c0 * dk0 + c2 * c1 * b0 * dk1 + c2 * b1 * c0 * dk2 + c2 * b1 * b0 * dk3
-                + b2 * c1 * c0 * dk4 + b2 * c1 * b0 * dk5 + b2 * b1 * c0 * dk6 + b2 * b1 * b0 * dk7;
-
-        // divider: tau_div du/dt + u = vdd, and the tap leads vdd by a_lead (vdd - u)
+        // divider
         // The divisor is a smooth max of vdd and zero, so s stays finite from vdd = 0 V.
-        I(u, vss) <+ c_n * (V(u, vss) - v_supply) / tau_div;
-        I(u, vss) <+ ddt(c_n * V(u, vss));
+        b0 = logic_level(V(trim0, vss), v_supply, v_logic);
+        b1 = logic_level(V(trim1, vss), v_supply, v_logic);
+        b2 = logic_level(V(trim2, vss), v_supply, v_logic);
+        k_code = by_code(b0, b1, b2, k0, k1, k2, k3, k4, k5, k6, k7);
+        dk_code = by_code(b0, b1, b2, dk0, dk1, dk2, dk3, dk4, dk5, dk6, dk7);
+        `KAIDET_TAP_LAG(u, v_supply, tau_div)
         v_divisor = 0.5 * (v_supply + sqrt(v_supply * v_supply + v_floor * v_floor));
         s = V(rst_n, vss) / v_divisor;
         k_eff = k_code - dk_code * (1 - s);
         v_tap = k_eff * (v_supply + a_lead * (v_supply - V(u, vss)));
 
-        // preamp: dy/dt = -rate_y tanh(v_od/sat) - (y - trip)/tau_y, held between lo and hi
-        v_od = V(vref, vss) - v_tap - os;
-        I(y, vss) <+ ddt(c_n * V(y, vss));
-        I(y, vss) <+ c_n * rate_y * tanh(v_od / sat);
-        I(y, vss) <+ c_n * (V(y, vss) - trip) / tau_y;
-        I(y, vss) <+ c_n * w_clip / t_clip * softplus((V(y, vss) - hi) / w_clip);
-        I(y, vss) <+ -c_n * w_clip / t_clip * softplus((lo - V(y, vss)) / w_clip);
+        // preamp
+        v_od = V(vref, vss) - v_tap - by_mode(v_os, v_os_lp, mode);
+        `KAIDET_PREAMP(y, v_od, by_mode(s_out, s_out_lp, mode), by_mode(v_sat, v_sat_lp, mode),
+            by_mode(tau_out, tau_out_lp, mode), by_mode(y_trip, y_trip_lp, mode),
+            by_mode(y_hi, y_hi_lp, mode), by_mode(y_lo, y_lo_lp, mode))
 
-        // power-on hold: sense rises in t_rise while the supply has passed v_ready and
-        // vref its check level, and falls in t_fall otherwise; ready where it passes half
+        // power-on hold and reference check
         ready = 0.5 * (1 + tanh((V(r, vss) - 0.5) / y_w));
-        on_supply = 0.5 * (1 + tanh((v_supply - ready_at) / v_w));
-        v_ok = v_supply * (k_ok_hold + ready * (k_ok - k_ok_hold)) + os_ok;
+        on_supply = 0.5 * (1 + tanh((v_supply - by_mode(v_ready, v_ready_lp, mode)) / v_w));
+        v_ok = v_supply * (k_ok_hold + ready * (k_ok - k_ok_hold)) + by_mode(v_os_ok, v_os_ok_lp, mode);
         on_ref = 0.5 * (1 + tanh((V(vref, vss) - v_ok) / v_ok_w));
         on = on_supply * on_ref;
-        I(r, vss) <+ ddt(c_n * V(r, vss));
-        I(r, vss) <+ -c_n * (0.5 / rise * on - 0.5 / fall * (1 - on));
-        I(r, vss) <+ c_n * w_clip / t_clip * softplus((V(r, vss) - 1) / w_clip);
-        I(r, vss) <+ -c_n * w_clip / t_clip * softplus(-V(r, vss) / w_clip);
+        `KAIDET_HOLD(r, on, by_mode(t_rise, t_rise_lp, mode), by_mode(t_fall, t_fall_lp, mode))
 
-        // stage2 and driver: dec/ln 2 dz/dt + z = (y above trip), decided at z = 1/2
-        decided = 0.5 * (1 + tanh((V(y, vss) - trip) / y_w));
-        I(z, vss) <+ c_n * (V(z, vss) - decided) * ln(2) / dec;
-        I(z, vss) <+ ddt(c_n * V(z, vss));
+        // stage2 and driver
+        decided = 0.5 * (1 + tanh((V(y, vss) - by_mode(y_trip, y_trip_lp, mode)) / y_w));
+        `KAIDET_DECISION(z, decided, by_mode(t_dec, t_dec_lp, mode))
         x = 0.5 * (1 + tanh((V(z, vss) - 0.5) / y_w));
-
-        // output
-        // A pull-up from vdd and a pull-down to vss, in the ratio s_target to 1 - s_target,
-        // make a source of s_target * vdd behind r_out. We split it so that the load is
-        // charged from vdd.
         s_target = x * ready;
-        I(vdd, rst_n) <+ s_target * V(vdd, rst_n) / r_out;
-        I(rst_n, vss) <+ (1 - s_target) * V(rst_n, vss) / r_out;
+        `KAIDET_OUTPUT(rst_n, s_target, r_out)
 
         // quiescent current, drawn once the supply has passed v_ready
-        I(vdd, vss) <+ iq * on_supply;
+        I(vdd, vss) <+ by_mode(i_q, i_q_lp, mode) * on_supply;
     end
 endmodule

@@ -67,6 +67,7 @@ module kaidet_dual(vdd, vss, vddio, vref, trim0, trim1, trim2, io_trim0, io_trim
     (* desc="reference check ratio, reset released", units="V/V", type="instance" *) parameter real k_ok = 0.198409 from (0:1);
     (* desc="reference check ratio, reset held", units="V/V", type="instance" *) parameter real k_ok_hold = 0.208898 from (0:1);
     (* desc="reference check offset", units="V", type="instance" *) parameter real v_os_ok = 26.3527m from [-0.2:0.2];
+    (* desc="reference check offset, lp", units="V", type="instance" *) parameter real v_os_ok_lp = 38.1m from [-0.2:0.2];
 
     // supply current of the whole variant and the core output
     (* desc="quiescent current from vdd", units="A", type="instance" *) parameter real i_q = 30.7251u from [0:1m];
@@ -167,7 +168,7 @@ module kaidet_dual(vdd, vss, vddio, vref, trim0, trim1, trim2, io_trim0, io_trim
         // core power-on hold and reference check
         ready = 0.5 * (1 + tanh((V(r, vss) - 0.5) / y_w));
         on_supply = 0.5 * (1 + tanh((v_supply - by_mode(v_ready, v_ready_lp, mode)) / v_w));
-        v_ok = v_supply * (k_ok_hold + ready * (k_ok - k_ok_hold)) + v_os_ok;
+        v_ok = v_supply * (k_ok_hold + ready * (k_ok - k_ok_hold)) + by_mode(v_os_ok, v_os_ok_lp, mode);
         on_ref = 0.5 * (1 + tanh((V(vref, vss) - v_ok) / v_ok_w));
         on = on_supply * on_ref;
         `KAIDET_HOLD(r, on, by_mode(t_rise, t_rise_lp, mode), by_mode(t_fall, t_fall_lp, mode))
