@@ -1,6 +1,6 @@
 # Kaidet model bench: fits the Verilog-A model from block runs at the corner it is
 # given, then compares its trip delay and its release after a late vref with the
-# transistors'. No parameter is fitted from the 1 V/us fall on which it is judged.
+# transistors'. No parameter is fitted from the fall on which it is judged.
 set root [pwd]
 foreach helper {raw crossing worst ngspice fit} {
     source [file join $root lib $helper.tcl]
@@ -83,7 +83,7 @@ set k_ok [ngspice::logged $log {^divider code 4 hyst 0 ratio \S+ ok (\S+)} "chec
 set k_ok_hold [ngspice::logged $log {^divider code 4 hyst 1 ratio \S+ ok \S+ hold (\S+)} "held check ratio"]
 
 # Comparator chain: reference, preamp, stage2 and driver into the buffer tree,
-# hyst left open, the supply up in 5 us and each run's event at tstart = 12 us
+# hyst left open, the supply up in 5 us and each run's event at the event time
 set bias "
 vref_source vref_ideal 0 0.5
 rvref vref_ideal vref 10k
@@ -201,8 +201,8 @@ dict with preamp {}
 set fit_rms [expr {100 * sqrt($cost / [llength $fit_rates])}]
 
 if {!$lp} {
-    # tap steps from 20 mV above the trip point to 5, 10 and 20 mV below it, for the
-    # record beside the model's equation; they fit nothing
+    # tap steps from 20 mV above the trip point to 5, 10 and 20 mV below it, recorded
+    # beside the model's equation and fitting nothing
     set start [expr {$v_trip + 0.02}]
     set control ""
     foreach drive {5 10 20} {
@@ -210,11 +210,11 @@ if {!$lp} {
         append control "alterparam vend=$end\nreset\ntran 1n 12.4u\nwrite step$drive.raw v(vdd) v(tap) v(rst_n)\n"
     }
     ngspice::run steps ".param vend=0.48
-    vsupply supply 0 pwl(0 0 5u {vdd})
-    rsupply supply vdd 1
-    vtap tap_ideal 0 pwl(0 $start 12u $start 12.001u {vend})
-    rtap tap_ideal tap 1k
-    $chain" $control
+vsupply supply 0 pwl(0 0 5u {vdd})
+rsupply supply vdd 1
+vtap tap_ideal 0 pwl(0 $start 12u $start 12.001u {vend})
+rtap tap_ideal tap 1k
+$chain" $control
     foreach drive {5 10 20} {
         lassign [waves step$drive.raw] plot time
         set step($drive) [expr {[crossing::find $time [share $plot v(rst_n)] 0.5 -edge fall -after 12e-6] - 12e-6 - 0.5e-9}]
@@ -394,9 +394,9 @@ if {!$lp} {
     set late [string range $deck [string first "vsupply" $deck] [string first ".control" $deck]-1]
     set late_control [string range $deck [string first ".control" $deck]+8 [string first ".endc" $deck]-1]
     set fixture_late ".include [file join $root benches fixture.spice]\n$late"
-    set log [ngspice::run late_transistors "$macro\n$fixture_late" $late_control]
+    set log [ngspice::run late_transistors "$macro\n$fixture_late" $late_control t_release]
     set release_transistors [ngspice::logged $log {^late_release = (\S+)} "transistor release"]
-    set log [ngspice::run late_model "$model\n$fixture_late" $late_control]
+    set log [ngspice::run late_model "$model\n$fixture_late" $late_control t_release]
     set release_model [ngspice::logged $log {^late_release = (\S+)} "model release"]
 }
 

@@ -214,18 +214,18 @@ rows come from the model bench in the same CI run.
      - 
      - extracted
    * - Power-on level of ``ready``
-     - vdd rising at 10 mV/us
-     - 1.14
-     - 1.27
-     - 1.40
+     - vdd rising at 10 mV/us, read t_rise before ``ready`` rises
+     - 1.13
+     - 1.26
+     - 1.39
      - V
      - extracted
    * - Model trip delay against the transistors
      - 1 V/us fall, as above
-     - 0.3
-     - 7.6
-     - 12.2
-     - % (model faster)
+     - 1.7
+     - 1.7
+     - 3.2
+     - % (model slower)
      - model against extracted
 
 The supply current at ss and ff is read at that corner's supply (1.8 V and 1.95 V), and the
@@ -430,13 +430,11 @@ Typical curves
 
 .. figure:: datasheet_delay_rate.png
 
-   Trip delay against the fall rate of vdd at code 100: the model (lines, fitted at each
-   corner) and one transistor run per corner at 0.1 V/us (points), from ``make records`` of
-   2026-12-25 in an earlier cut, with the reference and preamp extracted and the other blocks
-   from their schematics. It was not redrawn with all five leaves drawn, nor for the low-power
-   mode's narrow string, which moved the trip delay at 1 V/us by up to 8 ns. The model holds near
-   1 V/us, where it is fitted and judged, and is short at slow falls, where the preamp's
-   integration sets the delay.
+   Trip delay against the fall rate of vdd at code 100: the Verilog-A model (lines, fitted at
+   each corner by the model bench) and the transistors at tt at 0.1, 1 and 10 V/us (points,
+   five leaves extracted), from ``make records`` of 2026-12-26. At those three rates the model
+   is within 2.5 % of the transistors. Slow falls give the longest delays, because the preamp
+   integrates a small overdrive.
 
 .. figure:: layout_reference.png
 
@@ -666,17 +664,59 @@ with the six blocks in ``circuit/``.
 Model
 -----
 
-``model/kaidet.va`` (module ``kaidet``, the macro's ports but ``lp``) is compiled by OpenVAF with
-``make model``. In ngspice 45 the compiled model is loaded by ``pre_osdi build/model/kaidet.osdi``
-as the first line of the control block, and placed as::
+``model/kaidet.va`` (module ``kaidet``, the macro's ports in the same order) is compiled by
+OpenVAF with ``make model``, and ``model/kaidet_dual.va`` (module ``kaidet_dual``) beside it.
+In ngspice 45 the compiled model is loaded by ``pre_osdi build/model/kaidet.osdi`` as the first
+line of the control block, and placed as::
 
-    .model kaidet_fit kaidet k4=0.30864 dk4=0.008269 v_os=0.30m v_lin=10.2m tau=91.7n ...
-    Nkaidet vdd vss vref trim0 trim1 trim2 rst_n kaidet_fit
+    .model kaidet_fit kaidet k4=0.308641 dk4=0.00827 v_os=0.298m s_out=97.2M v_sat=104.2m ...
+    Nkaidet vdd vss vref trim0 trim1 trim2 lp rst_n kaidet_fit
 
-The model has no ``lp`` port yet. The subcircuit ``kaidet`` that the benches wrap around it
-takes the pin and leaves it unused, so a simulation with the model runs in fast mode whatever
-``lp`` is. The model bench prints the fitted parameters of each corner (``signoff sim
-signoff/kaidet.toml model --corner tt``), and the design notes list them with the step delays
-they were fitted on. The model follows the thresholds, the hysteresis and the 1 V/us trip
-delay. It does not model the supply current, the bias start-up time, the lag on slow falls or
-the check of vref, so a simulation with the model releases reset without a reference.
+The defaults are the tt fit. The model follows the thresholds and the hysteresis at each trim
+code, the trip delay from slow to fast falls, the power-on hold with its lags, the check of
+vref (reset stays asserted while vref is below about 0.21 of vdd plus 26 mV), and the supply
+current, in both modes. The model and model_lp benches print the parameters of each corner
+(``signoff sim signoff/kaidet.toml model model_lp --corner ss_cold``), and the design notes
+list them with the block runs they come from. Each bench leaves its card in its run folder
+(``model.card``), and a card for both modes joins the fast card with the ``_lp`` values of the
+low-power one. The figures below are from the model and model_lp benches in the CI run of
+2026-12-26 and from ``make records`` of the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure against the transistors
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Trip delay, fast mode
+     - 1 V/us fall, as above
+     - 1.7
+     - 1.7
+     - 3.2
+     - % (model slower)
+   * - Trip delay, low-power mode
+     - 0.2 V/us fall, as lp_trip_delay
+     - 3.1
+     - 3.4
+     - 3.4
+     - % (model faster)
+   * - Trip delay, fast mode, tt
+     - 0.1, 1 and 10 V/us falls (``make records``)
+     -
+     - -2.5, +1.7, +0.2
+     -
+     - %
+   * - Release after a late vref
+     - vref_late_hold, fast mode
+     - 0.21
+     - 0.32
+     - 0.32
+     - us (model earlier)
+
+The model has no bias start-up time of its own (the hold starts charging where vdd passes
+v_ready) and does not model a change of mode in flight: with ``lp`` switched, every parameter
+moves at once, while the transistors' reference settles over about 2 us. The variant's model
+is fitted at tt in fast mode only.

@@ -9,8 +9,9 @@ blocks, device sizes and wiring capacitance, as the sign-off supplies it), at th
 the failure notes come from scratch runs unless a bench, a make target or the CI run is named.
 The preamp gained its load-off switch (XMloadoff) with the dual-domain variant. Figures of the
 current design that name the CI run of 2026-12-25 come from the CI run that includes it, while
-the records of earlier steps (Schematic against extracted, Crossings, Model records) keep the
-figures of their own runs, made before it. Against those, the trip delay moved by at most
+the records of earlier steps (Schematic against extracted, Crossings) keep the figures of
+their own runs, made before it. The model and its records are of 2026-12-26, with every leaf
+drawn. Against those, the trip delay moved by at most
 0.6 ns and the trimmed thresholds by at most 0.2 mV, while the untrimmed mean ± 3 sigma moved
 by up to 6 mV through the mismatch draws that a new device reorders. The variant's repairs
 (Dual-domain variant) changed no block, and a second CI run of 2026-12-25 with them gave every
@@ -723,44 +724,94 @@ with high resistors.
 Model
 -----
 
-``model/kaidet.va`` is the macro as the plan's equations, compiled by OpenVAF (``make model``).
-The tap is k_eff times vdd, with k_eff = k(n) - dk(n) (1 - s) and s = rst_n/vdd. The
-comparator is x = tanh((vref - tap - v_os)/v_lin), one pole gives tau dy/dt + y = x, and s
-follows the sign of y through a sharp output decision, held near 0 below v_ready. rst_n is
-driven to s times vdd through r_out. The trim code is decoded from the pins by smooth logic
-levels, exact at CMOS levels.
+``model/kaidet.va`` is the macro as a set of equations with four states, compiled by OpenVAF
+(``make model``). Each state is a block of the transistors, and the equations are written once,
+in ``model/kaidet_channel.vams``, which the variant's model includes too.
 
-The model bench (``benches/model.tcl``, a command bench) fits the parameters at the corner it
-is given from block runs of the extracted reference and preamp and the schematic divider,
-stage2 and driver:
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Equation
+   * - Divider
+     - tap = k_eff (vdd + a_lead (vdd - u)), with tau_div du/dt = vdd - u and
+       k_eff = k(n) - dk(n) (1 - rst_n/vdd)
+   * - Preamp
+     - dy/dt = -s_out tanh(v/v_sat) - (y - y_trip)/tau_out, y held between y_lo and y_hi,
+       with the overdrive v = vref - tap - v_os
+   * - Stage2 and driver
+     - (t_dec/ln 2) dz/dt + z = 1 while y is above y_trip and 0 below it, released where z
+       passes 1/2
+   * - Power-on hold
+     - dr/dt = 1/(2 t_rise) while vdd is above v_ready and vref above its check level, and
+       -1/(2 t_fall) otherwise, r held between 0 and 1, ``ready`` where r passes 1/2
+   * - Reference check
+     - vref against k_ok_hold vdd + v_os_ok while ``ready`` is low and k_ok vdd + v_os_ok
+       while it is high
+   * - Output
+     - rst_n driven to vdd (z > 1/2 and ``ready``) through r_out
+   * - Supply
+     - i_q drawn from vdd once vdd has passed v_ready
+
+The preamp is a clipped integrator. Before a fall its output rests at the upper clip, and it
+leaves the clip only once the overdrive's charge outweighs the output conductance's pull, so
+the delay grows as the fall slows. The transconductance saturates as the pair's does, and the
+decision is taken where stage2 trips on ``out``. With ``lp`` high every preamp, hold, check
+offset and current parameter takes its ``_lp`` value, and the divider's are shared. The trim code is decoded from
+the pins by smooth logic levels, exact at CMOS levels.
+
+Two benches fit the parameters at the corner they are given, from block runs of the five
+extracted leaves as the sign-off supplies them: ``model`` in fast mode and
+``model_lp`` with ``lp`` high (``tclsh benches/model.tcl`` and ``tclsh benches/model.tcl lp``).
+No parameter comes from the fall on which the model is judged.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Block run
-   * - k(n), dk(n)
+   * - k(n), dk(n), k_ok, k_ok_hold
      - divider alone, operating point at each code with hyst low and high
-   * - v_os
+   * - v_os, y_hi, y_lo, y_trip
      - reference, preamp, stage2 and driver into the buffer tree, tap falling through vref at
-       0.2 mV/us through 1 kOhm
-   * - v_lin, tau
-     - the same chain, tap steps from 20 mV above the trip point to 5 and 20 mV below it.
-       A step crosses y = 0 after tau ln((x1 - x0)/x1), and the ratio of the two delays
-       sets v_lin alone
+       0.2 mV/us through 1 kOhm. ``out`` before, after and where rst_n crosses half of vdd
+   * - v_sat
+     - reference and preamp in DC, ``out`` held at y_trip, tap 50 and 100 mV below its trip
+       point. With i = i_max tanh(v/v_sat) the two currents are in the ratio
+       2/(1 + tanh(50 mV/v_sat)^2)
+   * - s_out, tau_out, t_dec
+     - the chain with an ideal tap at k(4) of vdd, vdd falling from 20 mV of tap above the trip
+       point at 0.03, 0.1, 0.3 and 3 V/us (0.02, 0.05, 0.1 and 0.5 V/us with ``lp`` high),
+       fitted by a downhill simplex on the preamp equation stepped in Tcl (``lib/fit.tcl``)
+   * - tau_div, a_lead
+     - divider with the preamp on its tap, vdd falling from 1.8 V at 0.3 and 3 V/us (0.1 and
+       0.4 V/us with ``lp`` high), the tap's lead where vdd passes the code 4 threshold. The
+       single lag is fitted by least squares on the two leads per unit rate
+   * - t_rise, v_os_ok
+     - reference and preamp, vref held at 0 V from power-up, then a step to 0.5 V (t_rise)
+       and a ramp of 10 mV/us (the check level, read t_rise before ``ready`` rises)
    * - v_ready, v_w
-     - reference and preamp alone, vdd rising at 10 mV/us, where ``ready`` crosses half of
-       vdd, and half the supply span from 12 % to 88 %
+     - reference and preamp, vdd rising at 10 mV/us, ``ready`` at half of vdd read t_rise
+       earlier, and half the supply span of its edge from 12 % to 88 %
+   * - t_fall
+     - reference and preamp, vdd falling at 10 V/us to 0.25 V below v_ready, from vdd passing
+       v_ready to ``ready`` at half of vdd
    * - r_out
      - driver alone with rst_n held low, 10 uA into rst_n
+   * - i_q, i_q_lp
+     - whole macro, released, average supply current from 35 to 40 us, ``lp`` low and high
 
-It then runs the whole transistor circuit and the model through the delay bench's control
-block (threshold search, then the fall from 1.8 V at 1 V/us) and prints delay_error. The run
-fails when v_ready + 3 v_w does not lie below the lowest falling threshold of the corner, or
-when the step delays fit no v_lin. ``signoff sim signoff/kaidet.toml model`` runs of
-2026-12-25:
+Each bench then runs the whole transistor circuit and the model through the delay bench's
+control block (threshold search, then the fall), and prints delay_error. The fall is 1 V/us in
+fast mode, and in low-power mode 0.2 V/us with the threshold ramps at a quarter pace and a
+40 us hold, as the row lp_trip_delay has it. The fast bench also runs the control block of
+``vref_late_hold`` on both and prints the difference of their release times. Rows
+model_agreement (at most 15 %), model_agreement_tight (at most 5 %), model_agreement_lp (at
+most 5 %) and model_late_release (at most 1 us, at tt) judge them. ``signoff sim
+signoff/kaidet.toml model --corner tt,ss_cold,ff_hot`` and ``model_lp`` at the same corners,
+runs of 2026-12-26, five leaves extracted:
 
-.. list-table::
+.. list-table:: Fast mode
    :header-rows: 1
 
    * - Figure
@@ -769,59 +820,166 @@ when the step delays fit no v_lin. ``signoff sim signoff/kaidet.toml model`` run
      - ff, 125 C
    * - v_os
      - 0.30 mV
-     - 0.27 mV
-     - 1.18 mV
-   * - v_lin
-     - 10.2 mV
-     - 10.8 mV
-     - 12.0 mV
-   * - tau
-     - 91.7 ns
-     - 99.9 ns
-     - 86.9 ns
-   * - v_ready, v_w
-     - 1.280 V, 0.12 mV
-     - 1.409 V, 0.14 mV
-     - 1.154 V, 0.17 mV
-   * - r_out
-     - 391 Ohm
-     - 346 Ohm
-     - 428 Ohm
+     - 0.29 mV
+     - 1.21 mV
+   * - s_out, v_sat
+     - 97.2 V/us, 104.2 mV
+     - 71.5 V/us, 89.4 mV
+     - 121.4 V/us, 121.7 mV
+   * - tau_out, t_dec
+     - 302 ns, 35.3 ns
+     - 320 ns, 43.0 ns
+     - 282 ns, 30.0 ns
+   * - y_hi, y_trip, y_lo
+     - 0.983, 0.649, 0.107 V
+     - 0.982, 0.699, 0.076 V
+     - 1.026, 0.601, 0.181 V
+   * - Falls fitted, transistors at 0.03, 0.1, 0.3, 3 V/us
+     - 235.5, 163.2, 115.1, 62.4 ns
+     - 246.5, 171.1, 123.1, 70.0 ns
+     - 236.1, 164.8, 115.9, 59.4 ns
+   * - rms error of the fit
+     - 0.04 %
+     - 0.19 %
+     - 0.24 %
+   * - Tap lead at 0.3 and 3 V/us (mV of vdd)
+     - 0.56, 3.73
+     - 2.62, 13.28
+     - -1.64, -7.03
+   * - tau_div, a_lead
+     - 54.7 ns, 0.034
+     - 85.5 ns, 0.102
+     - 109.6 ns, -0.050
+   * - v_ready, t_rise, t_fall
+     - 1.263 V, 971 ns, 759 ns
+     - 1.388 V, 1525 ns, 1163 ns
+     - 1.135 V, 662 ns, 529 ns
+   * - k_ok, k_ok_hold, v_os_ok
+     - 0.1984, 0.2089, 26.4 mV
+     - 0.1984, 0.2089, 25.7 mV
+     - 0.1984, 0.2089, 30.6 mV
+   * - i_q, i_q_lp, r_out
+     - 18.23 uA, 3.70 uA, 391 Ohm
+     - 13.80 uA, 3.05 uA, 346 Ohm
+     - 26.55 uA, 5.27 uA, 428 Ohm
    * - Step delay at 5 mV, transistors / model
-     - 104.2 / 104.2 ns
-     - 116.1 / 116.1 ns
-     - 105.2 / 105.2 ns
+     - 110.3 / 99.7 ns
+     - 123.2 / 107.1 ns
+     - 116.2 / 104.7 ns
    * - Step delay at 10 mV, transistors / model
-     - 79.2 / 75.4 ns
-     - 86.9 / 83.4 ns
-     - 79.2 / 74.7 ns
+     - 83.5 / 69.3 ns
+     - 92.2 / 76.7 ns
+     - 86.3 / 69.9 ns
    * - Step delay at 20 mV, transistors / model
-     - 63.6 / 63.6 ns
-     - 69.2 / 69.2 ns
-     - 60.2 / 60.2 ns
+     - 66.5 / 52.9 ns
+     - 74.1 / 60.5 ns
+     - 65.3 / 50.8 ns
    * - Trip delay at 1 V/us, transistors / model
-     - 78.8 / 69.3 ns
-     - 84.6 / 75.3 ns
-     - 75.9 / 67.4 ns
-   * - delay_error (row model_agreement, at most 15 %)
-     - 12.1 %
-     - 11.0 %
-     - 11.3 %
+     - 78.25 / 79.59 ns
+     - 80.20 / 81.99 ns
+     - 83.04 / 85.73 ns
+   * - delay_error
+     - 1.7 % (model slower)
+     - 2.2 % (model slower)
+     - 3.2 % (model slower)
+   * - Release after a late vref, transistors / model
+     - 35.32 / 35.00 us
+     - 35.86 / 35.54 us
+     - 35.26 / 35.05 us
 
-The 5 and 20 mV steps match by construction, and the 10 mV step, which the fit does not use,
-is 4 to 6 % short. The model's step delays are from its equation with the fitted parameters.
-The model is 11 to 12 % fast on the ramp. When vdd falls at 1 V/us the tap has been within
-2 v_lin of the trip point for about 65 ns before it crosses, and y has started to move, while
-the transistors' preamp output is still held near its clip level. The falling threshold of
-the model at tt reads 1.62038 V in the same run, against 1.62037 V for the transistors.
+.. list-table:: Low-power mode
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss, -40 C
+     - ff, 125 C
+   * - v_os_lp
+     - 1.16 mV
+     - 1.15 mV
+     - 2.63 mV
+   * - s_out_lp, v_sat_lp
+     - 9.78 V/us, 83.6 mV
+     - 7.64 V/us, 67.7 mV
+     - 9.07 V/us, 90.8 mV
+   * - tau_out_lp, t_dec_lp
+     - 1133 ns, 198 ns
+     - 1159 ns, 266 ns
+     - 1024 ns, 127 ns
+   * - y_hi_lp, y_trip_lp, y_lo_lp
+     - 0.868, 0.538, 0.071 V
+     - 0.889, 0.604, 0.050 V
+     - 0.874, 0.475, 0.191 V
+   * - Falls fitted, transistors at 0.02, 0.05, 0.1, 0.5 V/us
+     - 905, 702, 572, 380 ns
+     - 954, 749, 627, 440 ns
+     - 889, 689, 557, 340 ns
+   * - rms error of the fit
+     - 0.21 %
+     - 0.05 %
+     - 0.08 %
+   * - Tap lead at 0.1 and 0.4 V/us (mV of vdd)
+     - 0.36, 0.40
+     - 0.99, 2.47
+     - -0.32, -1.34
+   * - tau_div, a_lead in this mode's card
+     - 6.9 us, 0.0022
+     - 488 ns, 0.021
+     - 1.2 ns, -2.64
+   * - v_ready_lp, t_rise_lp, t_fall_lp
+     - 0.996 V, 9.18 us, 4.31 us
+     - 1.163 V, 14.9 us, 7.05 us
+     - 0.782 V, 6.02 us, 2.72 us
+   * - v_os_ok_lp
+     - 38.1 mV
+     - 35.0 mV
+     - 39.3 mV
+   * - Trip delay at 0.2 V/us, transistors / model
+     - 494.7 / 478.0 ns
+     - 544.2 / 527.1 ns
+     - 471.1 / 456.0 ns
+   * - delay_error
+     - 3.4 % (model faster)
+     - 3.1 % (model faster)
+     - 3.2 % (model faster)
+
+The divider has no low-power switch, but its lead is read again with the preamp in
+low-power mode and at the slower rates, and the card of each mode carries its own tau_div and
+a_lead. Only their product matters on falls this slow, and at ff, 125 C the two leads per
+unit rate are equal within 5 %, so the least-squares lag ends at its shortest. A card for
+both modes takes the fast mode's pair, whose lead at 0.2 V/us differs from the low-power
+card's by at most 0.45 mV of vdd (ff, 125 C), or 0.5 % of the delay.
+
+The steps at 5, 10 and 20 mV of overdrive give about d0 + c/v on both, with c near 290 ns mV
+on the transistors and 310 ns mV on the model at tt (from the 5 and 20 mV steps), but the
+model's steps are 10 to 22 % short. The steps move the tap through 1 kOhm with vdd held, while
+the falls that set s_out, tau_out and t_dec move vdd, which pulls ``out`` down too: a tap
+ramp with vdd held tripped 3 ns later than the same ramp as a fall of vdd (scratch runs at
+tt). We did not trace the steps further. The tap never steps in the macro, because the
+divider follows vdd, so the fit keeps to falls and the steps are only recorded.
+
+The model releases 0.2 to 0.3 us before the transistors after a late vref. Its hold rises
+t_rise after vref passes the check level and the output follows within r_out's time, because
+the model's y is not clamped while ``ready`` is low, while in the transistors the clamped
+``out`` must first slew up to stage2's trip.
+
+No planted fault guards the model's rows in CI, because a fault run would rerun a model bench
+of about four minutes after the sign-off's other runs and take CI past 30 minutes. Instead a
+copy of the project with the model's hold reading the supply alone (``on = on_supply``, the
+reference check left out) ran the model bench at tt once (``signoff sim signoff/kaidet.toml
+model --corner tt`` of 2026-12-26). Its model released on the power-up at vdd = 1.0 V (reset
+level 1.00 of vdd) and never after vref arrived, so the bench read a release time of 1000 us,
+its stand-in for none, and model_late_release missed at 964.7 us. The two delay rows were met
+as before (1.7 %).
 
 Model records
 ~~~~~~~~~~~~~
 
-``make records`` runs the model bench at each corner for its parameters, then the model alone
-through the delay bench's control block at other fall rates and trim codes, with one transistor
-run beside each record (run of 2026-12-25, reference and preamp extracted in the transistor
-runs). These runs are too long for CI.
+``make records`` (``tests/records.tcl``) runs the model bench at the three corners for their
+cards, then the model alone through the delay bench's control block at seven fall rates and
+eight trim codes, and the transistors at tt at 0.1, 1 and 10 V/us and at code 0. The run of
+2026-12-26 took 15 minutes, with five leaves extracted in the fits and the transistor runs,
+which is too long for CI.
 
 .. list-table:: Trip delay against fall rate, code 100 (ns)
    :header-rows: 1
@@ -835,48 +993,53 @@ runs). These runs are too long for CI.
      - 3
      - 10
    * - Model, tt
-     - 164.6
-     - 121.4
-     - 99.3
-     - 83.7
-     - 69.3
-     - 64.7
-     - 38.5
+     - 368.6
+     - 255.4
+     - 167.3
+     - 115.0
+     - 79.6
+     - 61.8
+     - 50.8
    * - Model, ss, -40 C
-     - 185.1
-     - 133.9
-     - 108.4
-     - 90.9
-     - 75.3
-     - 70.3
-     - 23.8
+     - 429.5
+     - 276.5
+     - 174.1
+     - 117.5
+     - 82.0
+     - 65.8
+     - 56.8
    * - Model, ff, 125 C
-     - 156.1
-     - 116.3
-     - 95.7
-     - 81.7
-     - 67.4
-     - 61.6
-     - 52.5
-   * - Transistors at 0.1 V/us, tt / ss / ff
+     - 436.4
+     - 287.2
+     - 184.0
+     - 125.1
+     - 85.7
+     - 63.1
+     - 48.5
+   * - Transistors, tt
      -
      -
-     - 170.3 / 178.9 / 171.5
+     - 171.6
+     -
+     - 78.3
+     -
+     - 50.7
+   * - Model against the transistors, tt (goal within 15 %)
      -
      -
+     - -2.5 %
      -
+     - +1.7 %
      -
+     - +0.2 %
 
-The model holds near 1 V/us, where it is fitted and judged, and misses slow falls: at
-0.1 V/us it is 39 to 44 % short. On a slow fall the preamp integrates a small
-overdrive for a long time, and its delay grows faster than the model's single pole allows.
-At 10 V/us the supply passes v_ready 40 to 60 ns after the threshold, and the model's power-on
-hold asserts reset before its comparator does, which is why the ss figure is the lowest there.
-We record the miss and use the model only near 1 V/us.
-
-Against trim code at 1 V/us the model reads 68.9 to 69.8 ns at tt, 74.7 to 75.5 ns at ss,
--40 C and 67.0 to 67.9 ns at ff, 125 C, and the transistors 79.0 ns at code 0, tt, so the
-model is 12.8 % short there, as at code 100.
+The model holds within 2.5 % from 0.1 to 10 V/us at tt. At 10 V/us vdd passes v_ready about
+36 ns after the threshold, before the comparator trips, and the hold's falling lag (t_fall,
+0.76 us) keeps it from asserting first, as ``sense`` does in the transistors. The earlier
+model asserted there through its hold. Against trim code at 1 V/us the model reads 78.2 to
+81.1 ns at tt, 80.6 to 84.1 ns at ss, -40 C and 85.1 to 86.2 ns at ff, 125 C, and the
+transistors 81.2 ns at code 0, tt, where the model reads 79.2 ns (-2.4 %). The fall rates
+were compared at tt only, and the low-power mode has no records beyond its bench.
 
 Dual-domain variant
 -------------------
@@ -1126,8 +1289,9 @@ go to ``build/model_dual`` and take about 12 minutes in all on one core:
      - the whole variant with both outputs released, current from vdd from 25 to 30 us, ``lp``
        low and high
 
-io_r_out is the core's r_out, because the io driver is the same cell. The low-power
-parameters of both channels keep the values of ``model/kaidet.va`` and were not fitted.
+io_r_out is the core's r_out, because the io driver is the same cell. The core channel's
+low-power parameters are the model_lp bench's fit at tt. The io channel's low-power parameters
+are placeholders and were not fitted, so the variant's model holds in fast mode only.
 
 The fit of 2026-12-26 at tt (six leaves extracted, ``make model-dual``) gives the io channel
 below, with the core channel's values from the model bench in the same run beside it.
@@ -1664,6 +1828,61 @@ Model not loaded
    ``pre_osdi`` is not a command in ``.spiceinit``, so the first model run read the model card
    as an unknown type. The decks now start their control block with ``pre_osdi``, which loads
    the compiled model before the circuit is parsed.
+
+One-pole model short on slow falls
+   The model of 2026-12-25 had one pole behind a tanh of the overdrive, fitted on the 5 and
+   20 mV steps. It met model_agreement at 11 to 12 % but was 39 to 44 % short at 0.1 V/us,
+   because its output starts to move as soon as the tap comes within 2 v_lin of the trip
+   point, while the preamp's output stays at its clip until the overdrive's charge outweighs
+   its output conductance. The preamp is now a clipped integrator with that conductance, and
+   the records at 0.1 V/us read -2.4 % (Model records).
+
+Steps and falls in one fit
+   The first fit of the integrator took the 5, 10 and 20 mV steps and three tap ramps
+   together (Python scratch fit of the tt chain runs). No set of parameters met both. With one
+   state the rms error was 5 %, the model's 20 mV step came out 6 to 8 % short and its fastest
+   ramp 3 to 5 % long, and a second state for the load mirror's pole left 3.6 %. Fitted on ramps alone, the
+   one state met them within 0.4 % and predicted 1 V/us within 1.8 %, so the bench fits falls
+   and records the steps.
+
+Tap ramps against supply falls
+   The tap ramps of the first fits held vdd at 1.8 V. On the same ramp rate the transistors
+   tripped 3 to 4 ns later than when vdd itself falls with an ideal tap (83.2 against 80.2 ns
+   at tt, scratch runs), because a falling supply pulls ``out`` down too. The fit's block runs
+   now let vdd fall, and the tap follows from an ideal source at k(4).
+
+Saturation left free
+   With v_sat among the fitted parameters, the simplex took it to 279 mV at tt and past the
+   model's 1 V bound at ss, -40 C, where the model run then failed: falls up to 3 V/us never
+   reach the tanh's bend, so only s_out/v_sat is fixed by them. v_sat now comes from a DC run
+   of the preamp with ``out`` held at y_trip (104 mV at tt), and the simplex fits the other
+   three.
+
+Reference check taps fought the divider
+   The lead run first shared the chain's ideal sources for ``ok_tap`` and ``ok_hold`` with the
+   divider, whose own taps drive the same nodes. The string was pulled about, the fitted lead
+   at ff, 125 C matched no single lag, and the bench stopped. The ideal check taps now stand
+   only in runs without the divider.
+
+Divider lead beyond a single lag
+   The lead was first solved exactly from its two readings. In low-power mode at ff, 125 C the
+   lead per unit rate grew slightly with the rate (ratio 1.05), which no single lag gives, and
+   the bench stopped. The lag is now fitted by least squares over tau_div from 1 ns to 10 us,
+   which meets two readings of a lag exactly and otherwise ends at the shortest lag. a_lead
+   then reached -2.6 at 1.2 ns, so its bound was widened to 100.
+
+Low-power runs cut short
+   The low-power bench first used the fast bench's windows. v_ready in low-power mode is
+   0.78 to 1.16 V, below the 1.0 V to which the falling-lag run fell at tt and ff, and at
+   ss, -40 C ``ready`` rose about 15 us after vref returned, after the end of the check-level
+   run. The falling-lag run now falls to 0.25 V below v_ready, and the check runs last 90 us
+   after their event in low-power mode.
+
+Low-power fall judged at 1 V/us
+   The first low-power comparison set fall_rate, ramp_pace and hold ahead of the delay
+   bench's control block, which reads them from the circuit before its first reset. They
+   were not yet applied, so both runs fell at 1 V/us (342.8 ns on the transistors at tt,
+   where lp_trip_delay reads 494.7 ns at 0.2 V/us). A reset after the settings fixes it.
 
 Reference check that lost its own level on reset
    The check first read one tap, ``ok_tap``. Holding reset bypasses the foot and lowers that

@@ -190,10 +190,13 @@ with the five leaves extracted (six for the variant).
        while the transistors' ``ready`` falls only after ``sense`` has discharged 0.3 pF, about
        0.45 us later, so the model is early in the direction that hides a race.
      - medium
-     - The model's hold gets the falling lag of ``sense`` as a second ddt state, fitted from the
-       preamp's block run. Not built yet.
-     - Later, with the model's next cut: the records at 0.1, 1 and 10 V/us with transistor
-       points, and a tighter agreement row.
+     - The model's hold is a state of its own, ``sense`` charged in t_rise and discharged in
+       t_fall, with t_fall from a block run of the reference and preamp as vdd falls at
+       10 V/us (759 ns at tt). The preamp is a clipped integrator fitted on four block falls
+       (design notes, Model).
+     - Rows model_agreement_tight (1.7 to 3.2 %) and model_late_release (0.32 us at tt) in the
+       CI run of 2026-12-26; ``make records`` of 2026-12-26 at tt, 10 V/us: 50.8 ns on the model against 50.7 ns on the
+       transistors.
    * - 19
      - Dual-domain variant at ff, 125 C: vddio held at 2.5 V, below its threshold, and vdd
        ramped from 0 V in 1 us. ``io_rst_n`` went fully high for 60 to 100 ns as ``ready``

@@ -21,8 +21,9 @@ proc ngspice::setup {cell_header cell_netlist model} {
 }
 
 # Writes NAME.sp, runs it in the current folder and returns its log. ngspice
-# exits with 0 after many errors, so the log is searched for them too.
-proc ngspice::run {name body control} {
+# exits with 0 after many errors, so the log is searched for them too, except for
+# the failed measures named in MAY_FAIL, whose decks print a stand-in value.
+proc ngspice::run {name body control {may_fail {}}} {
     variable header
     variable netlist
     variable osdi
@@ -36,8 +37,12 @@ proc ngspice::run {name body control} {
     set channel [open $name.log]
     set log [read $channel]
     close $channel
+    set checked $log
+    foreach measure $may_fail {
+        regsub -all -line "^Error: measure +$measure .*\$" $checked {} checked
+    }
     foreach pattern {{Error} {fatal} {simulation interrupted}} {
-        if {[string match -nocase "*$pattern*" $log]} {
+        if {[string match -nocase "*$pattern*" $checked]} {
             error "$name.sp: ngspice reported '$pattern' (see $name.log)"
         }
     }

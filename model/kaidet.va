@@ -15,8 +15,8 @@ module kaidet(vdd, vss, vref, trim0, trim1, trim2, lp, rst_n);
     electrical vdd, vss, vref, trim0, trim1, trim2, lp, rst_n;
     electrical u, y, z, r;
 
-    // Defaults are the model bench's fit at tt (2026-12-26). The bench fits every
-    // parameter again at each corner and prints it.
+    // Defaults are the fits of the model and model_lp benches at tt (2026-12-26). The
+    // benches fit every parameter again at each corner and print it.
 
     // divider: tap ratio k(n) at each trim code, reset released
     (* desc="tap ratio, code 0", units="V/V", type="instance" *) parameter real k0 = 0.324683 from (0:1);
@@ -39,45 +39,45 @@ module kaidet(vdd, vss, vref, trim0, trim1, trim2, lp, rst_n);
     (* desc="tap ratio drop, code 7", units="V/V", type="instance" *) parameter real dk7 = 0.008402 from [0:0.1);
 
     // divider: the tap's lag behind vdd and the lead of its speed-up capacitor
-    (* desc="tap lag time constant", units="s", type="instance" *) parameter real tau_div = 50n from (0:10u];
-    (* desc="tap lead, fraction of vdd - u", units="V/V", type="instance" *) parameter real a_lead = 0.034 from [-100:100];
+    (* desc="tap lag time constant", units="s", type="instance" *) parameter real tau_div = 54.7n from (0:10u];
+    (* desc="tap lead, fraction of vdd - u", units="V/V", type="instance" *) parameter real a_lead = 0.0340 from [-100:100];
 
     // preamp: offset, transconductance, clip levels and output time constant, fast mode
-    (* desc="comparator input offset", units="V", type="instance" *) parameter real v_os = 0.32m from [-0.1:0.1];
-    (* desc="output slew rate at full overdrive", units="V/s", type="instance" *) parameter real s_out = 28.7M from (0:inf);
-    (* desc="overdrive at which the transconductance saturates", units="V", type="instance" *) parameter real v_sat = 29.5m from (0:1];
-    (* desc="output time constant, C/g_o", units="s", type="instance" *) parameter real tau_out = 269n from (0:1m];
-    (* desc="output high clip level", units="V", type="instance" *) parameter real y_hi = 1.008 from (0:1.8];
-    (* desc="output low clip level", units="V", type="instance" *) parameter real y_lo = 0.05 from [0:1.8];
-    (* desc="output level at which stage2 trips", units="V", type="instance" *) parameter real y_trip = 0.6 from (0:1.8];
-    (* desc="delay of stage2 and the driver", units="s", type="instance" *) parameter real t_dec = 34.8n from (0:1u];
+    (* desc="comparator input offset", units="V", type="instance" *) parameter real v_os = 0.298m from [-0.1:0.1];
+    (* desc="output slew rate at full overdrive", units="V/s", type="instance" *) parameter real s_out = 97.2M from (0:inf);
+    (* desc="overdrive at which the transconductance saturates", units="V", type="instance" *) parameter real v_sat = 104.2m from (0:1];
+    (* desc="output time constant, C/g_o", units="s", type="instance" *) parameter real tau_out = 302n from (0:1m];
+    (* desc="output high clip level", units="V", type="instance" *) parameter real y_hi = 0.983 from (0:1.8];
+    (* desc="output low clip level", units="V", type="instance" *) parameter real y_lo = 0.107 from [0:1.8];
+    (* desc="output level at which stage2 trips", units="V", type="instance" *) parameter real y_trip = 0.649 from (0:1.8];
+    (* desc="delay of stage2 and the driver", units="s", type="instance" *) parameter real t_dec = 35.3n from (0:1u];
 
     // the same in low-power mode
-    (* desc="comparator input offset, lp", units="V", type="instance" *) parameter real v_os_lp = 0.32m from [-0.1:0.1];
-    (* desc="output slew rate at full overdrive, lp", units="V/s", type="instance" *) parameter real s_out_lp = 3.5M from (0:inf);
-    (* desc="overdrive at which the transconductance saturates, lp", units="V", type="instance" *) parameter real v_sat_lp = 29.5m from (0:1];
-    (* desc="output time constant, lp", units="s", type="instance" *) parameter real tau_out_lp = 2u from (0:1m];
-    (* desc="output high clip level, lp", units="V", type="instance" *) parameter real y_hi_lp = 1.008 from (0:1.8];
-    (* desc="output low clip level, lp", units="V", type="instance" *) parameter real y_lo_lp = 0.05 from [0:1.8];
-    (* desc="output level at which stage2 trips, lp", units="V", type="instance" *) parameter real y_trip_lp = 0.6 from (0:1.8];
-    (* desc="delay of stage2 and the driver, lp", units="s", type="instance" *) parameter real t_dec_lp = 200n from (0:10u];
+    (* desc="comparator input offset, lp", units="V", type="instance" *) parameter real v_os_lp = 1.16m from [-0.1:0.1];
+    (* desc="output slew rate at full overdrive, lp", units="V/s", type="instance" *) parameter real s_out_lp = 9.78M from (0:inf);
+    (* desc="overdrive at which the transconductance saturates, lp", units="V", type="instance" *) parameter real v_sat_lp = 83.6m from (0:1];
+    (* desc="output time constant, lp", units="s", type="instance" *) parameter real tau_out_lp = 1.133u from (0:1m];
+    (* desc="output high clip level, lp", units="V", type="instance" *) parameter real y_hi_lp = 0.868 from (0:1.8];
+    (* desc="output low clip level, lp", units="V", type="instance" *) parameter real y_lo_lp = 0.0707 from [0:1.8];
+    (* desc="output level at which stage2 trips, lp", units="V", type="instance" *) parameter real y_trip_lp = 0.538 from (0:1.8];
+    (* desc="delay of stage2 and the driver, lp", units="s", type="instance" *) parameter real t_dec_lp = 198n from (0:10u];
 
     // power-on hold and reference check
-    (* desc="supply at which the bias is running", units="V", type="instance" *) parameter real v_ready = 1.27 from (0:1.8];
-    (* desc="width of the power-on edge", units="V", type="instance" *) parameter real v_w = 1m from (0:0.5];
-    (* desc="ready falling lag", units="s", type="instance" *) parameter real t_fall = 450n from (0:100u];
-    (* desc="ready rising lag", units="s", type="instance" *) parameter real t_rise = 600n from (0:100u];
-    (* desc="supply at which the bias is running, lp", units="V", type="instance" *) parameter real v_ready_lp = 1.27 from (0:1.8];
-    (* desc="ready falling lag, lp", units="s", type="instance" *) parameter real t_fall_lp = 3u from (0:100u];
-    (* desc="ready rising lag, lp", units="s", type="instance" *) parameter real t_rise_lp = 5u from (0:100u];
-    (* desc="reference check ratio, reset released", units="V/V", type="instance" *) parameter real k_ok = 0.2 from (0:1);
-    (* desc="reference check ratio, reset held", units="V/V", type="instance" *) parameter real k_ok_hold = 0.22 from (0:1);
-    (* desc="reference check offset", units="V", type="instance" *) parameter real v_os_ok = 26m from [-0.2:0.2];
-    (* desc="reference check offset, lp", units="V", type="instance" *) parameter real v_os_ok_lp = 38m from [-0.2:0.2];
+    (* desc="supply at which the bias is running", units="V", type="instance" *) parameter real v_ready = 1.263 from (0:1.8];
+    (* desc="width of the power-on edge", units="V", type="instance" *) parameter real v_w = 0.15m from (0:0.5];
+    (* desc="ready falling lag", units="s", type="instance" *) parameter real t_fall = 759n from (0:100u];
+    (* desc="ready rising lag", units="s", type="instance" *) parameter real t_rise = 971n from (0:100u];
+    (* desc="supply at which the bias is running, lp", units="V", type="instance" *) parameter real v_ready_lp = 0.996 from (0:1.8];
+    (* desc="ready falling lag, lp", units="s", type="instance" *) parameter real t_fall_lp = 4.31u from (0:100u];
+    (* desc="ready rising lag, lp", units="s", type="instance" *) parameter real t_rise_lp = 9.18u from (0:100u];
+    (* desc="reference check ratio, reset released", units="V/V", type="instance" *) parameter real k_ok = 0.198409 from (0:1);
+    (* desc="reference check ratio, reset held", units="V/V", type="instance" *) parameter real k_ok_hold = 0.208898 from (0:1);
+    (* desc="reference check offset", units="V", type="instance" *) parameter real v_os_ok = 26.4m from [-0.2:0.2];
+    (* desc="reference check offset, lp", units="V", type="instance" *) parameter real v_os_ok_lp = 38.1m from [-0.2:0.2];
 
     // supply current and output
-    (* desc="quiescent current from vdd", units="A", type="instance" *) parameter real i_q = 18u from [0:1m];
-    (* desc="quiescent current from vdd, lp", units="A", type="instance" *) parameter real i_q_lp = 3.8u from [0:1m];
+    (* desc="quiescent current from vdd", units="A", type="instance" *) parameter real i_q = 18.2u from [0:1m];
+    (* desc="quiescent current from vdd, lp", units="A", type="instance" *) parameter real i_q_lp = 3.70u from [0:1m];
     (* desc="output resistance", units="Ohm", type="instance" *) parameter real r_out = 391 from (0:inf);
 
     // smooth logic level of a pin, supply floor for the output ratio, width of a

@@ -9,8 +9,9 @@ module kaidet_dual(vdd, vss, vddio, vref, trim0, trim1, trim2, io_trim0, io_trim
     electrical io_u, io_y, io_z, io_r;
 
     // Defaults are the fit of make model-dual at tt (2026-12-26): the core channel
-    // from the model bench, the io channel from its own block runs. The low-power
-    // values of both channels are those of kaidet.va and were not fitted.
+    // from the model bench, the io channel from its own block runs. The core channel's
+    // low-power values are the model_lp bench's fit at tt. The io channel's low-power
+    // values are placeholders that were not fitted.
 
     // core divider: tap ratio k(n) at each trim code, reset released
     (* desc="tap ratio, code 0", units="V/V", type="instance" *) parameter real k0 = 0.324683 from (0:1);
@@ -47,23 +48,23 @@ module kaidet_dual(vdd, vss, vddio, vref, trim0, trim1, trim2, io_trim0, io_trim
     (* desc="delay of stage2 and the driver", units="s", type="instance" *) parameter real t_dec = 35.3204n from (0:1u];
 
     // core preamp, low-power mode
-    (* desc="comparator input offset, lp", units="V", type="instance" *) parameter real v_os_lp = 0.32m from [-0.1:0.1];
-    (* desc="output slew rate at full overdrive, lp", units="V/s", type="instance" *) parameter real s_out_lp = 3.5M from (0:inf);
-    (* desc="overdrive at which the transconductance saturates, lp", units="V", type="instance" *) parameter real v_sat_lp = 29.5m from (0:1];
-    (* desc="output time constant, lp", units="s", type="instance" *) parameter real tau_out_lp = 2u from (0:1m];
-    (* desc="output high clip level, lp", units="V", type="instance" *) parameter real y_hi_lp = 1.008 from (0:1.8];
-    (* desc="output low clip level, lp", units="V", type="instance" *) parameter real y_lo_lp = 0.05 from [0:1.8];
-    (* desc="output level at which stage2 trips, lp", units="V", type="instance" *) parameter real y_trip_lp = 0.6 from (0:1.8];
-    (* desc="delay of stage2 and the driver, lp", units="s", type="instance" *) parameter real t_dec_lp = 200n from (0:10u];
+    (* desc="comparator input offset, lp", units="V", type="instance" *) parameter real v_os_lp = 1.16m from [-0.1:0.1];
+    (* desc="output slew rate at full overdrive, lp", units="V/s", type="instance" *) parameter real s_out_lp = 9.78M from (0:inf);
+    (* desc="overdrive at which the transconductance saturates, lp", units="V", type="instance" *) parameter real v_sat_lp = 83.6m from (0:1];
+    (* desc="output time constant, lp", units="s", type="instance" *) parameter real tau_out_lp = 1.133u from (0:1m];
+    (* desc="output high clip level, lp", units="V", type="instance" *) parameter real y_hi_lp = 0.868 from (0:1.8];
+    (* desc="output low clip level, lp", units="V", type="instance" *) parameter real y_lo_lp = 0.0707 from [0:1.8];
+    (* desc="output level at which stage2 trips, lp", units="V", type="instance" *) parameter real y_trip_lp = 0.538 from (0:1.8];
+    (* desc="delay of stage2 and the driver, lp", units="s", type="instance" *) parameter real t_dec_lp = 198n from (0:10u];
 
     // core power-on hold and reference check
     (* desc="supply at which the bias is running", units="V", type="instance" *) parameter real v_ready = 1.27229 from (0:1.8];
     (* desc="width of the power-on edge", units="V", type="instance" *) parameter real v_w = 145.743u from (0:0.5];
     (* desc="ready falling lag", units="s", type="instance" *) parameter real t_fall = 748.061n from (0:100u];
     (* desc="ready rising lag", units="s", type="instance" *) parameter real t_rise = 970.966n from (0:100u];
-    (* desc="supply at which the bias is running, lp", units="V", type="instance" *) parameter real v_ready_lp = 1.27 from (0:1.8];
-    (* desc="ready falling lag, lp", units="s", type="instance" *) parameter real t_fall_lp = 3u from (0:100u];
-    (* desc="ready rising lag, lp", units="s", type="instance" *) parameter real t_rise_lp = 5u from (0:100u];
+    (* desc="supply at which the bias is running, lp", units="V", type="instance" *) parameter real v_ready_lp = 0.996 from (0:1.8];
+    (* desc="ready falling lag, lp", units="s", type="instance" *) parameter real t_fall_lp = 4.31u from (0:100u];
+    (* desc="ready rising lag, lp", units="s", type="instance" *) parameter real t_rise_lp = 9.18u from (0:100u];
     (* desc="reference check ratio, reset released", units="V/V", type="instance" *) parameter real k_ok = 0.198409 from (0:1);
     (* desc="reference check ratio, reset held", units="V/V", type="instance" *) parameter real k_ok_hold = 0.208898 from (0:1);
     (* desc="reference check offset", units="V", type="instance" *) parameter real v_os_ok = 26.3527m from [-0.2:0.2];

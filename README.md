@@ -158,11 +158,11 @@ Every leaf is drawn, and every whole-circuit bench simulates the five blocks as 
 | Reference loop, highest return ratio from 1 Hz to 1 GHz | at most 0.8 | extracted reference | 0.500 | 0.497 | 0.504 |
 | Supply current | at most 40 uA | five leaves extracted | 18.23 uA | 13.80 uA | 26.19 uA |
 | Whole circuit: power-up, dip to 1.0 V, recovery (level error) | at most 0.1 of vdd | five leaves extracted | 0.0019 | 0.0020 | 0.0038 |
-| Model trip delay against the transistors, 1 V/us fall (model faster) | within 15 % | model against five leaves extracted | 7.6 % | 0.3 % | 12.2 % |
+| Model trip delay against the transistors, 1 V/us fall (model slower) | within 15 % | model against five leaves extracted | 1.7 % | 2.2 % | 3.2 % |
 
 Against the cut before the low-power mode (CI run of 2026-12-25), the narrow core string lowered the supply current by 2.6 uA at tt, and the trip delay of the whole macro moved by -3.5, -7.8 and +5.5 ns (from 83.6, 90.2 and 79.7 ns), within the 10 ns that the low-power mode was allowed to cost. The benches on the schematic were last run side by side with the extracted ones on an earlier cut (`doc/design_notes.rst`, Schematic against extracted), and the design notes also list the rows at the eight crossings of the specification's ranges (`make crossings`), where all are met in both modes.
 
-The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the typical curves and the Verilog-A model. Rows of the project's own, all met at every corner in the same run, hold the preamp's tail, folding sinks and input pair saturated at vdd = 1.5 V, keep `ready` high there, check that `ready` falls before the tail leaves saturation, require `rst_n` released at the end of each power-on run, keep reset asserted after a 1 us power-up to midway between the two thresholds, judge the reference check (the table under The reference input), and judge the low-power mode (the table under Low-power mode).
+The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the typical curves and the Verilog-A model. Rows of the project's own, all met at every corner in the same run, hold the preamp's tail, folding sinks and input pair saturated at vdd = 1.5 V, keep `ready` high there, check that `ready` falls before the tail leaves saturation, require `rst_n` released at the end of each power-on run, keep reset asserted after a 1 us power-up to midway between the two thresholds, judge the reference check (the table under The reference input), and judge the low-power mode (the table under Low-power mode). Three more judge the Verilog-A model: its trip delay within 5 % of the transistors at every corner at 1 V/us (model_agreement_tight) and with `lp` high at 0.2 V/us (model_agreement_lp, 3.1 to 3.4 %), and its release after a late vref within 1 us of theirs at tt (model_late_release, 0.32 us).
 
 ## Layout
 
@@ -212,7 +212,7 @@ Coordinates are from the macro's lower-left corner. The macro draws 18.2 uA at 1
 | GDS | `build/layout/kaidet.gds`, `build/layout/kaidet_dual.gds` | `make layout` |
 | LEF | `build/layout/kaidet.lef`, `build/layout/kaidet_dual.lef`, abstracts with the pins at the edge and one obstruction a layer, origin at the cell's lower left corner (SIZE 230 BY 148 and 230 BY 242) | `make layout` (Magic's `lef write -hide`) |
 | Blackbox for a digital flow | `model/kaidet.v`, `model/kaidet_dual.v` | committed |
-| Verilog-A model | `build/model/kaidet.osdi` from `model/kaidet.va` | `make model` |
+| Verilog-A model | `build/model/kaidet.osdi` from `model/kaidet.va`, `build/model/kaidet_dual.osdi` from `model/kaidet_dual.va`, both with `model/kaidet_channel.vams` | `make model`; parameters of each corner from the model and model_lp benches, the variant's io channel from `make model-dual` |
 | Datasheet | `doc/datasheet.rst` | committed; curves by `make datasheet-plots`, layouts by `make layout-plots` |
 
 ## Dual-domain variant
@@ -285,7 +285,7 @@ The tests build the layouts, the LEF and the model, then run the sign-off of eve
 
     make test
 
-`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit and the weak-inversion table above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate and trim code with transistor points beside it, `make datasheet-plots` draws the datasheet's curves with gnuplot (with `RUNS=` a sign-off run's folder, such as a CI clone's `build/signoff/kaidet`, it takes them from that run), `make layout-plots` draws the layouts, and `make xor BEFORE=folder` compares every drawn cell, layer by layer, with the GDS of an earlier build. None of these runs in CI. A CI run takes 24 to 27 minutes on 8 cores (four clean clones of 2026-12-26: 1455 to 1574 s in all), and it ends SIGNOFF PASS on every configuration. The sign-off starts its runs in the order of the rows, so the rows of the longest benches stand first in `signoff/kaidet.toml` and `signoff/kaidet_dual.toml`.
+`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit and the weak-inversion table above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate (0.01 to 10 V/us) and trim code with transistor points at 0.1, 1 and 10 V/us beside it, `make model-dual` fits the variant model's io channel at tt and compares it with the transistors at 1 V/us, `make datasheet-plots` draws the datasheet's curves with gnuplot (with `RUNS=` a sign-off run's folder, such as a CI clone's `build/signoff/kaidet`, it takes them from that run), `make layout-plots` draws the layouts, and `make xor BEFORE=folder` compares every drawn cell, layer by layer, with the GDS of an earlier build. None of these runs in CI. A CI run takes 24 to 27 minutes on 8 cores (four clean clones of 2026-12-26: 1455 to 1574 s in all), and it ends SIGNOFF PASS on every configuration. The sign-off starts its runs in the order of the rows, so the rows of the longest benches stand first in `signoff/kaidet.toml` and `signoff/kaidet_dual.toml`.
 
 ## Tools
 
@@ -305,6 +305,6 @@ The tests build the layouts, the LEF and the model, then run the sign-off of eve
 
 ## What is still open
 
-`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification and every row of the project's own, the low-power rows included, is met at every corner, and the seven planted faults (four in the core's circuits, the low-power switch's gate on the wrong polarity among them, one in the preamp's layout, and two in the variant: the io divider's trim inverters put on vddio, and the io preamp's check wired to the core string as in the core) are caught. The model's delay on slow falls is a recorded miss outside the specification's rows (design notes, Model records), and the model has no `lp` port yet: the subcircuit that wraps it takes the pin and leaves it unused, so a simulation with the model runs in fast mode whatever `lp` is. At the eight crossings, which CI does not run, the variant's io_device_voltage reads 1.95001 V at both ff, -40 C crossings, 10 uV above the 1.95 V supply (design notes, Crossings of the variant).
+`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification and every row of the project's own, the low-power rows included, is met at every corner, and the seven planted faults (four in the core's circuits, the low-power switch's gate on the wrong polarity among them, one in the preamp's layout, and two in the variant: the io divider's trim inverters put on vddio, and the io preamp's check wired to the core string as in the core) are caught. No planted fault guards the model's rows in CI, because each would rerun a model bench of about four minutes (design notes, Model). The variant's model is fitted at tt in fast mode only (design notes, Model of the variant). At the eight crossings, which CI does not run, the variant's io_device_voltage reads 1.95001 V at both ff, -40 C crossings, 10 uV above the 1.95 V supply (design notes, Crossings of the variant).
 
 The design's failures so far and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
