@@ -2046,6 +2046,13 @@ Corners of the lp route
 Bench mechanics
 ---------------
 
+Low-power model bench started last
+   The first CI run with the model_lp bench (clean clone, 2026-12-26) took 1722 s for the
+   tests and the sign-off, 148 s more than the run before it, and the whole circuit's rows
+   took 556 s instead of 317 s. The sign-off starts runs in the order of the rows, and
+   model_lp's only row stood last, so its three runs of about 3.6 minutes began after every
+   other run had been started. The row now stands first among the project's rows.
+
 Labels landed on vias and contacts
    Labels placed on a via or on a tap's contacts are moved by Magic onto the via or contact
    layer. The drawn leaves label vss on a met1 tab of the ring and every other port on metal
