@@ -2051,7 +2051,8 @@ Low-power model bench started last
    tests and the sign-off, 148 s more than the run before it, and the whole circuit's rows
    took 556 s instead of 317 s. The sign-off starts runs in the order of the rows, and
    model_lp's only row stood last, so its three runs of about 3.6 minutes began after every
-   other run had been started. The row now stands first among the project's rows.
+   other run had been started. The row now stands first among the project's rows, and the
+   next clean-clone run took 1547 s, with 455 s for the whole circuit's rows.
 
 Labels landed on vias and contacts
    Labels placed on a via or on a tap's contacts are moved by Magic onto the via or contact
