@@ -38,17 +38,6 @@ cleaf2 leaf2 0 100f
 cleaf3 leaf3 0 100f
 }
 
-# Waveform of a raw file's last plot, and rst_n or ready as a share of vdd
-proc waves {file} {
-    set plot [ngspice::waves $file]
-    return [list $plot [raw::vector $plot time]]
-}
-proc share {plot name} {
-    return [lmap level [raw::vector $plot $name] supply [raw::vector $plot v(vdd)] {
-        expr {$level / max($supply, 1e-3)}
-    }]
-}
-
 # Divider alone: k(n) with hyst low, k(n) - dk(n) with hyst high, and the
 # reference check's taps, ok_tap with hyst low and ok_hold with hyst high
 set log [ngspice::run divider {
@@ -111,8 +100,8 @@ $chain" "
 tran 20n [expr {$event_us + 153}]u
 write sweep.raw v(vdd) v(tap) v(vref) v(rst_n) v(out)
 "
-lassign [waves sweep.raw] plot time
-set t_trip [crossing::find $time [share $plot v(rst_n)] 0.5 -edge fall -after $event]
+lassign [ngspice::traces sweep.raw] plot time
+set t_trip [crossing::find $time [ngspice::share $plot v(rst_n)] 0.5 -edge fall -after $event]
 set v_trip [crossing::value_at $time [raw::vector $plot v(tap)] $t_trip]
 set v_ref_pin [crossing::value_at $time [raw::vector $plot v(vref)] $t_trip]
 set v_os [expr {$v_ref_pin - $v_trip}]
@@ -122,8 +111,7 @@ set y_hi [crossing::value_at $time $out [expr {$event - 1e-6}]]
 set y_lo [crossing::value_at $time $out [expr {$event + 152e-6}]]
 
 # Saturation of the transconductance: out held at y_trip, where it draws nothing
-# with the tap at its trip point, and the tap 50 and 100 mV below. With
-# i = i_max tanh(v/v_sat) the two currents are in the ratio 2/(1 + tanh(50 mV/v_sat)^2).
+# with the tap at its trip point, and the tap 50 and 100 mV below
 set log [ngspice::run gm "
 vsupply vdd 0 {vdd}
 vtap tap 0 0.5
@@ -137,12 +125,7 @@ echo \"current ratio \$&ratio ready \$&ready_level\"
 if {[ngspice::logged $log {^current ratio \S+ ready (\S+)} "ready level"] < 0.9 * $vdd} {
     error "ready is low in the preamp's operating point, so its current ratio is not the pair's"
 }
-set ratio [ngspice::logged $log {^current ratio (\S+)} "current ratio"]
-if {$ratio <= 1 || $ratio >= 2} {
-    error "the preamp's currents 100 and 50 mV past its zero are in the ratio $ratio, which no v_sat gives"
-}
-set slope [expr {sqrt(2 / $ratio - 1)}]
-set v_sat [expr {0.05 / (0.5 * log((1 + $slope) / (1 - $slope)))}]
+set v_sat [fit::saturation [ngspice::logged $log {^current ratio (\S+)} "current ratio"]]
 
 # The supply falls from where the tap is 20 mV above its trip point, at each of
 # the fit rates, with the tap at k(4) of vdd from an ideal source. These four
@@ -160,45 +143,22 @@ vsupply supply 0 pwl(0 0 5u $v_start ${event_us}u $v_start {${event_us}u+($v_sta
 rsupply supply vdd 1
 etap tap 0 vdd 0 $k(4)
 $chain" $control
+set falls [dict create]
 foreach rate $fit_rates {
-    lassign [waves fall$rate.raw] plot time
+    lassign [ngspice::traces fall$rate.raw] plot time
     set t_cross [crossing::find $time [raw::vector $plot v(tap)] $v_trip -edge fall -after $event]
-    set fall($rate) [expr {[crossing::find $time [share $plot v(rst_n)] 0.5 -edge fall -after $t_cross] - $t_cross}]
+    set fall($rate) [expr {[crossing::find $time [ngspice::share $plot v(rst_n)] 0.5 -edge fall -after $t_cross] - $t_cross}]
+    dict set falls [expr {$k(4) * $rate * 1e6}] $fall($rate)
 }
 
-# Fit by the simplex over s_out, tau_out and t_dec, in units of 10 MV/s, 100 ns and
-# 10 ns, of the sum of squared relative errors of the four falls
-proc preamp_dict {point} {
-    global y_hi y_trip v_sat
-    lassign $point s tau dec
-    return [dict create s_out [expr {$s * 1e7}] v_sat $v_sat tau_out [expr {$tau * 1e-7}] \
-        t_dec [expr {$dec * 1e-8}] y_hi $y_hi y_trip $y_trip]
-}
-proc fall_cost {point} {
-    global fit_rates fall k
-    if {[lindex $point 0] <= 0.01 || [lindex $point 1] <= 0.01 || [lindex $point 2] < 0} {
-        return 1e9
-    }
-    set preamp [preamp_dict $point]
-    set sum 0.0
-    foreach rate $fit_rates {
-        set delay [fit::preamp_delay $preamp 0.02 [expr {$k(4) * $rate * 1e6}]]
-        if {$delay eq ""} {
-            return 1e9
-        }
-        set sum [expr {$sum + (($delay - $fall($rate)) / $fall($rate)) ** 2}]
-    }
-    return $sum
-}
+# s_out, tau_out and t_dec by the simplex, starting in units of 10 MV/s, 100 ns and 10 ns
+set preamp [dict create v_sat $v_sat y_hi $y_hi y_trip $y_trip]
 if {$lp} {
-    lassign [fit::simplex fall_cost {1 20 15} {0.5 8 5} 200] point
+    lassign [fit::preamp_falls $falls $preamp {1 20 15} {0.5 8 5}] preamp fit_rms
 } else {
-    lassign [fit::simplex fall_cost {5 3 3} {2 1 1} 200] point
+    lassign [fit::preamp_falls $falls $preamp {5 3 3} {2 1 1}] preamp fit_rms
 }
-lassign [fit::simplex fall_cost $point [lmap value $point {expr {0.1 * $value}}] 200] point cost
-set preamp [preamp_dict $point]
 dict with preamp {}
-set fit_rms [expr {100 * sqrt($cost / [llength $fit_rates])}]
 
 if {!$lp} {
     # tap steps from 20 mV above the trip point to 5, 10 and 20 mV below it, recorded
@@ -216,8 +176,8 @@ vtap tap_ideal 0 pwl(0 $start 12u $start 12.001u {vend})
 rtap tap_ideal tap 1k
 $chain" $control
     foreach drive {5 10 20} {
-        lassign [waves step$drive.raw] plot time
-        set step($drive) [expr {[crossing::find $time [share $plot v(rst_n)] 0.5 -edge fall -after 12e-6] - 12e-6 - 0.5e-9}]
+        lassign [ngspice::traces step$drive.raw] plot time
+        set step($drive) [expr {[crossing::find $time [ngspice::share $plot v(rst_n)] 0.5 -edge fall -after 12e-6] - 12e-6 - 0.5e-9}]
         set model_step($drive) [fit::preamp_delay $preamp 0.02 0 [expr {$drive * 1e-3}]]
     }
 }
@@ -240,7 +200,7 @@ vhyst hyst 0 0
 xdivider vdd 0 trim0 trim1 trim2 hyst tap ok_tap ok_hold kaidet_divider
 $bias" $control
 foreach rate $lead_rates {
-    lassign [waves lead$rate.raw] plot time
+    lassign [ngspice::traces lead$rate.raw] plot time
     set supply [raw::vector $plot v(vdd)]
     set tap [raw::vector $plot v(tap)]
     set ratio [expr {[crossing::value_at $time $tap [expr {$event - 1e-6}]] / [crossing::value_at $time $supply [expr {$event - 1e-6}]]}]
@@ -271,10 +231,10 @@ $lp_pin
 xpreamp vdd 0 tap vref ok_tap ok_hold vbp vbpc vbn vbnc out ready kaidet_preamp
 $checks
 vtap tap 0 0.55" $control
-lassign [waves ok_step.raw] plot time
-set t_rise [expr {[crossing::find $time [share $plot v(ready)] 0.5 -edge rise -after $event] - $event}]
-lassign [waves ok_ramp.raw] plot time
-set t_ok [expr {[crossing::find $time [share $plot v(ready)] 0.5 -edge rise -after $event] - $t_rise}]
+lassign [ngspice::traces ok_step.raw] plot time
+set t_rise [expr {[crossing::find $time [ngspice::share $plot v(ready)] 0.5 -edge rise -after $event] - $event}]
+lassign [ngspice::traces ok_ramp.raw] plot time
+set t_ok [expr {[crossing::find $time [ngspice::share $plot v(ready)] 0.5 -edge rise -after $event] - $t_rise}]
 set v_ok [crossing::value_at $time [raw::vector $plot v(vref)] $t_ok]
 set v_os_ok [expr {$v_ok - $k_ok_hold * $vdd}]
 
@@ -284,9 +244,9 @@ ngspice::run ready "vsupply vdd 0 pwl(0 0 160u 1.6)\n$alone" {
 tran 20n 160u
 write ready.raw v(vdd) v(ready)
 }
-lassign [waves ready.raw] plot time
+lassign [ngspice::traces ready.raw] plot time
 set supply [raw::vector $plot v(vdd)]
-set level [share $plot v(ready)]
+set level [ngspice::share $plot v(ready)]
 # ready follows vdd loosely until the devices have a threshold, so the search
 # starts at 0.8 V
 set t_alive [crossing::find $time $supply 0.8 -edge rise]
@@ -303,9 +263,9 @@ ngspice::run ready_fall "vsupply vdd 0 pwl(0 0 5u 1.8 ${event_us}u 1.8 [expr {$e
 tran [expr {$lp ? 5 : 1}]n [expr {$event_us + ($lp ? 20 : 4)}]u
 write ready_fall.raw v(vdd) v(ready)
 "
-lassign [waves ready_fall.raw] plot time
+lassign [ngspice::traces ready_fall.raw] plot time
 set t_supply [crossing::find $time [raw::vector $plot v(vdd)] $v_ready -edge fall -after $event]
-set t_fall [expr {[crossing::find $time [share $plot v(ready)] 0.5 -edge fall -after $event] - $t_supply}]
+set t_fall [expr {[crossing::find $time [ngspice::share $plot v(ready)] 0.5 -edge fall -after $event] - $t_supply}]
 
 set lowest {}
 for {set code 0} {$code < 8} {incr code} {

@@ -679,8 +679,8 @@ current, in both modes. The model and model_lp benches print the parameters of e
 (``signoff sim signoff/kaidet.toml model model_lp --corner ss_cold``), and the design notes
 list them with the block runs they come from. Each bench leaves its card in its run folder
 (``model.card``), and a card for both modes joins the fast card with the ``_lp`` values of the
-low-power one. The figures below are from the model and model_lp benches in the CI run of
-2026-12-26 and from ``make records`` of the same day.
+low-power one. The figures below compare the model with the five leaves extracted, in the
+model and model_lp benches of the CI run of 2026-12-26 and in ``make records`` of the same day.
 
 .. list-table::
    :header-rows: 1

@@ -967,7 +967,7 @@ No planted fault guards the model's rows in CI, because a fault run would rerun 
 of about four minutes after the sign-off's other runs and take CI past 30 minutes. Instead a
 copy of the project with the model's hold reading the supply alone (``on = on_supply``, the
 reference check left out) ran the model bench at tt once (``signoff sim signoff/kaidet.toml
-model --corner tt`` of 2026-12-26). Its model released on the power-up at vdd = 1.0 V (reset
+model --corner tt`` of 2026-12-26, five leaves extracted). Its model released on the power-up at vdd = 1.0 V (reset
 level 1.00 of vdd) and never after vref arrived, so the bench read a release time of 1000 us,
 its stand-in for none, and model_late_release missed at 964.7 us. The two delay rows were met
 as before (1.7 %).
@@ -1257,7 +1257,7 @@ the io hold, gated by ``rst_n`` and driven through io_r_out. The model draws the
 variant's current from vdd once vdd has passed v_ready, and vddio / io_r_string from vddio.
 
 The fit is ``make model-dual`` (``tests/model_dual.tcl``), which CI does not run. It takes the
-core channel from the model bench's ``command.log`` at tt and the corner's header and the six
+core channel from the model bench's card (``model.card``) at tt and the corner's header and the six
 extracted leaves from the io delay bench's tt run. It runs both benches through ``signoff
 sim`` first, and with ``REUSE=1`` it reads the runs already in ``build/signoff``. Its own runs
 go to ``build/model_dual`` and take about 12 minutes in all on one core:
@@ -1322,7 +1322,7 @@ below, with the core channel's values from the model bench in the same run besid
      - 35.3 ns
    * - Tap lag, io_tau_div and tau_div
      - 542 ns
-     - 54.8 ns
+     - 54.7 ns
    * - Tap lead, io_a_lead and a_lead
      - 0.0193
      - 0.0340
@@ -1331,7 +1331,7 @@ below, with the core channel's values from the model bench in the same run besid
      - 971 ns
    * - Hold falling lag, io_t_fall (after ``hyst`` rises) and t_fall (after vdd passes v_ready)
      - 145 ns
-     - 748 ns
+     - 759 ns
    * - io string, io_r_string
      - 2.982 Mohm (1.107 uA at 3.3 V)
      -
@@ -1408,14 +1408,14 @@ io tap inside the transistor divider (``dual::io_delay_control`` in ``lib/dual.t
      - 2.69996 V
    * - io trip delay, vddio falling at 1 V/us
      - 93.64 ns
-     - 90.26 ns
+     - 90.25 ns
    * - Model against the transistors (goal within 15 %)
      -
      - -3.6 %
 
 The transistor figure equals the io_trip_delay of ``signoff sim signoff/kaidet_dual.toml
 io_delay --corner tt`` run the same day. In the same run the model bench read 78.25 ns for the
-core's transistors and 79.69 ns for ``model/kaidet.va`` (delay_error 1.8 %).
+core's transistors and 79.59 ns for ``model/kaidet.va`` (delay_error 1.7 %).
 
 The io tap's lead accounts for about the 3.4 ns, because the io string does not behave as one
 lag. In a scratch run of the fit's io lead deck at 0.3, 1 and 3 V/us, the tap lags its static ratio early in
@@ -1424,8 +1424,8 @@ more as vddio nears the threshold. At 3 V/us it leads throughout, by 5 to 15 mV.
 crossing it reads +3.0 mV at both 0.3 and 1 V/us and +9.6 mV at 3 V/us, and 100 mV further
 down it reads +10.6 to +16.6 mV. The single lag fitted on the 0.3 and 3 V/us leads puts
 +7.0 mV at 1 V/us, which at that rate makes the model about 4 ns early. The io delay bench's
-own lead reading at 1 V/us (+3.0 mV) matches the block run. We did not trace why the lead grows
-near the crossing, and we keep the two-point fit, because the 1 V/us fall must stay out of the
+own reading of the tap at 1 V/us (+3.0 mV ahead) matches the block run. We did not trace why
+the tap runs further ahead near the crossing, and we keep the two-point fit, because the 1 V/us fall must stay out of the
 fit.
 
 A scratch deck on the variant's fixture ran the model (with its defaults) and the transistors
@@ -1839,11 +1839,11 @@ One-pole model short on slow falls
 
 Steps and falls in one fit
    The first fit of the integrator took the 5, 10 and 20 mV steps and three tap ramps
-   together (Python scratch fit of the tt chain runs). No set of parameters met both. With one
-   state the rms error was 5 %, the model's 20 mV step came out 6 to 8 % short and its fastest
-   ramp 3 to 5 % long, and a second state for the load mirror's pole left 3.6 %. Fitted on ramps alone, the
-   one state met them within 0.4 % and predicted 1 V/us within 1.8 %, so the bench fits falls
-   and records the steps.
+   together (Python scratch fit of the tt chain runs, five leaves extracted). No set of
+   parameters met both. With one state the rms error was 5 %, the model's 20 mV step came out
+   6 to 8 % short and its fastest ramp 3 to 5 % long, and a second state for the load mirror's
+   pole left 3.6 %. Fitted on ramps alone, the one state met them within 0.4 % and predicted
+   1 V/us within 1.8 %, so the bench fits falls and records the steps.
 
 Tap ramps against supply falls
    The tap ramps of the first fits held vdd at 1.8 V. On the same ramp rate the transistors
@@ -1859,14 +1859,14 @@ Saturation left free
    three.
 
 Reference check taps fought the divider
-   The lead run first shared the chain's ideal sources for ``ok_tap`` and ``ok_hold`` with the
-   divider, whose own taps drive the same nodes. The string was pulled about, the fitted lead
-   at ff, 125 C matched no single lag, and the bench stopped. The ideal check taps now stand
+   The divider's run for tau_div and a_lead first shared the chain's ideal sources for
+   ``ok_tap`` and ``ok_hold`` with the divider, whose own taps drive the same nodes. The string
+   was pulled about, the tap's fitted advance at ff, 125 C matched no single lag, and the bench stopped. The ideal check taps now stand
    only in runs without the divider.
 
-Divider lead beyond a single lag
-   The lead was first solved exactly from its two readings. In low-power mode at ff, 125 C the
-   lead per unit rate grew slightly with the rate (ratio 1.05), which no single lag gives, and
+Tap advance beyond a single lag
+   tau_div and a_lead were first solved exactly from the tap's two readings. In low-power mode
+   at ff, 125 C the tap's advance per unit rate grew slightly with the rate (ratio 1.05), which no single lag gives, and
    the bench stopped. The lag is now fitted by least squares over tau_div from 1 ns to 10 us,
    which meets two readings of a lag exactly and otherwise ends at the shortest lag. a_lead
    then reached -2.6 at 1.2 ns, so its bound was widened to 100.
@@ -2045,6 +2045,27 @@ Corners of the lp route
 
 Bench mechanics
 ---------------
+
+Model bench's first fits
+   The first stepped integral called atanh, which Tcl's expr does not have, so the bench
+   stopped before its fit. It now takes the log form. The DC run for v_sat first swept the
+   tap in 0.5 mV steps over 200 mV and took 5 minutes at ss, -40 C, where each point needs
+   its own operating point of the whole preamp, so it now solves the two points it uses.
+   In the fit's tcltest cases a pure integrator, with tau_out of 1 s, made the step of the
+   stepped integral tau_out/600 = 1.7 ms, so the steps are now kept within 0.5 to 5 ns.
+
+Late vref that never releases
+   With the reference check left out of a copy of the model (Model), the late-vref run's
+   measure of the release found no crossing. ngspice printed an error for it, the bench
+   stopped, and the row read "not measured" instead of a miss. ``ngspice::run`` now takes
+   the measures a deck may fail, as the bench's own toml entry does for ``t_release``, and
+   the deck's stand-in of 1000 us is read as the release time.
+
+Records stopped on the delay bench's control
+   ``make records`` changed the fall rate by replacing ``alterparam rate=1e6`` in the delay
+   bench's control block, which now reads the rate from the fixture's fall_rate, so the
+   records stopped before their first model run. They now set fall_rate and the trim code
+   ahead of the block, with a reset so that the block reads them.
 
 Low-power model bench started last
    The first CI run with the model_lp bench (clean clone, 2026-12-26) took 1722 s for the

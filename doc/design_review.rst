@@ -196,7 +196,7 @@ with the five leaves extracted (six for the variant).
        (design notes, Model).
      - Rows model_agreement_tight (1.7 to 3.2 %) and model_late_release (0.32 us at tt) in the
        CI run of 2026-12-26; ``make records`` of 2026-12-26 at tt, 10 V/us: 50.8 ns on the model against 50.7 ns on the
-       transistors.
+       five leaves extracted.
    * - 19
      - Dual-domain variant at ff, 125 C: vddio held at 2.5 V, below its threshold, and vdd
        ramped from 0 V in 1 us. ``io_rst_n`` went fully high for 60 to 100 ns as ``ready``

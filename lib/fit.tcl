@@ -1,5 +1,5 @@
-# Fits of the model bench: a downhill simplex, and the model's preamp and
-# divider equations in closed or stepped form, as model/kaidet.va writes them
+# Fits of the model benches: a downhill simplex, and the model's preamp and
+# divider equations in closed or stepped form, as model/kaidet_channel.vams writes them
 
 namespace eval fit {}
 
@@ -119,6 +119,56 @@ proc fit::preamp_delay {preamp start rate {step 0}} {
         set t [expr {$t + $dt}]
     }
     return ""
+}
+
+# v_sat from the ratio of the preamp's output currents 100 and 50 mV past the
+# overdrive at which it draws nothing. With i = i_max tanh(v/v_sat) the ratio is
+# 2/(1 + tanh(50 mV/v_sat)^2).
+proc fit::saturation {ratio} {
+    if {$ratio <= 1 || $ratio >= 2} {
+        error "the preamp's currents 100 and 50 mV past its zero are in the ratio $ratio, which no v_sat gives"
+    }
+    set slope [expr {sqrt(2 / $ratio - 1)}]
+    return [expr {0.05 / (0.5 * log((1 + $slope) / (1 - $slope)))}]
+}
+
+# PREAMP with s_out, tau_out and t_dec from POINT, in units of 10 MV/s, 100 ns and 10 ns
+proc fit::preamp_at {preamp point} {
+    lassign $point s tau dec
+    return [dict replace $preamp s_out [expr {$s * 1e7}] tau_out [expr {$tau * 1e-7}] t_dec [expr {$dec * 1e-8}]]
+}
+
+# Sum of the squared relative errors of the preamp at POINT on FALLS, a dict of the
+# tap's rates (V/s) to the transistors' delays (s), each fall starting 20 mV above
+# the trip point
+proc fit::falls_cost {falls preamp point} {
+    if {[lindex $point 0] <= 0.01 || [lindex $point 1] <= 0.01 || [lindex $point 2] < 0} {
+        return 1e9
+    }
+    set preamp [fit::preamp_at $preamp $point]
+    set sum 0.0
+    dict for {rate measured} $falls {
+        set delay [fit::preamp_delay $preamp 0.02 $rate]
+        if {$delay eq ""} {
+            return 1e9
+        }
+        set sum [expr {$sum + (($delay - $measured) / $measured) ** 2}]
+    }
+    return $sum
+}
+
+# s_out, tau_out and t_dec of PREAMP (which holds v_sat, y_hi and y_trip) fitted on
+# FALLS by the simplex from START with first steps SCALES, then again from its
+# result with steps REFINE, a tenth of each value unless given. Returns the
+# completed dict and the rms relative error in percent.
+proc fit::preamp_falls {falls preamp start scales {refine {}}} {
+    set cost [list fit::falls_cost $falls $preamp]
+    lassign [fit::simplex $cost $start $scales 200] point
+    if {$refine eq ""} {
+        set refine [lmap value $point {expr {0.1 * $value}}]
+    }
+    lassign [fit::simplex $cost $point $refine 200] point sum
+    return [list [fit::preamp_at $preamp $point] [expr {100 * sqrt($sum / [dict size $falls])}]]
 }
 
 # Lead of the model's tap, tau_div du/dt + u = vdd and tap = k (vdd + a_lead (vdd - u)),

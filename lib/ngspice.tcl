@@ -54,6 +54,19 @@ proc ngspice::waves {file} {
     return [lindex [raw::read $file] end]
 }
 
+# Last plot of a raw file and its time vector
+proc ngspice::traces {file} {
+    set plot [ngspice::waves $file]
+    return [list $plot [raw::vector $plot time]]
+}
+
+# Vector NAME of PLOT as a share of v(vdd)
+proc ngspice::share {plot name} {
+    return [lmap level [raw::vector $plot $name] supply [raw::vector $plot v(vdd)] {
+        expr {$level / max($supply, 1e-3)}
+    }]
+}
+
 # Value of the first log line that matches PATTERN, whose group holds it
 proc ngspice::logged {log pattern name} {
     if {![regexp -line $pattern $log -> value]} {

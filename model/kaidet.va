@@ -38,7 +38,7 @@ module kaidet(vdd, vss, vref, trim0, trim1, trim2, lp, rst_n);
     (* desc="tap ratio drop, code 6", units="V/V", type="instance" *) parameter real dk6 = 0.008359 from [0:0.1);
     (* desc="tap ratio drop, code 7", units="V/V", type="instance" *) parameter real dk7 = 0.008402 from [0:0.1);
 
-    // divider: the tap's lag behind vdd and the lead of its speed-up capacitor
+    // divider: the tap's lag behind vdd, and how far its speed-up capacitor puts it ahead
     (* desc="tap lag time constant", units="s", type="instance" *) parameter real tau_div = 54.7n from (0:10u];
     (* desc="tap lead, fraction of vdd - u", units="V/V", type="instance" *) parameter real a_lead = 0.0340 from [-100:100];
 

@@ -347,6 +347,26 @@ test fit-preamp-never "an overdrive that never turns" -body {
     fit::preamp_delay $libtest::integrator 0.02 0 -0.001
 } -result {}
 
+test fit-saturation-round-trip "the current ratio of a known v_sat gives it back" -body {
+    set ratio [expr {2 / (1 + tanh(0.05 / 0.1) ** 2)}]
+    libtest::near [fit::saturation $ratio] 0.1 1e-9
+} -result 1
+
+test fit-saturation-no-fit "a ratio of 2 or more fits no v_sat" -body {
+    fit::saturation 2.1
+} -returnCodes error -match glob -result {*in the ratio 2.1, which no v_sat gives}
+
+test fit-preamp-falls "falls of a known preamp give its slew, time constant and delay back" -body {
+    set known [dict create s_out 9e7 v_sat 0.1 tau_out 300e-9 t_dec 35e-9 y_hi 1.0 y_trip 0.65]
+    set falls [dict create]
+    foreach rate {1e4 3e4 1e5 1e6} {
+        dict set falls $rate [fit::preamp_delay $known 0.02 $rate]
+    }
+    lassign [fit::preamp_falls $falls [dict create v_sat 0.1 y_hi 1.0 y_trip 0.65] {5 3 3} {2 1 1}] fitted rms
+    list [expr {$rms < 0.1}] [libtest::near [dict get $fitted s_out] 9e7 0.02] \
+        [libtest::near [dict get $fitted tau_out] 300e-9 0.02] [libtest::near [dict get $fitted t_dec] 35e-9 0.02]
+} -result {1 1 1 1}
+
 test fit-lead-round-trip "two leads of a known lag give it back" -body {
     set lead1 [fit::lead 80e-9 0.07 3e5 600e-9]
     set lead2 [fit::lead 80e-9 0.07 3e6 60e-9]

@@ -13,7 +13,7 @@ set reuse [expr {"-reuse" in $argv}]
 set model_run [file join $root build signoff kaidet.sim.model spec model $corner]
 set io_run [file join $root build signoff kaidet_dual.sim.io_delay spec io_delay $corner]
 foreach {config bench made} [list \
-    signoff/kaidet.toml model [file join $model_run command.log] \
+    signoff/kaidet.toml model [file join $model_run model.card] \
     signoff/kaidet_dual.toml io_delay [file join $io_run run.sp]] {
     if {$reuse && [file exists $made]} {
         continue
@@ -30,18 +30,11 @@ proc slurp {path} {
     return $text
 }
 
-# Core channel, as the model bench printed it
-set log [slurp [file join $model_run command.log]]
+# Core channel, the model bench's card
 set core [dict create]
-foreach name {v_os_mv s_out_v_per_us v_sat_mv tau_out_ns t_dec_ns y_hi y_lo y_trip tau_div_ns a_lead
-              v_ready v_w_mv t_fall_ns t_rise_ns k_ok k_ok_hold v_os_ok_mv r_out} {
-    set value [ngspice::logged $log "^$name = (\\S+)" $name]
-    regexp {^(.*?)(_mv|_ns|_v_per_us)?$} $name -> base unit
-    dict set core $base [expr {$value * [dict get {{} 1 _mv 1e-3 _ns 1e-9 _v_per_us 1e6} $unit]}]
-}
-for {set code 0} {$code < 8} {incr code} {
-    dict set core k$code [ngspice::logged $log "^k$code = (\\S+)" k$code]
-    dict set core dk$code [ngspice::logged $log "^dk$code = (\\S+)" dk$code]
+foreach pair [slurp [file join $model_run model.card]] {
+    lassign [split $pair =] name value
+    dict set core $name $value
 }
 
 # Run folder, with the io delay deck's header and cells
@@ -62,16 +55,6 @@ set vdd [ngspice::logged $header {^\.param vdd=(\S+)} "vdd of the corner"]
 set vddio [ngspice::logged $header {^\.param vddio=(\S+)} "vddio of the corner"]
 cd $work
 ngspice::setup [file join $work header.spice] [file join $work cells.spice] [file join $root build model kaidet_dual.osdi]
-
-proc waves {file} {
-    set plot [ngspice::waves $file]
-    return [list $plot [raw::vector $plot time]]
-}
-proc share {plot name} {
-    return [lmap level [raw::vector $plot $name] supply [raw::vector $plot v(vdd)] {
-        expr {$level / max($supply, 1e-3)}
-    }]
-}
 
 # io divider alone at each io code, io_hyst low and high, and its string current
 set log [ngspice::run io_divider {
@@ -149,8 +132,8 @@ $io_chain" {
 tran 20n 165u
 write io_sweep.raw v(vdd) v(io_tap) v(vref) v(io_rst_n) v(io_out)
 }
-lassign [waves io_sweep.raw] plot time
-set t_trip [crossing::find $time [share $plot v(io_rst_n)] 0.5 -edge fall -after 12e-6]
+lassign [ngspice::traces io_sweep.raw] plot time
+set t_trip [crossing::find $time [ngspice::share $plot v(io_rst_n)] 0.5 -edge fall -after 12e-6]
 set v_trip [crossing::value_at $time [raw::vector $plot v(io_tap)] $t_trip]
 set v_ref_pin [crossing::value_at $time [raw::vector $plot v(vref)] $t_trip]
 set io_v_os [expr {$v_ref_pin - $v_trip}]
@@ -175,12 +158,7 @@ echo \"current ratio \$&ratio ready \$&ready_level\"
 if {[ngspice::logged $log {^current ratio \S+ ready (\S+)} "io_ready level"] < 0.9 * $vdd} {
     error "io_ready is low in the io preamp's operating point"
 }
-set ratio [ngspice::logged $log {^current ratio (\S+)} "current ratio"]
-if {$ratio <= 1 || $ratio >= 2} {
-    error "the io preamp's currents 100 and 50 mV past its zero are in the ratio $ratio, which no v_sat gives"
-}
-set slope [expr {sqrt(2 / $ratio - 1)}]
-set io_v_sat [expr {0.05 / (0.5 * log((1 + $slope) / (1 - $slope)))}]
+set io_v_sat [fit::saturation [ngspice::logged $log {^current ratio (\S+)} "current ratio"]]
 
 # vddio falls from where the ideal tap, at io_k(4) of vddio, is 20 mV above its
 # trip point, at four rates that leave out the 1 V/us of the comparison
@@ -197,43 +175,21 @@ rsupply supply vdd 1
 vio vddio 0 pwl(0 0 5u $v_start 12u $v_start {12u+($v_start-2.0)/rate} 2.0)
 etap io_tap 0 vddio 0 $io_k(4)
 $io_chain" $control
+set falls [dict create]
 foreach rate $fit_rates {
-    lassign [waves io_fall$rate.raw] plot time
+    lassign [ngspice::traces io_fall$rate.raw] plot time
     set t_cross [crossing::find $time [raw::vector $plot v(io_tap)] $v_trip -edge fall -after 12e-6]
-    set fall($rate) [expr {[crossing::find $time [share $plot v(io_rst_n)] 0.5 -edge fall -after $t_cross] - $t_cross}]
+    set fall($rate) [expr {[crossing::find $time [ngspice::share $plot v(io_rst_n)] 0.5 -edge fall -after $t_cross] - $t_cross}]
+    dict set falls [expr {$io_k(4) * $rate * 1e6}] $fall($rate)
 }
 
-# Simplex over io_s_out, io_tau_out and io_t_dec, in units of 10 MV/s, 100 ns and
-# 10 ns, on the sum of squared relative errors of the four falls
-proc preamp_dict {point} {
-    global io_y_hi io_y_trip io_v_sat
-    lassign $point s tau dec
-    return [dict create s_out [expr {$s * 1e7}] v_sat $io_v_sat tau_out [expr {$tau * 1e-7}] \
-        t_dec [expr {$dec * 1e-8}] y_hi $io_y_hi y_trip $io_y_trip]
-}
-proc fall_cost {point} {
-    global fit_rates fall io_k
-    if {[lindex $point 0] <= 0.01 || [lindex $point 1] <= 0.01 || [lindex $point 2] < 0} {
-        return 1e9
-    }
-    set preamp [preamp_dict $point]
-    set sum 0.0
-    foreach rate $fit_rates {
-        set delay [fit::preamp_delay $preamp 0.02 [expr {$io_k(4) * $rate * 1e6}]]
-        if {$delay eq ""} {
-            return 1e9
-        }
-        set sum [expr {$sum + (($delay - $fall($rate)) / $fall($rate)) ** 2}]
-    }
-    return $sum
-}
-lassign [fit::simplex fall_cost {5 3 3} {2 1 1} 200] point
-lassign [fit::simplex fall_cost $point {0.5 0.3 0.3} 200] point cost
-set preamp [preamp_dict $point]
+# io_s_out, io_tau_out and io_t_dec by the simplex, starting in units of 10 MV/s,
+# 100 ns and 10 ns
+set preamp [dict create v_sat $io_v_sat y_hi $io_y_hi y_trip $io_y_trip]
+lassign [fit::preamp_falls $falls $preamp {5 3 3} {2 1 1} {0.5 0.3 0.3}] preamp fit_rms
 set io_s_out [dict get $preamp s_out]
 set io_tau_out [dict get $preamp tau_out]
 set io_t_dec [dict get $preamp t_dec]
-set fit_rms [expr {100 * sqrt($cost / [llength $fit_rates])}]
 
 # io divider with the io preamp on its tap, vddio falling from the corner's level
 # at 0.3 and 3 V/us: the tap's lead where vddio passes the io code 4 threshold
@@ -254,7 +210,7 @@ xio_divider vdd 0 vddio io_trim0 io_trim1 io_trim2 io_hyst io_tap kaidet_divider
 vhyst hyst 0 0
 $io_bias" $control
 foreach rate {0.3 3} {
-    lassign [waves io_lead$rate.raw] plot time
+    lassign [ngspice::traces io_lead$rate.raw] plot time
     set supply [raw::vector $plot v(vddio)]
     set tap [raw::vector $plot v(io_tap)]
     set tap_ratio [expr {[crossing::value_at $time $tap 11e-6] / [crossing::value_at $time $supply 11e-6]}]
@@ -274,8 +230,8 @@ $io_bias" {
 tran 2n 35u
 write io_hold.raw v(vdd) v(hyst) v(io_ready)
 }
-lassign [waves io_hold.raw] plot time
-set level [share $plot v(io_ready)]
+lassign [ngspice::traces io_hold.raw] plot time
+set level [ngspice::share $plot v(io_ready)]
 set io_t_rise [expr {[crossing::find $time $level 0.5 -edge rise -after 12e-6] - 12.0005e-6}]
 set io_t_fall [expr {[crossing::find $time $level 0.5 -edge fall -after 30e-6] - 30.0005e-6}]
 

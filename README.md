@@ -162,7 +162,7 @@ Every leaf is drawn, and every whole-circuit bench simulates the five blocks as 
 
 Against the cut before the low-power mode (CI run of 2026-12-25), the narrow core string lowered the supply current by 2.6 uA at tt, and the trip delay of the whole macro moved by -3.5, -7.8 and +5.5 ns (from 83.6, 90.2 and 79.7 ns), within the 10 ns that the low-power mode was allowed to cost. The benches on the schematic were last run side by side with the extracted ones on an earlier cut (`doc/design_notes.rst`, Schematic against extracted), and the design notes also list the rows at the eight crossings of the specification's ranges (`make crossings`), where all are met in both modes.
 
-The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the typical curves and the Verilog-A model. Rows of the project's own, all met at every corner in the same run, hold the preamp's tail, folding sinks and input pair saturated at vdd = 1.5 V, keep `ready` high there, check that `ready` falls before the tail leaves saturation, require `rst_n` released at the end of each power-on run, keep reset asserted after a 1 us power-up to midway between the two thresholds, judge the reference check (the table under The reference input), and judge the low-power mode (the table under Low-power mode). Three more judge the Verilog-A model: its trip delay within 5 % of the transistors at every corner at 1 V/us (model_agreement_tight) and with `lp` high at 0.2 V/us (model_agreement_lp, 3.1 to 3.4 %), and its release after a late vref within 1 us of theirs at tt (model_late_release, 0.32 us).
+The datasheet, `doc/datasheet.rst`, gives the same figures as minimum, typical and maximum, with the typical curves and the Verilog-A model. Rows of the project's own, all met at every corner in the same run, hold the preamp's tail, folding sinks and input pair saturated at vdd = 1.5 V, keep `ready` high there, check that `ready` falls before the tail leaves saturation, require `rst_n` released at the end of each power-on run, keep reset asserted after a 1 us power-up to midway between the two thresholds, judge the reference check (the table under The reference input), and judge the low-power mode (the table under Low-power mode). Three more judge the Verilog-A model against the five leaves extracted: its trip delay within 5 % of the transistors at every corner at 1 V/us (model_agreement_tight) and with `lp` high at 0.2 V/us (model_agreement_lp, 3.1 to 3.4 %), and its release after a late vref within 1 us of theirs at tt (model_late_release, 0.32 us).
 
 ## Layout
 
