@@ -285,7 +285,7 @@ The tests build the layouts, the LEF and the model, then run the sign-off of eve
 
     make test
 
-`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit and the weak-inversion table above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate (0.01 to 10 V/us) and trim code with transistor points at 0.1, 1 and 10 V/us beside it, `make model-dual` fits the variant model's io channel at tt and compares it with the transistors at 1 V/us, `make datasheet-plots` draws the datasheet's curves with gnuplot (with `RUNS=` a sign-off run's folder, such as a CI clone's `build/signoff/kaidet`, it takes them from that run), `make layout-plots` draws the layouts, and `make xor BEFORE=folder` compares every drawn cell, layer by layer, with the GDS of an earlier build. None of these runs in CI. A CI run takes 26 to 28 minutes on 8 cores (two clean clones of 2026-12-26 with both model benches: 1547 and 1657 s for the tests and the sign-off, 1557 and 1666 s in all), and it ends SIGNOFF PASS on every configuration. The sign-off starts its runs in the order of the rows, so the rows of the longest benches stand first in `signoff/kaidet.toml` and `signoff/kaidet_dual.toml`.
+`make layout` builds the drawn cells, `make model` compiles the Verilog-A model, and `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs the shortest benches at the eight crossings of the specification's ranges, the variant's too (`make crossings-dual` alone), and leaves each log in `build/crossings`, `make cascode` prints the square-law fit and the weak-inversion table above, `make lag` measures the ramp lag of the threshold benches at three rates, `make ratio` prints the thresholds that the divider's ratio alone gives, `make records` runs the model against fall rate (0.01 to 10 V/us) and trim code with transistor points at 0.1, 1 and 10 V/us beside it, `make model-dual` fits the variant model's io channel at tt and compares it with the transistors at 1 V/us, `make datasheet-plots` draws the datasheet's curves with gnuplot (with `RUNS=` a sign-off run's folder, such as a CI clone's `build/signoff/kaidet`, it takes them from that run), `make layout-plots` draws the layouts, and `make xor BEFORE=folder` compares every drawn cell, layer by layer, with the GDS of an earlier build. None of these runs in CI. A CI run takes 26 to 30 minutes on 8 cores (three clean clones of 2026-12-26 with both model benches: 1547, 1657 and 1781 s for the tests and the sign-off, 1557 to 1792 s in all, with the unchanged variant's configuration alone taking 699 to 795 s), and it ends SIGNOFF PASS on every configuration. The sign-off starts its runs in the order of the rows, so the rows of the longest benches stand first in `signoff/kaidet.toml` and `signoff/kaidet_dual.toml`.
 
 ## Tools
 
