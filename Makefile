@@ -126,7 +126,7 @@ datasheet-plots:
 CROSSINGS := ss_cold_rc_high ss_hot_rc_high ff_cold_rc_low ff_hot_rc_low \
 	ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high
 CROSSING_BENCHES ?= startup stability headroom trim delay por function vref_ok_level \
-	lp_startup lp_por mode_change_high mode_change_low
+	lp_startup lp_por mode_change_high mode_change_low power_cycle lp_power_cycle
 DUAL_CROSSING_BENCHES ?= io_delay io_absent io_current io_device_voltage io_power_orders io_brown_powerup \
 	io_follows_core dual_delay
 

@@ -119,4 +119,25 @@ XMinv1p ready_b sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 a
 XMinv2n ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinv2p ready ready_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Below the transistor thresholds, early in a power-up, ready sits nearer vss.
+
+* power-down clear of the delay capacitor
+* Without it, sense keeps about 0.45 V at -40 C through a power-down of milliseconds,
+* above the first inverter's trip at a low supply, and ready follows the next
+* power-up while the bias is still off. The charge for the clear is stored while vdd
+* is up and spent as vdd falls, so it works at any fall rate and needs no bias.
+
+* reservoir, filled to a V_T below vdd through a follower that turns off as vdd falls
+XMfill reserve vdd vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 50 fF, ten times the clear node, so that clear takes nearly all of its voltage
+XCreserve reserve vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* opens once vdd is a V_T below reserve, in its own well on reserve
+XMrelease clear vdd reserve reserve sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a tenth of a unit, lets go of clear once the bias runs, so the delay starts from 0 V
+XMrelax clear vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* empties the 0.3 pF within tens of ns
+XMclear sense clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Running, XMrelease is off and nothing flows. At ff 125 C it starts to conduct below
+* about 1.4 V, but then only lets reserve follow vdd down, and XMrelax holds clear low
+* while the bias runs.
 .ends kaidet_preamp

@@ -566,6 +566,82 @@ hwire metal2 $loadoff_gate_y [expr {[dev XMloadoff x] - 0.16}] [expr {$check_rea
 vwire metal3 $check_ready_x $check_ready_y $loadoff_gate_y 0.4
 via2 $check_ready_x $loadoff_gate_y
 
+# Power-down clear in the bottom right corner
+#
+# XMclear and XMrelax sit either side of the vss line, the reservoir's pfet in a
+# well of its own on reserve, its follower beside it and the 5 um MIM at the
+# right edge. vdd comes down from the inverters' well tap in met3, sense and vbn
+# come along under the delay capacitor in met2.
+mos XMclear nfet_01v8 70.0 11.0 0.42 0.5 1 top
+mos XMrelax nfet_01v8 76.0 4.6 0.42 4 1 bottom
+mos XMrelease pfet_01v8_lvt 72.0 18.0 0.42 1 1 top
+mos XMfill nfet_01v8 79.0 18.0 0.42 1 1 top
+foreach name {XMclear XMrelax XMrelease XMfill} {
+    gatebar $name
+}
+place [generate sky130_fd_pr__cap_mim_m3_1 w 5 l 5] XCreserve 86.5 11.0
+
+# sources on the vss line
+foreach name {XMclear XMrelax} {
+    extend $name 1 $vss_y
+    via1 [col $name 1] $vss_y
+}
+
+# sense from the compare sink's line
+set clear_sense_y 5.0
+hwire metal2 $clear_sense_y [expr {$sense_x + 0.185}] [expr {[col XMclear 0] + 0.16}] 0.4
+extend XMclear 0 $clear_sense_y
+via1 [col XMclear 0] $clear_sense_y
+
+# vbn from the sink row's gate line
+hwire metal2 $vbn_y [expr {[dev XMrsink x] + 1.8}] [expr {[dev XMrelax x] + 0.16}] 0.4
+via1 [dev XMrelax x] $vbn_y
+vwire metal1 [dev XMrelax x] $vbn_y [dev XMrelax bar] 0.23
+
+# clear: relax drain to the clear gate
+set clear_y 12.4
+extend XMrelax 0 $clear_y
+via1 [col XMrelax 0] $clear_y
+vwire metal1 [dev XMclear x] [dev XMclear bar] $clear_y 0.23
+via1 [dev XMclear x] $clear_y
+hwire metal2 $clear_y [expr {[dev XMclear x] - 0.16}] [expr {[col XMrelax 0] + 0.16}] 0.4
+extend XMrelease 0 $clear_y
+via1 [col XMrelease 0] $clear_y
+label_on clear metal2 72.5 $clear_y
+
+# reserve: release source and well, follower source, MIM top plate
+set reserve_y 16.0
+rect nwell 70.3 15.3 75.2 19.6
+tapbar nsd 72.4 [expr {$reserve_y - 0.085}] 74.4 [expr {$reserve_y + 0.085}]
+extend XMrelease 1 $reserve_y
+extend XMfill 0 $reserve_y
+set reserve_x 81.0
+hwire metal1 $reserve_y 74.4 [expr {$reserve_x + 0.115}] 0.23
+vwire metal1 $reserve_x 12.5 $reserve_y 0.23
+drop $reserve_x 12.5
+pad metal3 $reserve_x 12.5 0.3
+via3 $reserve_x 12.5
+rect metal4 $reserve_x 12.0 84.0 13.0
+label_on reserve metal1 77.0 $reserve_y
+
+# MIM bottom plate down to the vss line
+rect metal3 85.9 7.0 87.1 8.4
+via2 86.5 $vss_y
+
+# vdd from the inverters' well tap, onto the release gate and the follower
+set clear_vdd_y 21.5
+set clear_vdd_x 63.5
+drop 61.5 37.285
+hwire metal3 37.285 61.3 [expr {$clear_vdd_x + 0.2}] 0.4
+vwire metal3 $clear_vdd_x $clear_vdd_y 37.485 0.4
+via2 $clear_vdd_x $clear_vdd_y
+hwire metal2 $clear_vdd_y [expr {$clear_vdd_x - 0.185}] [expr {[col XMfill 1] + 0.16}] 0.4
+vwire metal1 [dev XMrelease x] [dev XMrelease bar] $clear_vdd_y 0.23
+via1 [dev XMrelease x] $clear_vdd_y
+rect metal1 [expr {[col XMfill 1] - 0.345}] [expr {[top_edge XMfill] - 0.1}] [expr {[col XMfill 1] + 0.115}] [expr {[dev XMfill bar] + 0.115}]
+vwire metal1 [col XMfill 1] [dev XMfill bar] $clear_vdd_y 0.23
+via1 [col XMfill 1] $clear_vdd_y
+
 # Guard ring on vss
 tapring psd 1.085 1.085 93.0 73.385
 

@@ -139,4 +139,20 @@ test vref-late-stuck "a reset that never releases reads 1000 us" -body {
     dict get $figures late_release
 } -result 1000
 
+# Power-down at 1 V/us, off for 1 ms, then the ramp under test
+test power-cycle-clean "a stand-in without memory holds reset to its rising threshold and releases" -body {
+    set figures [deck::run power_cycle tt {ramp 1e-4}]
+    list [expr {[dict get $figures cycle_level] < 0.01}] [expr {[dict get $figures cycle_release] > 0.99}]
+} -result {1 1}
+
+test power-cycle-memory "a release kept through the power-down shows from vdd = 1.0 V on a 1 us ramp" -body {
+    set figures [deck::run power_cycle tt {ramp 1e-6 standin_memory 1}]
+    near [dict get $figures cycle_level] 1.0 0.02
+} -result 1
+
+test power-cycle-stuck "reset never released before the fall fails the level" -body {
+    set figures [deck::run power_cycle tt {ramp 1e-6 standin_stuck 1}]
+    list [dict get $figures cycle_level] [expr {[dict get $figures cycle_release] < 0.01}]
+} -result {1 1}
+
 cleanupTests
