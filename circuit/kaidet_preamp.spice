@@ -137,7 +137,9 @@ XMrelease clear vdd reserve reserve sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.
 XMrelax clear vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * empties the 0.3 pF within tens of ns
 XMclear sense clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Running, XMrelease is off and nothing flows. At ff 125 C it starts to conduct below
-* about 1.4 V, but then only lets reserve follow vdd down, and XMrelax holds clear low
-* while the bias runs.
+* Running, XMrelease is off and nothing flows. It starts to conduct once vdd is about a
+* V_T below reserve, near 0.85 V at tt and 1.4 V at ff 125 C. On a slow fall in fast
+* mode it only lets reserve follow vdd down while XMrelax holds clear low, but on a fast
+* fall with lp high the clear acts while the bias still runs. Reset is asserted there
+* anyway, and ready only falls sooner.
 .ends kaidet_preamp

@@ -2,14 +2,15 @@ Kaidet datasheet
 ================
 
 Kaidet is a brown-out and power-on reset macro for the 1.8 V core domain of a SKY130
-microcontroller. It watches the supply it runs from and pulls ``rst_n`` low within about
-80 ns of vdd falling through its threshold (1.62 V at the default trim code), so that a supply
-crash reaches the reset tree before the logic misbehaves. On power-up ``rst_n`` stays low from
-1.0 V until the bias is running and the supply has passed the rising threshold, about 42 mV
-above the falling one. A missing or collapsed reference holds reset too. Both figures are
-for the drawn and extracted circuit at tt, from the runs in the table below. A mode pin ``lp``
-selects a low-power mode for a sleeping chip, with the same thresholds and hysteresis at 3.8 uA
-instead of 18.2 uA, rated for supply falls of up to 0.2 V/us (Low-power mode, below).
+microcontroller. It watches the supply it runs from and pulls ``rst_n`` low within about 80 ns
+of vdd falling through its threshold (1.62 V at the default trim code), so that a supply crash
+reaches the reset tree before the logic misbehaves. On every power-up, also one that follows a
+power-down of any length, ``rst_n`` stays low from 1.0 V until the bias is running and the
+supply has passed the rising threshold, about 42 mV above the falling one. A missing or
+collapsed reference holds reset too. Both figures are for the drawn and extracted circuit at
+tt, from the runs in the table below. A mode pin ``lp`` selects a low-power mode for a sleeping
+chip, with the same thresholds and hysteresis at 3.8 uA instead of 18.2 uA, rated for supply
+falls of up to 0.2 V/us (Low-power mode, below).
 
 The macro sits beside the core supply pins, on the same vdd and vss as the logic it resets.
 It needs a 0.5 V reference (for example the chip's bandgap, through 10 kOhm) and drives the
@@ -93,9 +94,9 @@ is for the fast mode, ``lp`` low, in which every row of the specification is jud
 "Extracted" means the five blocks as Magic extracts them from their layouts, joined by the
 top netlist, and "macro" the whole drawn macro extracted with its wiring between the blocks.
 The reset buffer tree is the kit's cells from their SPICE netlist. Every figure is from the CI
-run of 2026-12-26 on a clean clone, except those marked (1), which come from ``signoff sim``
-runs of the same day (one bench at one corner). The power-on level of ``ready`` and the model
-rows come from the model bench in the same CI run.
+run of 2026-12-26 on a clean clone with the power-down clear, except those marked (1), which
+come from ``signoff sim`` runs of the same day (one bench at one corner). The power-on level of
+``ready`` and the model rows come from the model bench in the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -109,14 +110,14 @@ rows come from the model bench in the same CI run.
      - Source
    * - Falling threshold, untrimmed
      - code 100, mean ± 3 sigma of 20 mismatch samples
-     - 1.604
+     - 1.598
      - 1.620
-     - 1.635
+     - 1.644
      - V
      - extracted
    * - Falling threshold, trimmed
      - code 100 chosen at each corner
-     - 1.6185
+     - 1.6183
      - 1.6205
      - 1.6205
      - V
@@ -130,23 +131,23 @@ rows come from the model bench in the same CI run.
      - divider ratio
    * - Hysteresis
      - every code; typ at code 100
-     - 36.9
+     - 37.0
      - 42.5
-     - 46.5
+     - 46.6
      - mV
      - extracted
    * - Trip delay
      - vdd falling from 1.8 V at 1 V/us, threshold crossing to rst_n at vdd/2
-     - 78.3
-     - 78.3
-     - 83.0
+     - 78.2
+     - 78.2
+     - 83.1
      - ns
      - extracted
    * - Trip delay, whole macro
      - as above
-     - 80.1
-     - 80.1
-     - 85.2
+     - 80.0
+     - 80.0
+     - 85.1
      - ns
      - macro
    * - Reset level on power-up
@@ -159,16 +160,24 @@ rows come from the model bench in the same CI run.
    * - Bias settling
      - after a 1 us supply ramp, to 95 % of the final bias
      - 0.88
-     - 1.02
-     - 1.77
+     - 1.03
+     - 1.79
      - us
      - extracted
    * - Power-on release
      - after a 1 us supply ramp, from the ramp's end to rst_n at vdd/2 (1)
-     - 0.49
+     - 0.50
      - 0.73
-     - 1.67
+     - 1.68
      - us
+     - extracted
+   * - Reset level on power-up after a power-down
+     - released at 1.8 V, to 0 V at 1 V/us, 1 ms at 0 V, then 0 to 1.8 V in 1 us and 100 us;
+       from 1.0 V to the rising threshold
+     - 
+     - 
+     - 0.0016
+     - of vdd
      - extracted
    * - Ripple immunity
      - 100 mV above the rising threshold, 20 mV peak-to-peak at 10 MHz, lowest rst_n
@@ -187,7 +196,7 @@ rows come from the model bench in the same CI run.
    * - vref check level
      - vref falling at 5 mV/us, the vref at which reset asserts
      - 0.371
-     - 0.371
+     - 0.372
      - 0.406
      - V
      - extracted
@@ -222,8 +231,8 @@ rows come from the model bench in the same CI run.
      - extracted
    * - Model trip delay against the transistors
      - 1 V/us fall, as above
-     - 1.7
-     - 1.7
+     - 2.3
+     - 2.5
      - 3.2
      - % (model slower)
      - model against extracted
@@ -231,6 +240,12 @@ rows come from the model bench in the same CI run.
 The supply current at ss and ff is read at that corner's supply (1.8 V and 1.95 V), and the
 supply current row of the specification judges tt (18.2 uA in the CI run). The
 thresholds are read on slow ramps, corrected for the ramp lag as the design notes describe.
+
+After a power-down reset is held as on a first power-up, whatever the off time and the fall
+rate (design notes, Power-down). A dip that leaves vdd near 0.2 V for a few microseconds can
+leave the reference half running, and it then restarts late: at ff, -40 C with high resistors
+and capacitors the bias came back 131 us after vdd started back up at 18 mV/us, and reset
+stayed asserted until 133 us (scratch run on the whole drawn macro, 2026-12-26).
 
 Reference input
 ---------------
@@ -241,8 +256,8 @@ move in proportion to vref: 3.24 V of falling threshold per volt of vref at code
 
 The macro checks that vref is present. It compares vref with 0.198 of vdd from the divider
 and holds reset, through the same path as on power-up, while vref is lower, whatever the supply
-does. Reset asserts at 0.372 to 0.406 V of vref over the corners (table above, 0.366 to
-0.408 V at the eight crossings of process, temperature and passives), and it is released again
+does. Reset asserts at 0.371 to 0.406 V of vref over the corners (table above, 0.365 to
+0.406 V at the eight crossings of process, temperature and passives), and it is released again
 once vref is 34 to 45 mV above that level and the supply is above its rising threshold. A
 reference that starts late or collapses therefore keeps reset asserted, and the chip must
 supply at least 0.47 V of vref for the thresholds above to apply.
@@ -254,15 +269,15 @@ With ``lp`` high the reference's unit current falls by about eight and every sta
 The thresholds and the hysteresis are set by the divider's ratio and vref, as in fast mode, and
 the supply current falls to 3.8 uA at tt. The comparator slews an eighth as fast, so the mode
 is rated for supply falls of up to 0.2 V/us. **A chip that must catch fast crashes keeps fast
-mode**: on a 1 V/us fall the low-power mode asserts reset only 283 to 415 ns after the
+mode**: on a 1 V/us fall the low-power mode asserts reset only 283 to 414 ns after the
 threshold, near 1.2 to 1.3 V. ``lp`` may change at any time:
 a step in either direction neither asserts a released reset nor releases a held one. The
 power-on hold ends later than in fast mode, because the replica's current that times it is an
 eighth as large.
 
 Min, typ and max are over the same three corners as above, from the CI run of 2026-12-26 on a
-clean clone, except those marked (1), which come from ``signoff sim`` runs of the same day. The
-thresholds are read at a quarter of the fast mode's ramp rates.
+clean clone with the power-down clear, except those marked (1), which come from ``signoff sim``
+runs of the same day. The thresholds are read at a quarter of the fast mode's ramp rates.
 
 .. list-table::
    :header-rows: 1
@@ -283,30 +298,30 @@ thresholds are read at a quarter of the fast mode's ramp rates.
      - extracted
    * - Hysteresis
      - every code; typ at code 100
-     - 35.8
+     - 35.7
      - 41.4
-     - 45.7
+     - 45.8
      - mV
      - extracted
    * - Trip delay, rated
      - vdd falling from 1.8 V at 0.2 V/us, threshold crossing to rst_n at vdd/2
      - 471
      - 495
-     - 544
+     - 543
      - ns
      - extracted
    * - Trip delay, not rated
      - vdd falling at 1 V/us, as above (1); reset asserts near 1.2 to 1.3 V
      - 283
      - 342
-     - 415
+     - 414
      - ns
      - extracted
    * - Whole circuit, level error
      - power-up, dip to 1.0 V at 0.2 V/us, recovery
-     - 0.0016
-     - 0.0025
      - 0.0031
+     - 0.0054
+     - 0.0069
      - of vdd
      - extracted
    * - Reset level on power-up
@@ -318,15 +333,22 @@ thresholds are read at a quarter of the fast mode's ramp rates.
      - extracted
    * - Power-on release
      - after a 1 us supply ramp, from the ramp's end to rst_n at vdd/2 (1)
-     - 3.6
-     - 7.3
-     - 13.4
+     - 3.7
+     - 7.5
+     - 13.6
      - us
+     - extracted
+   * - Reset level on power-up after a power-down
+     - as in fast mode, with the fall at 0.2 V/us
+     - 
+     - 
+     - 0.0016
+     - of vdd
      - extracted
    * - Supply current
      - reset released; ss (1)
-     - 3.47
-     - 3.82
+     - 3.50
+     - 3.84
      - 5.09
      - uA
      - extracted
@@ -334,7 +356,7 @@ thresholds are read at a quarter of the fast mode's ramp rates.
      - as in fast mode
      - 0.77
      - 0.97
-     - 1.08
+     - 1.07
      - us
      - extracted
    * - Reference loop, highest return ratio
@@ -366,7 +388,7 @@ thresholds are read at a quarter of the fast mode's ramp rates.
      - of vdd
      - extracted
 
-The longest power-on release, 15.7 us after a 1 us ramp, is at ff, -40 C with high resistors
+The longest power-on release, 15.8 us after a 1 us ramp, is at ff, -40 C with high resistors
 and capacitors, among the eight crossings of process, temperature and passives, where the
 replica's current is least; the low-power start-up, power-on and mode-change rows hold at all
 eight.
@@ -415,8 +437,8 @@ Typical curves
 .. figure:: datasheet_function.png
 
    Power-up in 10 us, hold, fall at 1 V/us to 1.0 V, hold and recovery, at tt, ss, -40 C and
-   ff, 125 C, fast mode (function bench, five leaves extracted, CI run of 2026-12-26, drawn by
-   ``make datasheet-plots RUNS=`` from that run's folders).
+   ff, 125 C, fast mode (function bench, five leaves extracted, CI run of 2026-12-26 with the
+   power-down clear, drawn by ``make datasheet-plots RUNS=`` from that run's folders).
 
 .. figure:: datasheet_thresholds.png
 
@@ -432,7 +454,8 @@ Typical curves
 
    Trip delay against the fall rate of vdd at code 100: the Verilog-A model (lines, fitted at
    each corner by the model bench) and the transistors at tt at 0.1, 1 and 10 V/us (points,
-   five leaves extracted), from ``make records`` of 2026-12-26. At those three rates the model
+   five leaves extracted), from ``make records`` of 2026-12-26 with the power-down clear. At
+   those three rates the model
    is within 2.5 % of the transistors. Slow falls give the longest delays, because the preamp
    integrates a small overdrive.
 
@@ -443,7 +466,8 @@ Typical curves
 
 .. figure:: layout_preamp.png
 
-   Drawn preamp with the reference check on its right, 93.4 x 73.8 um, from the GDS that
+   Drawn preamp with the reference check on its right and the power-down clear in its bottom
+   right corner, 93.4 x 73.8 um, from the GDS that
    ``make layout`` builds (``make layout-plots`` of 2026-12-26).
 
 .. figure:: layout_divider.png
@@ -472,9 +496,10 @@ rows below).
 Min and max are over the variant's three corners, which give vddio 3.3 V at tt, 3.0 V at ss,
 -40 C and 3.6 V at ff, 125 C, with vdd as above. "Extracted" means the six leaves as Magic
 extracts them, joined by ``circuit/kaidet_dual.spice``, and "variant" the whole drawn cell
-extracted. The figures come from the CI run of 2026-12-26 on a clean clone, except the current
-from vdd at ss and ff, which comes from ``signoff sim`` runs of the same day. ``lp`` sets both
-channels' mode; the table is for the fast mode unless ``lp`` is named.
+extracted. The figures come from the CI run of 2026-12-26 on a clean clone with the power-down
+clear, except the current from vdd at ss and ff, which comes from ``signoff sim`` runs of the
+same day. ``lp`` sets both channels' mode; the table is for the fast mode unless ``lp`` is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -488,21 +513,21 @@ channels' mode; the table is for the fast mode unless ``lp`` is named.
      - Source
    * - vddio falling threshold, untrimmed
      - io code 100, mean ± 3 sigma of 20 mismatch samples
-     - 2.660
-     - 2.702
-     - 2.746
+     - 2.658
+     - 2.700
+     - 2.740
      - V
      - extracted
    * - vddio falling threshold, trimmed
      - io code 100 chosen at each corner
-     - 2.6974
+     - 2.6973
      - 2.7003
      - 2.7003
      - V
      - extracted
    * - vddio hysteresis
      - every io code
-     - 58.4
+     - 58.6
      - 67.9
      - 75.1
      - mV
@@ -511,13 +536,13 @@ channels' mode; the table is for the fast mode unless ``lp`` is named.
      - vddio falling from its level at 1 V/us, threshold crossing to io_rst_n at vdd/2
      - 84.7
      - 93.6
-     - 106.8
+     - 106.7
      - ns
      - extracted
    * - io trip delay, whole variant
      - as above
      - 90.4
-     - 99.5
+     - 100.3
      - 112.8
      - ns
      - variant
@@ -583,7 +608,7 @@ channels' mode; the table is for the fast mode unless ``lp`` is named.
    * - Current from vdd, whole variant, ``lp`` high
      - both outputs released, tt
      -
-     - 5.92
+     - 5.97
      -
      - uA
      - extracted
@@ -591,7 +616,7 @@ channels' mode; the table is for the fast mode unless ``lp`` is named.
      - vddio falling from its level at 0.2 V/us, as above
      - 587
      - 589
-     - 630
+     - 629
      - ns
      - extracted
    * - io_rst_n release after rst_n, ``lp`` high
@@ -603,14 +628,14 @@ channels' mode; the table is for the fast mode unless ``lp`` is named.
      - extracted
    * - Core threshold, trimmed, in the variant
      - code 100 chosen at each corner
-     - 1.6183
+     - 1.6185
      - 1.6204
      - 1.6205
      - V
      - extracted
 
 (1) The variant's current bench with ``lp`` high at ss, -40 C, run once outside CI with its
-run lengthened to 80 us (2026-12-26, six leaves extracted): ``rst_n`` rose at 18.2 us and
+run lengthened to 80 us (2026-12-26, before the power-down clear, six leaves extracted): ``rst_n`` rose at 18.2 us and
 ``io_rst_n`` at 34.2 us. In low-power mode the io preamp's own power-on delay, which starts
 once the core channel has released, is timed by an eighth of the current, so ``io_rst_n``
 follows ``rst_n`` by up to about 16 us after a power-up; in the unlengthened bench ``io_rst_n``
@@ -669,7 +694,7 @@ OpenVAF with ``make model``, and ``model/kaidet_dual.va`` (module ``kaidet_dual`
 In ngspice 45 the compiled model is loaded by ``pre_osdi build/model/kaidet.osdi`` as the first
 line of the control block, and placed as::
 
-    .model kaidet_fit kaidet k4=0.308641 dk4=0.00827 v_os=0.298m s_out=97.2M v_sat=104.2m ...
+    .model kaidet_fit kaidet k4=0.308641 dk4=0.00827 v_os=0.321m s_out=97.1M v_sat=104.2m ...
     Nkaidet vdd vss vref trim0 trim1 trim2 lp rst_n kaidet_fit
 
 The defaults are the tt fit. The model follows the thresholds and the hysteresis at each trim
@@ -680,7 +705,8 @@ current, in both modes. The model and model_lp benches print the parameters of e
 list them with the block runs they come from. Each bench leaves its card in its run folder
 (``model.card``), and a card for both modes joins the fast card with the ``_lp`` values of the
 low-power one. The figures below compare the model with the five leaves extracted, in the
-model and model_lp benches of the CI run of 2026-12-26 and in ``make records`` of the same day.
+model and model_lp benches of the CI run of 2026-12-26 with the power-down clear, and in
+``make records`` run after it.
 
 .. list-table::
    :header-rows: 1
@@ -693,26 +719,26 @@ model and model_lp benches of the CI run of 2026-12-26 and in ``make records`` o
      - Unit
    * - Trip delay, fast mode
      - 1 V/us fall, as above
-     - 1.7
-     - 1.7
+     - 2.3
+     - 2.5
      - 3.2
      - % (model slower)
    * - Trip delay, low-power mode
      - 0.2 V/us fall, as lp_trip_delay
+     - 2.7
      - 3.1
-     - 3.4
-     - 3.4
+     - 3.2
      - % (model faster)
    * - Trip delay, fast mode, tt
      - 0.1, 1 and 10 V/us falls (``make records``)
      -
-     - -2.5, +1.7, +0.2
+     - +2.2, +2.5, +0.2
      -
      - %
    * - Release after a late vref
      - vref_late_hold, fast mode
-     - 0.21
-     - 0.32
+     - 0.19
+     - 0.31
      - 0.32
      - us (model earlier)
 

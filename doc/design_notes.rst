@@ -18,6 +18,17 @@ by up to 6 mV through the mismatch draws that a new device reorders. The variant
 figure of the README's results table unchanged, so "the CI run of 2026-12-25" names either
 for the macro. Figures of the variant that name it come from the run with the repairs.
 
+The power-down clear (Power-down) came last and changed the preamp. The README and the
+datasheet give the figures of the CI run of 2026-12-26 with it. Sections that name a CI run of
+2026-12-26, the low-power mode and the model among them, keep the figures of the run before the
+clear. Against that run, the run with the clear moved the trip delays by at most 1.2 ns, the
+trimmed thresholds by 0.2 mV, the hysteresis by 0.2 mV, the low-power supply current at tt by
++12 nA, which the reservoir still draws as it charges 20 us after the power-up (3.698 uA both
+before and after at 90 to 100 us), the low-power function bench's level error to 0.0069 at
+most, and the model's delay errors at tt from 1.7 to 2.5 % in fast mode and from 3.4 to 3.1 %
+in low-power mode. The untrimmed thresholds' mean ± 3 sigma of 20 samples widened to 1.598 to
+1.644 V (Power-down).
+
 Low-voltage cascode bias
 ------------------------
 
@@ -206,6 +217,157 @@ instead of ``vref_low``. The pull-down then follows the tap side of the pair: wi
 it sinks less than the replica's spare current, so reset is released as usual, and once vref
 has gone it sinks nothing. Reset is never asserted after the fall, and vref_loss reads 970 us
 (no assertion within the run) at every corner in the CI run, so the fault is caught.
+
+Power-down
+----------
+
+The power-on hold counts on the 0.3 pF delay capacitor on ``sense`` being empty at the start of
+every power-up. While vdd is up, the compare sink or XMkeep empties it whenever ``ready`` falls.
+Once vdd has gone, nothing conducts that could take ``sense`` below a threshold, and at -40 C
+it keeps for milliseconds the level at which XMkeep and the drain junction of XMrin let go: 0.60 V
+just after a 1 V/us fall to 0 V and 0.43 V after 1 ms at ff, -40 C with high resistors and
+capacitors (scratch run, five leaves extracted, before the repair). At a low supply the lvt
+first inverter reads that as a charged delay (Failures and fixes, Reset released after a
+power-down).
+
+The preamp therefore empties the capacitor as vdd falls, with charge stored while vdd was up.
+An nfet follower, XMfill, with its gate and drain on vdd, fills a 5 x 5 um MIM (``reserve``,
+about 50 fF) to a V_T below vdd: 1.16 to 1.40 V at vdd = 1.8 V over tt, ss, -40 C and ff, 125 C
+in scratch runs of the whole drawn macro. As vdd falls the follower turns off and keeps the
+charge, and once vdd is a V_T below ``reserve`` the lvt pfet XMrelease, gate on vdd and well on
+``reserve``, hands it to ``clear``. ``clear`` drives XMclear, which empties the delay capacitor
+and holds it empty through the off time, and through the next power-up until the bias runs,
+when XMrelax, a tenth of a unit on vbn, lets go of ``clear`` and the delay starts from 0 V. In
+a 1 V/us fall to 0 V at ff, -40 C with high resistors and capacitors, ``clear`` reached 0.96 V
+and ``sense`` 0 V while vdd was at 0.28 V, and ``clear`` was still at 0.93 V 1 ms later
+(scratch run, the new preamp's schematic with the other four leaves extracted). The clear needs
+no bias and draws nothing while vdd is up, and because its charge was stored before the fall it
+works at any fall rate. After a cold start ``reserve`` is empty, and the preamp behaves as
+before. At ff, 125 C XMrelease carries 8 nA at vdd = 1.40 V and 120 nA at 1.20 V (a DC sweep of
+the device with ``reserve`` at 1.40 V), but it then only lets ``reserve`` follow vdd down,
+while XMrelax holds ``clear`` low: on a fall at 10 mV/us from 1.8 V to 0.6 V in fast mode,
+``clear`` stayed
+below 7 mV at tt, ss, -40 C, ff, -40 C and ff, 125 C (scratch runs of the whole drawn macro).
+With ``lp`` high XMrelax carries an eighth as much, and on the model bench's fall at 10 V/us to
+0.25 V below v_ready the clear acted while the bias still ran, at tt and at ff, 125 C:
+``ready`` fell 0.19 and 0.08 us after vdd passed v_ready, where it fell after 4.31 and 2.72 us
+before the clear (t_fall_lp of the model_lp bench, the CI run with the clear against the one
+before it). Reset is asserted there anyway, and only the fall of ``ready`` comes sooner.
+
+The bench ``power_cycle`` releases the macro at 1.8 V, brings vdd down to 0 V at 1 V/us, holds
+it there for 1 ms and ramps it from 0 to 1.8 V in 1 us and in 100 us. It prints the highest
+rst_n/vdd from vdd = 1.0 V to the rising threshold that it reads on its own first power-up
+(row power_cycle_reset_low, at most 0.1) and rst_n/vdd 15 us after the ramp (row
+power_cycle_release, at least 0.9). The same deck with ``lp`` high, the 0.2 V/us fall and a
+35 us hold gives lp_power_cycle and lp_power_cycle_release. The deck caps the time step at 200
+ns over the off time. At ff, -40 C with high resistors and capacitors, with the earlier preamp,
+it read 1.0018 on the 100 us ramp at a 20 ns cap and 1.0004 at 200 ns, and with the clear
+5.5e-6 and 1.4e-6, in about a quarter of the time (scratch runs of the deck, five leaves
+extracted).
+
+The CI run of 2026-12-26 with the clear (clean clone, five leaves extracted) and the
+crossings run with it (``signoff sim crossings/kaidet_crossings.toml`` with the benches of
+``make crossings``, ``--samples 0``, run of 2026-12-26) read, as the worst of both ramps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss, -40 C
+     - ff, 125 C
+     - Eight crossings
+   * - power_cycle_reset_low
+     - at most 0.1
+     - 0.00008
+     - 0.00009
+     - 0.0016
+     - 0.0016, at ff, 125 C; 0.00002 at ff, -40 C with high R and C
+   * - power_cycle_release
+     - at least 0.9
+     - 1.00
+     - 1.00
+     - 1.00
+     - 0.997 at least
+   * - lp_power_cycle
+     - at most 0.1
+     - 0.00002
+     - 0.00003
+     - 0.0016
+     - 0.0016, at ff, 125 C; 0.00004 at ff, -40 C with high R and C
+   * - lp_power_cycle_release
+     - at least 0.9
+     - 1.00
+     - 1.00
+     - 1.00
+     - 0.999 at least
+
+The runs below read the level from vdd = 1.0 V to 1.66 V, just below every rising threshold,
+and rst_n/vdd 15 us after the ramp (35 us with ``lp`` high), on the whole drawn macro as Magic
+extracts it with the wiring between its blocks, in scratch decks with the bench's supply and
+load (2026-12-26). ``lp`` high runs fall at 0.2 V/us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corners
+     - Highest rst_n/vdd
+     - Released
+   * - Off 500 us, 1 ms and 2 ms with the 100 us ramp, off 50 us, 200 us and 1 ms with both
+       ramps, both modes
+     - ff, -40 C, R and C high and typical
+     - 0.0002
+     - every run
+   * - Off 1 ms with both ramps and off 50 us with the 1 us ramp, both modes
+     - fs and sf at -40 C; tt at -40 C and 27 C; ss, -40 C, R and C high; ff, 125 C, R and C low
+     - 0.0017, at ff, 125 C
+     - every run
+   * - Off 1, 5 and 20 us, 1 us ramp, fast mode
+     - tt; ss, -40 C and ff, -40 C, R and C high; ff, 125 C, R and C low
+     - 0.0015
+     - every run
+   * - Falls at 10 and 100 V/us, off 20 us, 1 us ramp, fast mode
+     - as above
+     - 0.0015
+     - every run
+   * - Dips at 1 V/us to 0.2 V, 0.4 V and 0.5 to 1.0 V in 0.1 V steps, 10 us at the bottom,
+       back at 18 mV/us, fast mode
+     - as above
+     - 0.0016
+     - every run but one
+
+The level of about 0.0016 at ff, 125 C is the floor that the power-on rows read there too
+(por_reset_low). The run that was not released within 15 us is the dip to 0.2 V at ff, -40 C
+with high resistors and capacitors. There the reference is left half running, with vbn near
+0.3 V, which holds its start-up device off, and the bias comes back only 131 us after vdd
+starts back up, 115 us with the earlier preamp. The hold keeps reset asserted until then and
+releases it at 133 us. The earlier preamp released reset at 83 us, before the bias ran (level
+1.0001). The reference's slow restart from such a state was there before and is left as it
+is.
+
+The dual-domain variant holds the same preamp twice. In scratch runs of the whole drawn variant
+at ff, -40 C with high resistors and capacitors, vdd and vddio released, down to 0 V at 1 V/us,
+1 ms at 0 V and back together (vdd to 1.8 V in 1 us or 100 us, vddio to 3.3 V at the same
+rate), the highest rst_n/vdd from vdd = 1.0 V to 1.66 V read 1.0008 on the 100 us ramp and
+0.99996 on the 1 us ramp with the earlier preamp, and 1.7e-6 and 8.5e-5 with the clear. The
+highest io_rst_n/vdd from vdd = 1.0 V until vddio passed 2.75 V read 2.4e-4 and 4.0e-5 before
+and 2.3e-4 and 4.5e-5 after, and both outputs were released at the end of every run.
+
+The untrimmed threshold's mean ± 3 sigma of 20 samples in CI widened from 1.606 to 1.633 V to
+1.600 to 1.641 V at tt with the clear, through new mismatch draws. In the extracted preamp the
+new devices stand among the others, so every device of the macro draws another sample. With 60
+samples at tt (``signoff sim signoff/kaidet.toml threshold --corner tt --samples 60``, runs of
+2026-12-26) the extracted netlists gave a sigma of 5.59 mV before the clear and 7.75 mV with
+it. On the schematic, where the new devices come last and every other device keeps its draws,
+the same 60 samples read 6.67 and 6.65 mV, and no sample's threshold moved by more than
+0.42 mV (``--schematic``, the same day). The clear therefore does not move the threshold, and
+the extracted figures differ by their draws alone.
+
+A sweep of 96 runs with the new preamp's schematic among the other four leaves extracted
+(twelve corners of process, temperature and passives, 50 us and 1 ms off, both ramps and both
+modes) read at most 0.0016 and released every run.
 
 Layout
 ------
@@ -721,6 +883,16 @@ delay, 92.0 ns at ss, 125 C with low resistors, is within the 100 ns stretch goa
 low-power threshold sits at most 2.7 mV below the fast mode's at the same code, at ff, 125 C
 with high resistors.
 
+With the power-down clear the set was run again, with the power-cycle benches added
+(``signoff sim crossings/kaidet_crossings.toml`` with the benches of ``make crossings``,
+``--samples 0``, five leaves extracted, run of 2026-12-26). Every row is met at every
+crossing in both modes. Against the table, ``ready`` falls 24 to 39 mV ahead of the tail's knee
+(21 to 37 mV before), the bias settles within 0.88 to 1.79 us, the trip delay reads 70.1 to
+91.6 ns, vref_ok_level 0.365 to 0.406 V, and the trimmed thresholds 1.6183 to 1.6212 V in fast
+mode and 1.6160 to 1.6204 V in low-power mode. The start-up, stability, headroom and function
+figures agree with the table within its last digit. The power-cycle benches read at most
+0.0016 and release in every run (Power-down).
+
 Model
 -----
 
@@ -943,6 +1115,14 @@ runs of 2026-12-26, five leaves extracted:
      - 3.1 % (model faster)
      - 3.2 % (model faster)
 
+In the CI run of 2026-12-26 with the power-down clear the fits moved little in fast mode (at
+tt v_os 0.32 mV, t_fall 769 ns, t_rise 979 ns), but in low-power mode t_fall_lp fell to 0.19 us
+at tt and 0.08 us at ff, 125 C, because the clear now empties the delay capacitor on the fit's
+10 V/us fall (Power-down); ss, -40 C kept 7.06 us. delay_error reads 2.5, 2.3 and 3.2 % in fast
+mode and 3.1, 2.7 and 3.2 % in low-power mode, and the model releases 0.31, 0.32 and 0.19 us
+before the transistors after a late vref (tt, ss_cold, ff_hot). The defaults of
+``model/kaidet.va`` are the tt fits of that run.
+
 The divider has no low-power switch, but its lead is read again with the preamp in
 low-power mode and at the slower rates, and the card of each mode carries its own tau_div and
 a_lead. Only their product matters on falls this slow, and at ff, 125 C the two leads per
@@ -977,9 +1157,10 @@ Model records
 
 ``make records`` (``tests/records.tcl``) runs the model bench at the three corners for their
 cards, then the model alone through the delay bench's control block at seven fall rates and
-eight trim codes, and the transistors at tt at 0.1, 1 and 10 V/us and at code 0. The run of
-2026-12-26 took 15 minutes, with five leaves extracted in the fits and the transistor runs,
-which is too long for CI.
+eight trim codes, and the transistors at tt at 0.1, 1 and 10 V/us and at code 0. The first
+run of 2026-12-26 took 15 minutes, with five leaves extracted in the fits and the transistor
+runs, which is too long for CI. The table comes from the run with the power-down clear, of the
+same day.
 
 .. list-table:: Trip delay against fall rate, code 100 (ns)
    :header-rows: 1
@@ -993,25 +1174,25 @@ which is too long for CI.
      - 3
      - 10
    * - Model, tt
-     - 368.6
-     - 255.4
-     - 167.3
-     - 115.0
-     - 79.6
-     - 61.8
+     - 444.0
+     - 280.8
+     - 175.0
+     - 117.2
+     - 80.2
+     - 61.9
      - 50.8
    * - Model, ss, -40 C
-     - 429.5
-     - 276.5
-     - 174.1
-     - 117.5
-     - 82.0
-     - 65.8
+     - 439.2
+     - 279.8
+     - 174.8
+     - 117.8
+     - 82.1
+     - 65.9
      - 56.8
    * - Model, ff, 125 C
-     - 436.4
-     - 287.2
-     - 184.0
+     - 434.4
+     - 286.3
+     - 183.8
      - 125.1
      - 85.7
      - 63.1
@@ -1019,26 +1200,26 @@ which is too long for CI.
    * - Transistors, tt
      -
      -
-     - 171.6
+     - 171.3
      -
-     - 78.3
+     - 78.2
      -
      - 50.7
    * - Model against the transistors, tt (goal within 15 %)
      -
      -
-     - -2.5 %
+     - +2.2 %
      -
-     - +1.7 %
+     - +2.5 %
      -
      - +0.2 %
 
 The model holds within 2.5 % from 0.1 to 10 V/us at tt. At 10 V/us vdd passes v_ready about
 36 ns after the threshold, before the comparator trips, and the hold's falling lag (t_fall,
-0.76 us) keeps it from asserting first, as ``sense`` does in the transistors. The earlier
-model asserted there through its hold. Against trim code at 1 V/us the model reads 78.2 to
-81.1 ns at tt, 80.6 to 84.1 ns at ss, -40 C and 85.1 to 86.2 ns at ff, 125 C, and the
-transistors 81.2 ns at code 0, tt, where the model reads 79.2 ns (-2.4 %). The fall rates
+0.77 us) keeps it from asserting first, as ``sense`` does in the transistors. The earlier
+model asserted there through its hold. Against trim code at 1 V/us the model reads 79.3 to
+81.0 ns at tt, 78.5 to 84.0 ns at ss, -40 C and 85.1 to 86.1 ns at ff, 125 C, and the
+transistors 81.3 ns at code 0, tt, where the model reads 79.6 ns (-2.1 %). The fall rates
 were compared at tt only, and the low-power mode has no records beyond its bench.
 
 Dual-domain variant
@@ -2042,6 +2223,26 @@ Corners of the lp route
    ``lp`` runs in met4 from the reference's top edge, across the gap below the preamp, and up
    to the macro's top edge. Two wires of 0.4 um meeting at a corner leave a notch, so the
    horizontal piece runs 0.2 um past both risers.
+
+Reset released after a power-down
+   At ff, -40 C with high resistors and capacitors, reset was released during a 100 us ramp
+   that followed 1 ms at 0 V: 1.0018 of vdd with the five leaves extracted, against 0.1 (bench
+   power_cycle in the crossings configuration). The delay capacitor on ``sense`` kept 0.43 V
+   through the off time, the lvt first inverter read that as a charged delay at a low supply,
+   and ``ready`` rose with vdd while the bias was off. The comparator, unbiased, then decided
+   the release from its own drift. No bench had powered the macro down and up again. The
+   power-down clear (Power-down) now empties the capacitor as vdd falls.
+
+Bias detectors for the clear
+   A clear driven by a detector of the missing bias was tried first, in scratch runs at that
+   crossing. With its pull-up, four 20 um lvt pfets in series, gated by vbnc, their 0.27 pF of
+   gate coupled vbnc up with vdd and held the reference off to 1.8 V. With the gate on vss it
+   drew 250 to 530 nA at tt, ss, -40 C, ff, -40 C and ff, 125 C (DC runs of the pull-up),
+   more than the low-power budget leaves, two units of sink did not override it in low-power
+   mode, and it acted too late on the 1 us ramp. Armed by ``ready``, with ``ready`` pulled up
+   through a vbp mirror, it never armed: ``ready`` still followed vdd on the 100 us ramp
+   (0.78 V at vdd = 1.0 V), which we put down to the mirror's current below its threshold and
+   the coupling of the detector's long gate. Charge stored while vdd is up needs no detector.
 
 Bench mechanics
 ---------------

@@ -279,3 +279,9 @@ with the five leaves extracted (six for the variant).
        Low-power mode, with 6.2, 6.8 and 7.4 um side by side).
      - Row macro_trip_delay, 80.1, 82.4 and 85.2 ns against 83.6, 90.2 and 79.7 ns before; the
        delay bench's tap lead, +3.0, +8.7 and -3.3 mV of vdd (tt, ss_cold, ff_hot).
+   * - 26
+     - Power-up after 1 ms off, ff, -40 C, high R and C: ``sense`` keeps 0.43 V, so ``ready``
+       rises unbiased and reset is released.
+     - high
+     - A reservoir charged while vdd is up empties the delay capacitor as vdd falls.
+     - Rows power_cycle_reset_low, lp_power_cycle.

@@ -39,37 +39,37 @@ module kaidet(vdd, vss, vref, trim0, trim1, trim2, lp, rst_n);
     (* desc="tap ratio drop, code 7", units="V/V", type="instance" *) parameter real dk7 = 0.008402 from [0:0.1);
 
     // divider: the tap's lag behind vdd, and how far its speed-up capacitor puts it ahead
-    (* desc="tap lag time constant", units="s", type="instance" *) parameter real tau_div = 54.7n from (0:10u];
+    (* desc="tap lag time constant", units="s", type="instance" *) parameter real tau_div = 55.0n from (0:10u];
     (* desc="tap lead, fraction of vdd - u", units="V/V", type="instance" *) parameter real a_lead = 0.0340 from [-100:100];
 
     // preamp: offset, transconductance, clip levels and output time constant, fast mode
-    (* desc="comparator input offset", units="V", type="instance" *) parameter real v_os = 0.298m from [-0.1:0.1];
-    (* desc="output slew rate at full overdrive", units="V/s", type="instance" *) parameter real s_out = 97.2M from (0:inf);
+    (* desc="comparator input offset", units="V", type="instance" *) parameter real v_os = 0.321m from [-0.1:0.1];
+    (* desc="output slew rate at full overdrive", units="V/s", type="instance" *) parameter real s_out = 97.1M from (0:inf);
     (* desc="overdrive at which the transconductance saturates", units="V", type="instance" *) parameter real v_sat = 104.2m from (0:1];
     (* desc="output time constant, C/g_o", units="s", type="instance" *) parameter real tau_out = 302n from (0:1m];
     (* desc="output high clip level", units="V", type="instance" *) parameter real y_hi = 0.983 from (0:1.8];
     (* desc="output low clip level", units="V", type="instance" *) parameter real y_lo = 0.107 from [0:1.8];
     (* desc="output level at which stage2 trips", units="V", type="instance" *) parameter real y_trip = 0.649 from (0:1.8];
-    (* desc="delay of stage2 and the driver", units="s", type="instance" *) parameter real t_dec = 35.3n from (0:1u];
+    (* desc="delay of stage2 and the driver", units="s", type="instance" *) parameter real t_dec = 35.2n from (0:1u];
 
     // the same in low-power mode
-    (* desc="comparator input offset, lp", units="V", type="instance" *) parameter real v_os_lp = 1.16m from [-0.1:0.1];
-    (* desc="output slew rate at full overdrive, lp", units="V/s", type="instance" *) parameter real s_out_lp = 9.78M from (0:inf);
+    (* desc="comparator input offset, lp", units="V", type="instance" *) parameter real v_os_lp = 1.18m from [-0.1:0.1];
+    (* desc="output slew rate at full overdrive, lp", units="V/s", type="instance" *) parameter real s_out_lp = 9.95M from (0:inf);
     (* desc="overdrive at which the transconductance saturates, lp", units="V", type="instance" *) parameter real v_sat_lp = 83.6m from (0:1];
-    (* desc="output time constant, lp", units="s", type="instance" *) parameter real tau_out_lp = 1.133u from (0:1m];
+    (* desc="output time constant, lp", units="s", type="instance" *) parameter real tau_out_lp = 1.162u from (0:1m];
     (* desc="output high clip level, lp", units="V", type="instance" *) parameter real y_hi_lp = 0.868 from (0:1.8];
     (* desc="output low clip level, lp", units="V", type="instance" *) parameter real y_lo_lp = 0.0707 from [0:1.8];
-    (* desc="output level at which stage2 trips, lp", units="V", type="instance" *) parameter real y_trip_lp = 0.538 from (0:1.8];
-    (* desc="delay of stage2 and the driver, lp", units="s", type="instance" *) parameter real t_dec_lp = 198n from (0:10u];
+    (* desc="output level at which stage2 trips, lp", units="V", type="instance" *) parameter real y_trip_lp = 0.539 from (0:1.8];
+    (* desc="delay of stage2 and the driver, lp", units="s", type="instance" *) parameter real t_dec_lp = 200n from (0:10u];
 
     // power-on hold and reference check
     (* desc="supply at which the bias is running", units="V", type="instance" *) parameter real v_ready = 1.263 from (0:1.8];
     (* desc="width of the power-on edge", units="V", type="instance" *) parameter real v_w = 0.15m from (0:0.5];
-    (* desc="ready falling lag", units="s", type="instance" *) parameter real t_fall = 759n from (0:100u];
-    (* desc="ready rising lag", units="s", type="instance" *) parameter real t_rise = 971n from (0:100u];
+    (* desc="ready falling lag", units="s", type="instance" *) parameter real t_fall = 769n from (0:100u];
+    (* desc="ready rising lag", units="s", type="instance" *) parameter real t_rise = 979n from (0:100u];
     (* desc="supply at which the bias is running, lp", units="V", type="instance" *) parameter real v_ready_lp = 0.996 from (0:1.8];
-    (* desc="ready falling lag, lp", units="s", type="instance" *) parameter real t_fall_lp = 4.31u from (0:100u];
-    (* desc="ready rising lag, lp", units="s", type="instance" *) parameter real t_rise_lp = 9.18u from (0:100u];
+    (* desc="ready falling lag, lp", units="s", type="instance" *) parameter real t_fall_lp = 192n from (0:100u];
+    (* desc="ready rising lag, lp", units="s", type="instance" *) parameter real t_rise_lp = 9.27u from (0:100u];
     (* desc="reference check ratio, reset released", units="V/V", type="instance" *) parameter real k_ok = 0.198409 from (0:1);
     (* desc="reference check ratio, reset held", units="V/V", type="instance" *) parameter real k_ok_hold = 0.208898 from (0:1);
     (* desc="reference check offset", units="V", type="instance" *) parameter real v_os_ok = 26.4m from [-0.2:0.2];
