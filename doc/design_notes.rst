@@ -241,8 +241,8 @@ when XMrelax, a tenth of a unit on vbn, lets go of ``clear`` and the delay start
 a 1 V/us fall to 0 V at ff, -40 C with high resistors and capacitors, ``clear`` reached 0.96 V
 and ``sense`` 0 V while vdd was at 0.28 V, and ``clear`` was still at 0.93 V 1 ms later
 (scratch run, the new preamp's schematic with the other four leaves extracted). The clear needs
-no bias and draws nothing while vdd is up, and because its charge was stored before the fall it
-works at any fall rate. After a cold start ``reserve`` is empty, and the preamp behaves as
+no bias, draws nothing once ``reserve`` has charged, and because its charge was stored before
+the fall it works at any fall rate. After a cold start ``reserve`` is empty, and the preamp behaves as
 before. At ff, 125 C XMrelease carries 8 nA at vdd = 1.40 V and 120 nA at 1.20 V (a DC sweep of
 the device with ``reserve`` at 1.40 V), but it then only lets ``reserve`` follow vdd down,
 while XMrelax holds ``clear`` low: on a fall at 10 mV/us from 1.8 V to 0.6 V in fast mode,
@@ -1399,6 +1399,14 @@ Crossings of the variant
    22 uV between bulk and source, which are one net in the netlist, so the readings include
    drops inside the device model; no run looked further, and the miss stays listed here.
 
+   With the power-down clear the set was run again (``signoff sim
+   crossings/kaidet_dual_crossings.toml`` with the benches of ``make crossings-dual``,
+   ``--samples 0``, six leaves extracted, run of 2026-12-26). Every row is met at every
+   crossing: io_trip_delay 75.4 to 113.6 ns, io_absent, io_power_orders, io_brown_powerup and
+   io_follows_core at most 0.0017, the release rows at least 0.9997, io_supply_current 0.86 to
+   1.41 uA and dual_trip_delay 70.0 to 91.7 ns. dual_core_current reads as above.
+   io_device_voltage now reads 1.95000 V at both ff, -40 C crossings, within the supply.
+
 Largest voltage across a device
    The io_device_voltage bench runs ngspice's ``show`` table of every MOSFET at the end of a
    30 us run with vddio at 3.6 V and reads vgs, vds and vbs. It takes the largest of their
@@ -1475,7 +1483,9 @@ low-power parameters are the model_lp bench's fit at tt. The io channel's low-po
 are placeholders and were not fitted, so the variant's model holds in fast mode only.
 
 The fit of 2026-12-26 at tt (six leaves extracted, ``make model-dual``) gives the io channel
-below, with the core channel's values from the model bench in the same run beside it.
+below, with the core channel's values from the model bench in the same run beside it. It was
+made before the power-down clear and was not made again, so ``model/kaidet_dual.va`` keeps its
+values, while ``model/kaidet.va`` took the fits of the CI run with the clear (Model).
 
 .. list-table::
    :header-rows: 1

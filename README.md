@@ -35,7 +35,7 @@ The macro also checks that vref is there. A pfet pair on half a unit of current 
 
 ## Power-down
 
-A supply that crashes, stays off and comes back is what a brown-out and power-on reset is for, so the power-on hold must start every power-up from the same state. The hold's own memory is the 0.3 pF delay capacitor in the preamp, which the replica's spare current charges before `ready` rises. At -40 C nothing leaks it, and once vdd has gone no device conducts that could empty it below a threshold. An nfet follower therefore keeps a 5 x 5 um MIM, the reservoir, charged to a threshold below vdd, and as vdd falls a threshold below the reservoir, an lvt pfet with its gate on vdd passes that charge to a switch across the delay capacitor. The switch empties it and holds it empty through the off time and the next power-up, until the bias runs and a tenth of a bias unit lets the switch go. The clear needs no bias and draws no current while vdd is up, and it works at any fall rate, because its charge was stored before the fall (design notes, Power-down).
+A supply that crashes, stays off and comes back is what a brown-out and power-on reset is for, so the power-on hold must start every power-up from the same state. The hold's own memory is the 0.3 pF delay capacitor in the preamp, which the replica's spare current charges before `ready` rises. At -40 C nothing leaks it, and once vdd has gone no device conducts that could empty it below a threshold. An nfet follower therefore keeps a 5 x 5 um MIM, the reservoir, charged to a threshold below vdd, and as vdd falls a threshold below the reservoir, an lvt pfet with its gate on vdd passes that charge to a switch across the delay capacitor. The switch empties it and holds it empty through the off time and the next power-up, until the bias runs and a tenth of a bias unit lets the switch go. The clear needs no bias, draws no current once the reservoir has charged, and works at any fall rate, because its charge was stored before the fall (design notes, Power-down).
 
 The bench `power_cycle` releases the macro at 1.8 V, brings vdd down to 0 V at 1 V/us, holds it at 0 V for 1 ms and ramps it from 0 to 1.8 V in 1 us and in 100 us. With `lp` high the fall is 0.2 V/us and the hold after the ramp 35 us. The table comes from the CI run of 2026-12-26 on a clean clone with the clear in place, five leaves extracted, except where a run is named.
 
@@ -320,6 +320,6 @@ The tests build the layouts, the LEF and the model, then run the sign-off of eve
 
 ## What is still open
 
-`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification and every row of the project's own, the low-power rows included, is met at every corner, and the seven planted faults (four in the core's circuits, the low-power switch's gate on the wrong polarity among them, one in the preamp's layout, and two in the variant: the io divider's trim inverters put on vddio, and the io preamp's check wired to the core string as in the core) are caught. No planted fault guards the model's rows in CI, because each would rerun a model bench of about four minutes (design notes, Model). The variant's model is fitted at tt in fast mode only (design notes, Model of the variant). At the eight crossings, which CI does not run, the variant's io_device_voltage reads 1.95001 V at both ff, -40 C crossings, 10 uV above the 1.95 V supply (design notes, Crossings of the variant). After a dip that leaves vdd near 0.2 V for 10 us, the reference can restart late, 131 us after vdd starts back up at ff, -40 C with high R and C in a scratch run of the whole drawn macro, and reset is held until then; no row judges the release after such a dip (design notes, Power-down).
+`signoff/pending` lists every row not yet met and every part not yet built, and CI prints it. It is empty now: every row of the specification and every row of the project's own, the low-power rows included, is met at every corner, and the seven planted faults (four in the core's circuits, the low-power switch's gate on the wrong polarity among them, one in the preamp's layout, and two in the variant: the io divider's trim inverters put on vddio, and the io preamp's check wired to the core string as in the core) are caught. No planted fault guards the model's rows in CI, because each would rerun a model bench of about four minutes (design notes, Model). The variant's model is fitted at tt in fast mode only, and was not fitted again after the power-down clear (design notes, Model of the variant). After a dip that leaves vdd near 0.2 V for 10 us, the reference can restart late, 131 us after vdd starts back up at ff, -40 C with high R and C in a scratch run of the whole drawn macro, and reset is held until then; no row judges the release after such a dip (design notes, Power-down).
 
 The design's failures so far and their fixes are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
